@@ -1,0 +1,50 @@
+# arnside-pole. `make` builds every view and signs off; `make test` runs the tests and the sign-off.
+# Everything built goes to build/ (never committed).
+
+PYTHON   ?= python3
+CELLS    := sw_unit_12x2 sw_unit_3x2 sw_unit_1x2 rppd_5k
+GDS      := $(CELLS:%=build/gds/%.gds)
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+SRC      := $(wildcard arnside/*.py arnside/draw/*.py)
+# xschem wants a folder .xschem in HOME; CI runs with an empty HOME.
+XHOME    := $(CURDIR)/build/xhome
+XSCHEM   := HOME=$(XHOME) xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
+STAMP    := build/.setup
+
+.PHONY: all setup views gds netlists signoff test pytest pictures clean
+.DELETE_ON_ERROR:
+
+all: views signoff
+
+setup: $(STAMP)
+$(STAMP): pyproject.toml
+	@mkdir -p build $(XHOME)/.xschem
+	$(PYTHON) -m pip install --quiet -e '.[test]'
+	@touch $@
+
+views: gds netlists
+gds: $(GDS)
+netlists: $(NETLISTS)
+
+build/gds/%.gds: $(SRC) | $(STAMP)
+	@mkdir -p $(@D)
+	$(PYTHON) -m arnside.build $* $@
+
+build/netlist/%.spice: xschem/%.sch xschem/xschemrc | $(STAMP)
+	@mkdir -p $(@D) $(XHOME)/.xschem
+	$(XSCHEM) -o $(@D) --netlist_filename $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist $@ has no .subckt $*"; exit 1; }
+
+signoff: views
+	signoff run signoff/primitives.toml
+
+pytest: views
+	$(PYTHON) -m pytest -q
+
+test: pytest signoff
+
+pictures: $(GDS)
+	$(PYTHON) -m arnside.picture docs/img $(GDS)
+
+clean:
+	rm -rf build
