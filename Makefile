@@ -1,7 +1,10 @@
 # arnside-pole. `make` builds every view and signs off; `make test` runs the tests and the sign-off.
 # Everything built goes to build/ (never committed).
 
-PYTHON   ?= python3
+# The project's Python (3.11) lives in a venv under build/, made by `make setup`.
+PYTHON3  ?= python3
+VENV     := build/venv
+PYTHON   := $(VENV)/bin/python
 CELLS    := sw_unit_12x2 sw_unit_3x2 sw_unit_1x2 rppd_5k
 GDS      := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
@@ -19,6 +22,11 @@ all: views signoff
 setup: $(STAMP)
 $(STAMP): pyproject.toml
 	@mkdir -p build $(XHOME)/.xschem
+	@for t in xschem ngspice magic netgen klayout signoff; do \
+	  command -v $$t >/dev/null || { echo "setup: $$t is not on PATH; the machine image must provide it"; exit 1; }; done
+	@test -d "$$PDK_ROOT/ihp-sg13g2" || { echo "setup: PDK_ROOT=$$PDK_ROOT holds no ihp-sg13g2"; exit 1; }
+	$(PYTHON3) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --upgrade pip
 	$(PYTHON) -m pip install --quiet -e '.[test]'
 	@touch $@
 
