@@ -8,7 +8,7 @@ PYTHON   := $(VENV)/bin/python
 CELLS    := sw_unit_12x2 sw_unit_3x2 sw_unit_1x2 rppd_5k
 GDS      := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-SRC      := $(wildcard arnside/*.py arnside/draw/*.py)
+SRC      := arnside/tech.py arnside/build.py $(wildcard arnside/draw/*.py)
 # xschem wants a folder .xschem in HOME; CI runs with an empty HOME.
 XHOME    := $(CURDIR)/build/xhome
 XSCHEM   := HOME=$(XHOME) xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'

@@ -129,9 +129,11 @@ def deck_head(corner: str, temp: float) -> str:
 
 def run_deck(deck_text: str, workdir: str | os.PathLike, corner: str = "tt", timeout_s: float = TIMEOUT_S,
              expect: tuple[str, ...] | list[str] = (), temp: float = 27.0) -> dict[str, float]:
-    """Run deck_text (netlist lines and a .control block, no title line needed) at a corner; return its figures.
+    """Run deck_text at a corner and return its figures.
 
-    expect names the figures that must be printed. The deck's own `.end` is optional."""
+    deck_text holds netlist lines and a .control block; run_deck writes the title line, so a first line of
+    deck_text is read as a netlist line (start it with `*`). expect names the figures that must be printed.
+    The deck's own `.end` is optional."""
     if not deck_text.strip():
         raise NgspiceError("empty deck")
     work = Path(workdir)

@@ -6,6 +6,8 @@ Lengths are in um; the database unit is 1 nm and every coordinate lies on the 5 
 """
 from __future__ import annotations
 
+import math
+import numbers
 from dataclasses import dataclass
 
 KIT = "ihp-sg13g2"
@@ -128,6 +130,8 @@ def on_grid(value: float) -> bool:
 
 
 def require_grid(param: str, value: float) -> None:
+    if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
+        raise RuleError(f"{param} = {value!r} is not a finite length in um")
     if not on_grid(value):
         raise RuleError(f"{param} = {value:g} um is off the 5 nm drawing grid (layout rules section 3.1)")
 

@@ -93,5 +93,6 @@ def _snap(v: float) -> float:
 def write_gds(ly: kdb.Layout, top: kdb.Cell, path: str) -> None:
     opt = kdb.SaveLayoutOptions()
     opt.format = "GDS2"
+    opt.gds2_write_timestamps = False   # the same sources give the same bytes
     opt.select_all_cells()
     ly.write(path, opt)

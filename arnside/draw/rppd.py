@@ -37,6 +37,7 @@ def segment_ohm(w: float, l: float, rsh: float = RSH) -> float:
 
 def segment_length(r_total: float, nseg: int, w: float) -> float:
     """Body length of each of nseg equal segments for r_total at typical sheet resistance, on the 5 nm grid."""
+    check_nseg(nseg)
     r_seg = r_total / nseg - RZ / (w * 1e-6)
     if r_seg <= 0:
         raise tech.RuleError(f"r = {r_total:g} Ohm in {nseg} segments of w = {w:g} um leaves no body length "
@@ -45,11 +46,15 @@ def segment_length(r_total: float, nseg: int, w: float) -> float:
     return round(round(l / tech.GRID) * tech.GRID, 6)
 
 
-def check_params(nseg: int, w: float, l: float) -> None:
+def check_nseg(nseg: int) -> None:
     if isinstance(nseg, bool) or not isinstance(nseg, int):
         raise tech.RuleError(f"nseg = {nseg!r} is not a whole number of segments")
     if nseg < 1 or nseg > NSEG_MAX:
         raise tech.RuleError(f"nseg = {nseg} is outside the generator's range 1..{NSEG_MAX}")
+
+
+def check_params(nseg: int, w: float, l: float) -> None:
+    check_nseg(nseg)
     tech.require_grid("w", w)
     tech.require_grid("l", l)
     tech.require_min("w", w, "Rppd.a")
