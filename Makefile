@@ -43,8 +43,12 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc | $(STAMP)
 	$(XSCHEM) -o $(@D) --netlist_filename $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist $@ has no .subckt $*"; exit 1; }
 
+# Both configurations run; the target fails when either ends in SIGNOFF FAIL or ERROR (OPEN exits 0).
 signoff: views
-	signoff run signoff/primitives.toml
+	@status=0; \
+	signoff run signoff/primitives.toml || status=1; \
+	signoff run signoff/spdt.toml || status=1; \
+	exit $$status
 
 pytest: views
 	$(PYTHON) -m pytest -q
