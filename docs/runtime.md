@@ -3,7 +3,7 @@
 Measured wall time of each stage on a clean clone, with an empty HOME, on this project's CI machine
 (8 cores; `nproc`). Run R1: 2026-12-23, commit after issue 2's datasheet, stages run one by one
 (`make setup`, `make gds`, `make netlists`, pytest, `signoff run signoff/primitives.toml`); the signoff stages
-are the `seconds` of build/signoff/primitives/report.json. The whole `.ci/run` (R2, same day) took 44 s.
+are the `seconds` of build/signoff/primitives/report.json. The whole `.ci/run` (R2, same day, with signoff/spdt.toml, whose items all stand open) took 54 s.
 
 | stage | command | time (R1) | notes |
 |---|---|---|---|
@@ -17,6 +17,8 @@ are the `seconds` of build/signoff/primitives/report.json. The whole `.ci/run` (
 | - extraction | Magic, "rc" FETs, "c" rppd | 0.9 s | |
 | - spec | benches unit and res, 4 corners each | 1.3 s | |
 | - faults | 2 listed faults, both not built yet | 1.6 s | |
-| CI | `bash .ci/run` (R2) | 44 s | budget: 60 min on 2 cores (limit 120) |
+| sign-off of the SPDT | `signoff run signoff/spdt.toml` (nothing built: every item open) | 5 s | in R2 |
+| CI | `bash .ci/run` (R2) | 54 s | budget: 60 min on 2 cores (limit 120) |
+| issue 7 study | `make -C studies/review2` (not in CI) | about 3 min | one core; docs/study-review2.md |
 
 Not measured yet: kpex extraction (issue 3), the SPDT's benches.
