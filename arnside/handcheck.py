@@ -1,17 +1,17 @@
-"""Hand checks at one point each: a simulated figure against a second way of getting it.
+"""Hand checks at one point each: a figure that a signoff bench reports against a second way of getting it.
 
     python -m arnside.handcheck [--workdir DIR]      (needs `make views`; run from anywhere)
 
-| check                      | figure                                   | reference                              | tol. |
-|----------------------------|------------------------------------------|----------------------------------------|------|
-| ron_extracted_vs_schematic | Ron*W of sw_unit_12x2, extracted netlist | same deck on the schematic netlist     | 15 % |
-| rppd_vs_sheet              | R of rppd_5k, extracted netlist          | drawn squares x kit sheet R + contacts | 5 %  |
+| check                      | figure (the bench's, as the row judges it)          | reference                              | tol. |
+|----------------------------|-----------------------------------------------------|----------------------------------------|------|
+| ron_extracted_vs_schematic | unit.ron_ohm_um of sw_unit_12x2, extracted netlist  | own deck on the schematic netlist, W from the generator | 15 % |
+| rppd_vs_sheet              | res.r_ohm of rppd_5k, extracted netlist             | drawn squares x kit sheet R + contacts | 5 %  |
 
-Both at tt, 27 C. Ron: DC, Vds = 10 mV, gate at 1.2 V, source and body at 0 V. R: DC, 1 V across A-B.
-The extracted netlists come from `signoff extract signoff/primitives.toml CELL --out DIR --to DIR` run in the
-repository, with both folders under the work folder: its default --out is build/signoff/primitives, which it
-empties first, and that is where `signoff run` keeps its report.
-One line per check; the exit status is 1 when a check is off by more than its tolerance, 2 when one cannot run.
+Both at tt, 27 C. The figure comes from `signoff sim signoff/primitives.toml BENCH --corner tt`, the bench deck
+that the rows use, on the netlist that signoff extracts; so a slip in the bench deck (a wrong width, a swapped
+sign) shows here too. Reference Ron: DC, Vds = 10 mV, gate at 1.2 V, source and body at 0 V, on the xschem
+netlist (pre-layout). One line per check; the exit status is 1 when a check is off by more than its tolerance,
+2 when one cannot run.
 """
 from __future__ import annotations
 
@@ -38,7 +38,6 @@ UNIT_PORTS = ("D", "G", "S", "B")
 VDS = 0.01                                  # V
 VGS = 1.2                                   # V, the tt corner's vdd
 RES_CELL = "rppd_5k"
-RES_PORTS = ("A", "B")
 
 RON_TOL_PCT = 15.0
 RPPD_TOL_PCT = 5.0
@@ -58,21 +57,6 @@ echo "ron_ohm_um = $&ron_ohm_um"
 .endc
 .end
 """
-
-RES_DECK = """\
-* res: {cell} ({netlist_kind}), DC, 1 V across A-B
-.include "{netlist}"
-Xdut a b {cell}
-Va a 0 dc 1
-Vb b 0 dc 0
-.control
-op
-let r_ohm = 1 / abs(i(va))
-echo "r_ohm = $&r_ohm"
-.endc
-.end
-"""
-
 
 class HandCheckError(RuntimeError):
     """A hand check that cannot run: a missing view, a failed extraction, a netlist without the cell."""
@@ -105,12 +89,12 @@ def schematic_netlist(cell: str, root: Path = ROOT) -> Path:
     return _need(root / "build" / "netlist" / f"{cell}.spice", "the schematic netlist")
 
 
-def extract(cell: str, workdir: Path, root: Path = ROOT, timeout_s: float = 600.0) -> Path:
-    """Magic-extracted netlist of cell by `signoff extract`, written to workdir/extracted/CELL.spice."""
-    _need(root / "build" / "gds" / f"{cell}.gds", "the layout")
-    schematic_netlist(cell, root)
-    log, to = Path(workdir) / "extract-log", Path(workdir) / "extracted"
-    cmd = ["signoff", "extract", CONFIG, cell, "--out", str(log), "--to", str(to)]
+def bench_figure(bench: str, figure: str, root: Path = ROOT, corner: str = "tt", timeout_s: float = 600.0) -> float:
+    """A figure of a signoff bench at a corner, on the extracted netlist: `signoff sim CONFIG BENCH --corner C`.
+
+    signoff sim prints `BENCH CORNER: name=value, name=value, ...` first; its runs go to build/signoff/*.sim.*,
+    apart from the sign-off's report."""
+    cmd = ["signoff", "sim", CONFIG, bench, "--corner", corner]
     try:
         p = subprocess.run(cmd, cwd=root, capture_output=True, text=True, timeout=timeout_s,
                            stdin=subprocess.DEVNULL)
@@ -118,10 +102,33 @@ def extract(cell: str, workdir: Path, root: Path = ROOT, timeout_s: float = 600.
         raise HandCheckError("signoff is not on PATH") from e
     except subprocess.TimeoutExpired as e:
         raise HandCheckError(f"`{' '.join(cmd)}` timed out after {timeout_s:g} s") from e
-    out = to / f"{cell}.spice"
-    if p.returncode != 0 or not out.is_file():
+    # exit 1 also means that a row on the bench is unmet (e.g. one still pending); the figure line decides
+    if p.returncode not in (0, 1):
         raise HandCheckError(f"`{' '.join(cmd)}` failed (exit {p.returncode}): {(p.stdout + p.stderr).strip()}")
-    return out
+    return sim_figure(p.stdout, bench, corner, figure)
+
+
+def sim_figure(text: str, bench: str, corner: str, figure: str) -> float:
+    """The value of `figure` on the line `BENCH CORNER: a=1, b=2` of signoff sim's output."""
+    head = f"{bench} {corner}:"
+    lines = [l for l in text.splitlines() if l.startswith(head)]
+    if len(lines) != 1:
+        raise HandCheckError(f"signoff sim printed {len(lines)} lines starting {head!r}, not one")
+    values: dict[str, str] = {}
+    for part in lines[0][len(head):].split(","):
+        name, eq, value = part.strip().partition("=")
+        if not eq or not name:
+            raise HandCheckError(f"signoff sim line {lines[0]!r}: {part.strip()!r} is not name=value")
+        values[name] = value
+    if figure not in values:
+        raise HandCheckError(f"signoff sim line {lines[0]!r} has no figure {figure}")
+    try:
+        v = float(values[figure])
+    except ValueError:
+        raise HandCheckError(f"signoff sim: {figure} = {values[figure]!r} is not a number") from None
+    if not math.isfinite(v):
+        raise HandCheckError(f"signoff sim: {figure} = {values[figure]}")
+    return v
 
 
 def subckt_ports(netlist: Path, cell: str) -> tuple[str, ...]:
@@ -189,11 +196,11 @@ def ron_figure(netlist: Path, workdir: Path, kind: str, corner: str = "tt") -> f
 
 
 def ron_extracted_vs_schematic(workdir: str | Path, root: Path = ROOT) -> tuple[float, float, float]:
-    """Ron*W (Ohm um) of sw_unit_12x2 at tt on the extracted netlist vs the schematic netlist."""
+    """Ron*W (Ohm um) of sw_unit_12x2 at tt: the unit bench on the extracted netlist vs own deck, schematic."""
     work = Path(workdir)
-    extracted = extract(UNIT_CELL, work / "extract", root)
-    fig = ron_figure(extracted, work / "ron_extracted", "extracted")
     ref = ron_figure(schematic_netlist(UNIT_CELL, root), work / "ron_schematic", "schematic")
+    _need(root / "build" / "gds" / f"{UNIT_CELL}.gds", "the layout")
+    fig = bench_figure("unit", "ron_ohm_um", root)
     return fig, ref, error_pct(fig, ref)
 
 
@@ -204,13 +211,10 @@ def rppd_reference(gds: Path, cell: str = RES_CELL) -> float:
 
 
 def rppd_vs_sheet(workdir: str | Path, root: Path = ROOT) -> tuple[float, float, float]:
-    """R (Ohm) of rppd_5k at tt on its extracted netlist vs the drawn squares x sheet resistance."""
-    work = Path(workdir)
-    extracted = extract(RES_CELL, work / "extract", root)
-    _require_ports(extracted, RES_CELL, RES_PORTS)
-    deck = RES_DECK.format(cell=RES_CELL, netlist=extracted.resolve(), netlist_kind="extracted")
-    fig = ngspice.run_deck(deck, work / "res_extracted", corner="tt", expect=("r_ohm",))["r_ohm"]
-    ref = rppd_reference(root / "build" / "gds" / f"{RES_CELL}.gds")
+    """R (Ohm) of rppd_5k at tt: the res bench on its extracted netlist vs the drawn squares x sheet resistance."""
+    gds = _need(root / "build" / "gds" / f"{RES_CELL}.gds", "the layout")
+    ref = rppd_reference(gds)
+    fig = bench_figure("res", "r_ohm", root)
     return fig, ref, error_pct(fig, ref)
 
 

@@ -1,7 +1,6 @@
-* unit: switch unit cell sw_unit_12x2 (W = 12 x 2 um = 24 um): on-resistance and gate capacitance per um
+* unit: switch unit cell sw_unit_12x2 (W = 12 x 2 um = 24 um, the 24 below): on-resistance and gate capacitance per um
 * Ron: DC, Vds = 10 mV, gate at {vdd}, source and body at 0 V.
 * Cg: gate charge over a 0 -> {vdd} ramp of 1 ns (S, D, B at 0 V), Cg = Qg / {vdd}: the charge a gate driver moves.
-.param wtot = 24
 Xdut d g s b sw_unit_12x2
 Vd d 0 dc 10m
 Vg g 0 dc {vdd} pwl(0 0 10p 0 1.01n {vdd} 2n {vdd})

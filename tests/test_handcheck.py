@@ -1,6 +1,6 @@
 """arnside.handcheck: the comparison at its bounds, the CLI's exit status, and the two checks on the real views.
 
-The two real checks (marked slow) call `signoff extract` and ngspice; they need `make views` and run in
+The two real checks (marked slow) call `signoff sim` and ngspice; they need `make views` and run in
 `pytest -q`."""
 from __future__ import annotations
 
@@ -49,9 +49,31 @@ def test_garbled_numbers_raise(fig, ref):
 
 def test_missing_views_are_named(tmp_path):
     with pytest.raises(HandCheckError, match="make views"):
-        handcheck.extract("sw_unit_12x2", tmp_path / "work", root=tmp_path)
-    with pytest.raises(HandCheckError, match="make views"):
         handcheck.schematic_netlist("sw_unit_12x2", root=tmp_path)
+    with pytest.raises(HandCheckError, match="make views"):
+        handcheck.rppd_vs_sheet(tmp_path / "work", root=tmp_path)
+
+
+SIM = "unit tt: ron_ohm_um=710.73, qg=-4.4095e-14, cg_ff_per_um=1.5311\nrow ron_w, met: ...\n"
+
+
+def test_sim_figure_reads_the_bench_line():
+    assert handcheck.sim_figure(SIM, "unit", "tt", "ron_ohm_um") == 710.73
+    assert handcheck.sim_figure(SIM, "unit", "tt", "cg_ff_per_um") == 1.5311
+
+
+@pytest.mark.parametrize("text, figure, match", [
+    (SIM, "rise_ps", "no figure rise_ps"),                                   # missing figure
+    ("", "ron_ohm_um", "printed 0 lines"),                                   # no output
+    (SIM.replace("unit tt", "unit ss_hot"), "ron_ohm_um", "printed 0 lines"),  # another corner
+    (SIM + SIM, "ron_ohm_um", "printed 2 lines"),                            # twice
+    (SIM.replace("710.73", "abc"), "ron_ohm_um", "not a number"),            # garbled value
+    (SIM.replace("710.73", "nan"), "ron_ohm_um", "nan"),
+    (SIM.replace("qg=", "qg "), "ron_ohm_um", "not name=value"),             # garbled pair
+])
+def test_sim_figure_refuses(text, figure, match):
+    with pytest.raises(HandCheckError, match=match):
+        handcheck.sim_figure(text, "unit", "tt", figure)
 
 
 def test_netlist_without_the_cell(tmp_path):
@@ -109,7 +131,6 @@ def test_ron_extracted_vs_schematic(tmp_path):
     assert err == pytest.approx(error_pct(fig, ref))
     assert abs(err) <= handcheck.RON_TOL_PCT, (fig, ref, err)
     assert 100 < ref < 5000 and 100 < fig < 5000       # Ohm um: not a unit slip
-    assert (tmp_path / "extract" / "extracted" / "sw_unit_12x2.spice").is_file()
 
 
 @pytest.mark.slow

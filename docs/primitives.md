@@ -223,13 +223,13 @@ the corners: -10.9 % to +9.1 % of 5 kOhm (from the S1 figures).
 ## Hand checks
 
 Run H1: `build/venv/bin/python -m arnside.handcheck`, 2026-12-23, same GDS as S1; also run by pytest
-(tests/test_handcheck.py). Each compares a figure that signoff simulates with a second calculation, tight enough to
+(tests/test_handcheck.py). Each compares the figure a signoff bench reports (the deck the row judges) with a second calculation, tight enough to
 catch a factor of 2.
 
 | check | figure | reference | error | tolerance |
 |---|---|---|---|---|
-| Ron*W of sw_unit_12x2, tt: Magic-extracted netlist vs the same deck on the schematic netlist (pre-layout) | 710.726 Ohm um | 665.74 Ohm um | +6.76 % | 15 % |
-| R of rppd_5k, tt: extracted netlist vs squares x the kit's sheet resistance plus contact ends, 2 x (70e-6/w + 260 l/(w + 6 nm)) from the drawn PolyRes | 4946.86 Ohm | 5002.13 Ohm | -1.11 % | 5 % |
+| Ron*W of sw_unit_12x2, tt: the unit bench's figure (`signoff sim`, Magic-extracted netlist) vs an own deck on the schematic netlist (pre-layout, W from the generator) | 710.73 Ohm um | 665.74 Ohm um | +6.76 % | 15 % |
+| R of rppd_5k, tt: the res bench's figure (`signoff sim`, extracted netlist) vs squares x the kit's sheet resistance plus contact ends, 2 x (70e-6/w + 260 l/(w + 6 nm)) from the drawn PolyRes | 4946.9 Ohm | 5002.13 Ohm | -1.10 % | 5 % |
 
 - Ron: the extracted cell adds 6.8 % from wiring R (S/D Metal1-Metal2 combs, bars) over the bare device.
 - rppd: the kit's model widens the body twice (w + 6 nm in the subckt, then xw = 6 nm in r3_cmc), so the

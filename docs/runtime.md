@@ -10,7 +10,7 @@ are the `seconds` of build/signoff/primitives/report.json. The whole `.ci/run` (
 | set-up | `make setup` (venv, pip install of klayout, numpy, scikit-rf, pytest) | 28.0 s | once per clean clone |
 | GDS | `make gds` (4 cells) | 0.8 s | klayout.db generators |
 | schematic netlists | `make netlists` (4 cells, xschem batch) | 0.2 s | |
-| tests | `pytest -q` (124 tests, with the two hand checks) | 11.2 s | hand checks run ngspice on Magic-extracted netlists |
+| tests | `pytest -q` (124 tests in R1, 132 after the hand-check mend; with the two hand checks) | 11.2 s | hand checks run ngspice on Magic-extracted netlists |
 | sign-off, whole | `signoff run signoff/primitives.toml` | 8.4 s | |
 | - drc | the kit's KLayout deck, 4 cells | 6.1 s | |
 | - lvs | Magic + netgen, 4 cells | 0.5 s | |
