@@ -1,18 +1,7 @@
-"""Hand checks at one point each: a figure that a signoff bench reports against a second way of getting it.
-
-    python -m arnside.handcheck [--workdir DIR]      (needs `make views`; run from anywhere)
-
-| check                      | figure (the bench's, as the row judges it)          | reference                              | tol. |
-|----------------------------|-----------------------------------------------------|----------------------------------------|------|
-| ron_extracted_vs_schematic | unit.ron_ohm_um of sw_unit_12x2, extracted netlist  | own deck on the schematic netlist, W from the generator | 15 % |
-| rppd_vs_sheet              | res.r_ohm of rppd_5k, extracted netlist             | drawn squares x kit sheet R + contacts | 5 %  |
-
-Both at tt, 27 C. The figure comes from `signoff sim signoff/primitives.toml BENCH --corner tt`, the bench deck
-that the rows use, on the netlist that signoff extracts; so a slip in the bench deck (a wrong width, a swapped
-sign) shows here too. Reference Ron: DC, Vds = 10 mV, gate at 1.2 V, source and body at 0 V, on the xschem
-netlist (pre-layout). One line per check; the exit status is 1 when a check is off by more than its tolerance,
-2 when one cannot run.
-"""
+# ==============================================================================
+# handcheck.py
+# Bench figures checked against a second calculation.
+# ==============================================================================
 from __future__ import annotations
 
 import argparse
@@ -29,19 +18,22 @@ import klayout.db as kdb
 from arnside import ngspice, tech
 from arnside.draw import fet, rppd
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT   = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/primitives.toml"
 
-UNIT_CELL = "sw_unit_12x2"
-UNIT = fet.SwUnit(nf=12, wf=2.0)            # as arnside.build draws sw_unit_12x2
-UNIT_PORTS = ("D", "G", "S", "B")
-VDS = 0.01                                  # V
-VGS = 1.2                                   # V, the tt corner's vdd
-RES_CELL = "rppd_5k"
+# -- Cells, bias and tolerances ------------------------------------------------
 
-RON_TOL_PCT = 15.0
+UNIT_CELL  = "sw_unit_12x2"
+UNIT       = fet.SwUnit(nf=12, wf=2.0)   # as arnside.build draws sw_unit_12x2
+UNIT_PORTS = ("D", "G", "S", "B")
+VDS        = 0.01                        # V
+VGS        = 1.2                         # V, the tt corner's vdd
+RES_CELL   = "rppd_5k"
+
+RON_TOL_PCT  = 15.0
 RPPD_TOL_PCT = 5.0
 
+# reference Ron on the schematic netlist, at tt and 27 C like the bench figures
 RON_DECK = """\
 * ron: {cell} ({netlist_kind}), DC, Vds = {vds:g} V, gate at {vgs:g} V, S and B at 0 V; W = {w:g} um
 .include "{netlist}"
@@ -58,30 +50,33 @@ echo "ron_ohm_um = $&ron_ohm_um"
 .end
 """
 
-class HandCheckError(RuntimeError):
-    """A hand check that cannot run: a missing view, a failed extraction, a netlist without the cell."""
 
+class HandCheckError(RuntimeError):
+    """A hand check that cannot run: a missing or unreadable view, a failed run, a netlist without the cell."""
+
+
+# -- Comparison ----------------------------------------------------------------
 
 def error_pct(figure: float, reference: float) -> float:
     """Signed error of figure against reference, in % of the reference."""
-    for what, v in (("figure", figure), ("reference", reference)):
-        if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
-            raise HandCheckError(f"{what} {v!r} is not a finite number")
+    for what, value in (("figure", figure), ("reference", reference)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise HandCheckError(f"{what} {value!r} is not a finite number")
     if reference == 0:
-        raise HandCheckError("reference is 0: no relative error")
+        raise HandCheckError("reference is 0, so there is no relative error")
     return (figure - reference) / abs(reference) * 100.0
 
 
 def within(figure: float, reference: float, tolerance_pct: float) -> bool:
-    """True when figure is within tolerance_pct of reference (either side)."""
+    """True when figure is within tolerance_pct of reference, either side."""
     return abs(error_pct(figure, reference)) <= tolerance_pct
 
 
-# -- inputs ---------------------------------------------------------------------------------------------------
+# -- Inputs --------------------------------------------------------------------
 
 def _need(path: Path, what: str) -> Path:
     if not path.is_file():
-        raise HandCheckError(f"{what} {path} is missing: run `make views` first")
+        raise HandCheckError(f"{what} {path} is missing, run `make views` first")
     return path
 
 
@@ -89,104 +84,132 @@ def schematic_netlist(cell: str, root: Path = ROOT) -> Path:
     return _need(root / "build" / "netlist" / f"{cell}.spice", "the schematic netlist")
 
 
-def bench_figure(bench: str, figure: str, root: Path = ROOT, corner: str = "tt", timeout_s: float = 600.0) -> float:
-    """A figure of a signoff bench at a corner, on the extracted netlist: `signoff sim CONFIG BENCH --corner C`.
+def bench_figure(bench: str, figure: str, root: Path = ROOT, corner: str = "tt", timeout_s: float = 600.0,
+                 out: str | Path | None = None) -> float:
+    """A figure of a signoff bench on the extracted netlist, from `signoff sim CONFIG BENCH --corner C`."""
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner]
 
-    signoff sim prints `BENCH CORNER: name=value, name=value, ...` first; its runs go to build/signoff/*.sim.*,
-    apart from the sign-off's report."""
-    cmd = ["signoff", "sim", CONFIG, bench, "--corner", corner]
+    # Each check gets its own --out folder, since without one every run shares build/signoff/*.sim.* and
+    # signoff refuses a second run there at the same time.
+    if out is not None:
+        Path(out).mkdir(parents=True, exist_ok=True)
+        command += ["--out", str(Path(out).resolve())]
+
     try:
-        p = subprocess.run(cmd, cwd=root, capture_output=True, text=True, timeout=timeout_s,
-                           stdin=subprocess.DEVNULL)
-    except FileNotFoundError as e:
-        raise HandCheckError("signoff is not on PATH") from e
-    except subprocess.TimeoutExpired as e:
-        raise HandCheckError(f"`{' '.join(cmd)}` timed out after {timeout_s:g} s") from e
-    # exit 1 also means that a row on the bench is unmet (e.g. one still pending); the figure line decides
-    if p.returncode not in (0, 1):
-        raise HandCheckError(f"`{' '.join(cmd)}` failed (exit {p.returncode}): {(p.stdout + p.stderr).strip()}")
-    return sim_figure(p.stdout, bench, corner, figure)
+        result = subprocess.run(command, cwd=root, capture_output=True, text=True, timeout=timeout_s,
+                                stdin=subprocess.DEVNULL)
+    except FileNotFoundError as error:
+        raise HandCheckError("signoff is not on PATH") from error
+    except subprocess.TimeoutExpired as error:
+        raise HandCheckError(f"`{' '.join(command)}` timed out after {timeout_s:g} s") from error
+
+    # Exit 1 also means a row on the bench is unmet (one still pending, say), so the figure line decides.
+    if result.returncode not in (0, 1):
+        raise HandCheckError(f"`{' '.join(command)}` failed (exit {result.returncode}), "
+                             f"{(result.stdout + result.stderr).strip()}")
+    try:
+        return sim_figure(result.stdout, bench, corner, figure)
+    except HandCheckError as error:
+        if result.returncode == 0:
+            raise
+        last = ([line for line in (result.stdout + result.stderr).splitlines() if line.strip()] or ["nothing"])[-1]
+        raise HandCheckError(f"{error}, and `{' '.join(command)}` exited with {result.returncode} after printing "
+                             f"{last.strip()!r}") from None
 
 
 def sim_figure(text: str, bench: str, corner: str, figure: str) -> float:
     """The value of `figure` on the line `BENCH CORNER: a=1, b=2` of signoff sim's output."""
     head = f"{bench} {corner}:"
-    lines = [l for l in text.splitlines() if l.startswith(head)]
+    lines = [line for line in text.splitlines() if line.startswith(head)]
     if len(lines) != 1:
         raise HandCheckError(f"signoff sim printed {len(lines)} lines starting {head!r}, not one")
+
+    # name=value pairs
     values: dict[str, str] = {}
     for part in lines[0][len(head):].split(","):
-        name, eq, value = part.strip().partition("=")
-        if not eq or not name:
+        name, equals, value = part.strip().partition("=")
+        if not equals or not name:
             raise HandCheckError(f"signoff sim line {lines[0]!r}: {part.strip()!r} is not name=value")
         values[name] = value
+
+    # the figure
     if figure not in values:
         raise HandCheckError(f"signoff sim line {lines[0]!r} has no figure {figure}")
     try:
-        v = float(values[figure])
+        number = float(values[figure])
     except ValueError:
-        raise HandCheckError(f"signoff sim: {figure} = {values[figure]!r} is not a number") from None
-    if not math.isfinite(v):
-        raise HandCheckError(f"signoff sim: {figure} = {values[figure]}")
-    return v
+        raise HandCheckError(f"signoff sim gave {figure} = {values[figure]!r}, not a number") from None
+    if not math.isfinite(number):
+        raise HandCheckError(f"signoff sim gave {figure} = {values[figure]}")
+    return number
 
 
 def subckt_ports(netlist: Path, cell: str) -> tuple[str, ...]:
-    """The port list of `.subckt cell ...` in netlist (continuation lines joined)."""
+    """The port list of `.subckt cell ...` in netlist, continuation lines joined."""
     text = re.sub(r"\n\+", " ", Path(netlist).read_text())
     for line in text.splitlines():
-        t = line.split()
-        if len(t) >= 2 and t[0].lower() == ".subckt" and t[1] == cell:
-            return tuple(x for x in t[2:] if "=" not in x)
+        tokens = line.split()
+        if len(tokens) >= 2 and tokens[0].lower() == ".subckt" and tokens[1] == cell:
+            return tuple(token for token in tokens[2:] if "=" not in token)
     raise HandCheckError(f"{netlist} has no .subckt {cell}")
 
 
 def _require_ports(netlist: Path, cell: str, ports: tuple[str, ...]) -> None:
-    got = subckt_ports(netlist, cell)
-    if tuple(p.upper() for p in got) != ports:
-        raise HandCheckError(f"{netlist}: .subckt {cell} has ports {' '.join(got)}, the deck needs {' '.join(ports)}")
+    found = subckt_ports(netlist, cell)
+    if tuple(port.upper() for port in found) != ports:
+        raise HandCheckError(f"{netlist}: .subckt {cell} has ports {' '.join(found)}, "
+                             f"but the deck needs {' '.join(ports)}")
 
 
 def kit_rsh_rppd(section: str = "res_typ") -> float:
     """rsh_rppd (Ohm/sq) of a section of the kit's cornerRES.lib."""
-    lib = ngspice.models_folder() / "cornerRES.lib"
+    library = ngspice.models_folder() / "cornerRES.lib"
     inside = False
-    for line in lib.read_text().splitlines():
-        t = line.split()
-        if len(t) >= 2 and t[0].lower() == ".lib" and t[1] == section:
+    for line in library.read_text().splitlines():
+        tokens = line.split()
+        if len(tokens) >= 2 and tokens[0].lower() == ".lib" and tokens[1] == section:
             inside = True
-        elif t and t[0].lower() == ".endl":
+        elif tokens and tokens[0].lower() == ".endl":
             inside = False
         elif inside:
-            m = re.match(r"\s*\.param\s+rsh_rppd\s*=\s*([0-9.eE+-]+)", line)
-            if m:
-                return float(m.group(1))
-    raise HandCheckError(f"{lib} has no rsh_rppd in section {section}")
+            match = re.match(r"\s*\.param\s+rsh_rppd\s*=\s*([0-9.eE+-]+)", line)
+            if match:
+                return float(match.group(1))
+    raise HandCheckError(f"{library} has no rsh_rppd in section {section}")
 
 
 def drawn_bodies(gds: Path, cell: str) -> list[tuple[float, float]]:
-    """(w, l) in um of each PolyRes body of cell in gds: w across, l along the current (y)."""
-    ly = kdb.Layout()
-    ly.read(str(gds))
-    top = ly.cell(cell)
+    """(w, l) in um of each PolyRes body of cell in gds, w across and l along the current (y)."""
+    if not Path(gds).is_file():
+        raise HandCheckError(f"{gds}: no such file")
+    layout = kdb.Layout()
+    try:
+        layout.read(str(gds))
+    except RuntimeError as error:
+        reason = str(error).split(", in file:")[0].removesuffix(" in Layout.read")
+        raise HandCheckError(f"{gds}: cannot read the GDS, garbled or truncated ({reason})") from None
+
+    # cell and layer
+    top = layout.cell(cell)
     if top is None:
         raise HandCheckError(f"{gds} has no cell {cell}")
-    li = ly.find_layer(*tech.LAYERS["PolyRes"])
-    if li is None:
+    layer = layout.find_layer(*tech.LAYERS["PolyRes"])
+    if layer is None:
         raise HandCheckError(f"{gds} has no PolyRes layer")
-    reg = kdb.Region(top.begin_shapes_rec(li)).merged()
+
+    # merged rectangles
     bodies = []
-    for poly in reg.each():
-        if not poly.is_box():
+    for polygon in kdb.Region(top.begin_shapes_rec(layer)).merged().each():
+        if not polygon.is_box():
             raise HandCheckError(f"{gds}: a PolyRes body of {cell} is not a rectangle")
-        b = poly.bbox()
-        bodies.append((b.width() * ly.dbu, b.height() * ly.dbu))
+        box = polygon.bbox()
+        bodies.append((box.width() * layout.dbu, box.height() * layout.dbu))
     if not bodies:
         raise HandCheckError(f"{gds}: cell {cell} has no PolyRes body")
     return bodies
 
 
-# -- the checks -----------------------------------------------------------------------------------------------
+# -- Checks --------------------------------------------------------------------
 
 def ron_figure(netlist: Path, workdir: Path, kind: str, corner: str = "tt") -> float:
     _require_ports(netlist, UNIT_CELL, UNIT_PORTS)
@@ -196,26 +219,25 @@ def ron_figure(netlist: Path, workdir: Path, kind: str, corner: str = "tt") -> f
 
 
 def ron_extracted_vs_schematic(workdir: str | Path, root: Path = ROOT) -> tuple[float, float, float]:
-    """Ron*W (Ohm um) of sw_unit_12x2 at tt: the unit bench on the extracted netlist vs own deck, schematic."""
-    work = Path(workdir)
-    ref = ron_figure(schematic_netlist(UNIT_CELL, root), work / "ron_schematic", "schematic")
+    """Ron*W (Ohm um) of sw_unit_12x2, the unit bench on the extracted netlist against own deck on the schematic."""
+    reference = ron_figure(schematic_netlist(UNIT_CELL, root), Path(workdir) / "ron_schematic", "schematic")
     _need(root / "build" / "gds" / f"{UNIT_CELL}.gds", "the layout")
-    fig = bench_figure("unit", "ron_ohm_um", root)
-    return fig, ref, error_pct(fig, ref)
+    figure = bench_figure("unit", "ron_ohm_um", root, out=Path(workdir) / "signoff")
+    return figure, reference, error_pct(figure, reference)
 
 
 def rppd_reference(gds: Path, cell: str = RES_CELL) -> float:
-    """Series R (Ohm) of the drawn bodies: squares x the kit's typical rsh_rppd plus each segment's contact ends."""
+    """Series R (Ohm) of the drawn bodies, squares x the kit's typical rsh_rppd plus each segment's contact ends."""
     rsh = kit_rsh_rppd("res_typ")
     return sum(rppd.segment_ohm(w, l, rsh) for w, l in drawn_bodies(gds, cell))
 
 
 def rppd_vs_sheet(workdir: str | Path, root: Path = ROOT) -> tuple[float, float, float]:
-    """R (Ohm) of rppd_5k at tt: the res bench on its extracted netlist vs the drawn squares x sheet resistance."""
+    """R (Ohm) of rppd_5k, the res bench on its extracted netlist against the drawn squares x sheet resistance."""
     gds = _need(root / "build" / "gds" / f"{RES_CELL}.gds", "the layout")
-    ref = rppd_reference(gds)
-    fig = bench_figure("res", "r_ohm", root)
-    return fig, ref, error_pct(fig, ref)
+    reference = rppd_reference(gds)
+    figure = bench_figure("res", "r_ohm", root, out=Path(workdir) / "signoff")
+    return figure, reference, error_pct(figure, reference)
 
 
 @dataclass(frozen=True)
@@ -227,28 +249,47 @@ class Check:
 
 
 CHECKS = [
-    Check("ron_extracted_vs_schematic", ron_extracted_vs_schematic, RON_TOL_PCT, "Ohm um"),
-    Check("rppd_vs_sheet", rppd_vs_sheet, RPPD_TOL_PCT, "Ohm"),
+    #     name                          figure and reference        tolerance     unit
+    Check("ron_extracted_vs_schematic", ron_extracted_vs_schematic, RON_TOL_PCT,  "Ohm um"),
+    Check("rppd_vs_sheet",              rppd_vs_sheet,              RPPD_TOL_PCT, "Ohm"),
 ]
 
 
+# -- Command line --------------------------------------------------------------
+
+def one_line(text: str) -> str:
+    return " | ".join(line.strip() for line in text.splitlines() if line.strip())
+
+
 def main(argv: list[str] | None = None) -> int:
-    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("--workdir", default=str(ROOT / "build" / "handcheck"),
-                    help="run folder (default build/handcheck); one subfolder per check")
-    a = ap.parse_args(argv)
+    parser = argparse.ArgumentParser(
+        prog="python3 -m arnside.handcheck",
+        description="Bench figures at tt and 27 C against a second calculation, one line per check.",
+        epilog="Needs `make views`. Exit status 0 when every check is within its tolerance, "
+               "1 when one is off by more, 2 when one cannot run.")
+    parser.add_argument("--workdir", default=str(ROOT / "build" / "handcheck"),
+                        help="run folder (default build/handcheck), one subfolder per check")
+    args = parser.parse_args(argv)
+
     status = 0
-    for c in CHECKS:
+    for check in CHECKS:
         try:
-            fig, ref, err = c.run(Path(a.workdir) / c.name, ROOT)
-        except (HandCheckError, ngspice.NgspiceError) as e:
-            print(f"{c.name}: cannot run: {e}")
+            figure, reference, error = check.run(Path(args.workdir) / check.name, ROOT)
+        except (HandCheckError, ngspice.NgspiceError) as failure:
+            print(f"{check.name}: cannot run: {one_line(str(failure))}")
             status = 2
             continue
-        ok = abs(err) <= c.tolerance_pct
-        print(f"{c.name}: figure {fig:.6g} {c.unit}, reference {ref:.6g} {c.unit}, error {err:+.2f} % "
-              f"(tolerance {c.tolerance_pct:g} %) {'pass' if ok else 'FAIL'}")
-        if not ok and status == 0:
+        except OSError as failure:
+            # an unwritable work folder, or a view that cannot be read
+            where = f"{failure.filename} " if failure.filename else ""
+            print(f"{check.name}: cannot run: {where}({failure.strerror or failure})")
+            status = 2
+            continue
+
+        passed = abs(error) <= check.tolerance_pct
+        print(f"{check.name}: figure {figure:.6g} {check.unit}, reference {reference:.6g} {check.unit}, "
+              f"error {error:+.2f} % (tolerance {check.tolerance_pct:g} %) {'pass' if passed else 'FAIL'}")
+        if not passed and status == 0:
             status = 1
     return status
 

@@ -1,20 +1,12 @@
-"""Pictures of layouts for the datasheets: python -m arnside.picture OUTDIR A.gds [B.gds ...]
-
-Writes OUTDIR/<top cell>.png for each GDS file, drawn by klayout.lay.LayoutView (the pip `klayout` module, no GUI):
-- the kit's layer properties, $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp, so layers have the kit's
-  colours and patterns (on the black background they are made for); layers the file does not name get defaults;
-- every hierarchy level shown; port labels drawn;
-- a ruler under the cell giving its drawn width in um;
-- 800 px wide, unless the cell is so tall that the picture would exceed 1200 px; it is then 1200 px high.
-
-Every input is checked before any picture is drawn. A missing file, a file that is not GDSII or cannot be read to its
-end, or a GDS without exactly one top cell stops the run with a message naming the file, exit status 1, and no
-picture written. `make pictures` runs this on build/gds/*.gds into docs/img.
-"""
+# ==============================================================================
+# picture.py
+# PNG pictures of layouts for the datasheets.
+# ==============================================================================
 from __future__ import annotations
 
 import argparse
 import os
+import re
 import struct
 import sys
 import zlib
@@ -24,16 +16,29 @@ from pathlib import Path
 import klayout.db as kdb
 import klayout.lay as klay
 
-LYP = Path("ihp-sg13g2") / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
-WIDTH = 800          # px
-MAX_HEIGHT = 1200    # px
-MARGIN = 0.06        # of the larger side of the cell, around the cell (room for the ruler)
-GDS_HEADER = b"\x00\x06\x00\x02"   # record length 6, record type HEADER (0x00), data type 2-byte integer (0x02)
+from arnside import tech
+
+# -- Settings ------------------------------------------------------------------
+
+LYP           = Path("ihp-sg13g2") / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
+WIDTH         = 800                    # px
+MAX_HEIGHT    = 1200                   # px, reached by cells much taller than wide
+MARGIN        = 0.06                   # of the cell's larger side, room for the ruler
+GDS_HEADER    = b"\x00\x06\x00\x02"    # HEADER record, 6 bytes, 2-byte integer data
 PNG_SIGNATURE = b"\x89PNG\r\n\x1a\n"
+
+VIEW_CONFIG = (
+    ("background-color",    "#000000"),
+    ("grid-visible",        "false"),
+    ("text-visible",        "true"),
+    ("text-font",           "2"),
+    ("text-color",          "#ffffff"),
+    ("bitmap-oversampling", "2"),
+)
 
 
 class PictureError(Exception):
-    """An input that cannot be drawn; the message names the file."""
+    """An input or output that cannot be drawn, named in the message."""
 
 
 @dataclass(frozen=True)
@@ -43,11 +48,19 @@ class Source:
     bbox: kdb.DBox   # um
 
 
+def klayout_reason(error: RuntimeError) -> str:
+    """A klayout error message without its file and method tail."""
+    reason = str(error).split(", in file:")[0]
+    return re.sub(r" in \w+\.\w+$", "", reason)
+
+
+# -- Checks --------------------------------------------------------------------
+
 def layer_properties() -> Path:
     root = os.environ.get("PDK_ROOT")
     if not root:
-        raise PictureError("PDK_ROOT is not set: the kit's layer properties ($PDK_ROOT/" + LYP.as_posix()
-                           + ") give the layers their colours")
+        raise PictureError(f"PDK_ROOT is not set, so the kit's layer properties ($PDK_ROOT/{LYP.as_posix()}), "
+                           f"which give the layers their colours, cannot be found")
     lyp = Path(root) / LYP
     if not lyp.is_file():
         raise PictureError(f"no layer properties file at $PDK_ROOT/{LYP.as_posix()} (PDK_ROOT={root})")
@@ -55,92 +68,152 @@ def layer_properties() -> Path:
 
 
 def inspect(path: str | os.PathLike) -> Source:
-    """Read one GDS file and return its only top cell, or raise PictureError naming the file."""
-    p = Path(path)
-    if not p.exists():
-        raise PictureError(f"{p}: no such file")
-    if not p.is_file():
-        raise PictureError(f"{p}: not a regular file")
-    with open(p, "rb") as f:
-        head = f.read(len(GDS_HEADER))
+    """The only top cell of one GDS file; raises PictureError naming the file."""
+    file = Path(path)
+
+    # file and header
+    if not file.exists():
+        raise PictureError(f"{file}: no such file")
+    if not file.is_file():
+        raise PictureError(f"{file}: not a regular file")
+    with open(file, "rb") as stream:
+        head = stream.read(len(GDS_HEADER))
     if len(head) < len(GDS_HEADER):
-        raise PictureError(f"{p}: not a GDSII file (only {len(head)} bytes)")
+        raise PictureError(f"{file}: not a GDSII file (only {len(head)} bytes)")
     if head != GDS_HEADER:
-        raise PictureError(f"{p}: not a GDSII file (it does not begin with a GDSII HEADER record; "
+        raise PictureError(f"{file}: not a GDSII file (it does not begin with a GDSII HEADER record, "
                            f"first bytes {head.hex(' ')})")
-    ly = kdb.Layout()
+
+    # whole library
+    layout = kdb.Layout()
     try:
-        ly.read(str(p))
-    except RuntimeError as e:
-        msg = str(e).split(", in file:")[0].removesuffix(" in Layout.read")
-        raise PictureError(f"{p}: garbled or truncated GDSII ({msg})") from None
-    tops = ly.top_cells()
+        layout.read(str(file))
+    except RuntimeError as error:
+        raise PictureError(f"{file}: garbled or truncated GDSII ({klayout_reason(error)})") from None
+
+    # one top cell
+    tops = layout.top_cells()
     if not tops:
-        raise PictureError(f"{p}: no top cell (the library holds no cell)")
+        raise PictureError(f"{file}: no top cell (the library holds no cell)")
     if len(tops) > 1:
-        names = ", ".join(sorted(c.name for c in tops))
-        raise PictureError(f"{p}: {len(tops)} top cells ({names}); a picture needs exactly one")
+        names = ", ".join(sorted(cell.name for cell in tops))
+        raise PictureError(f"{file}: {len(tops)} top cells ({names}), but a picture needs exactly one")
     top = tops[0]
+
+    # The picture is named after the top cell, so a name such as '../../x' would put it outside the folder.
+    try:
+        tech.require_name("top cell", top.name)
+    except tech.RuleError as error:
+        raise PictureError(f"{file}: {error}") from None
+
+    # area to draw
     bbox = top.dbbox()
     if bbox.empty() or bbox.width() <= 0 or bbox.height() <= 0:
-        raise PictureError(f"{p}: top cell {top.name} has no area to draw")
-    return Source(p, top.name, bbox)
+        raise PictureError(f"{file}: top cell {top.name} has no area to draw")
+    return Source(file, top.name, bbox)
 
+
+def check_folder(folder: Path) -> None:
+    """Raise PictureError when pictures cannot be written into folder, made later if missing."""
+    existing = next((path for path in (folder, *folder.parents) if path.exists() or path.is_symlink()), None)
+    if existing is None:
+        return   # make_folder reports it
+
+    # folder itself
+    if existing == folder:
+        if not folder.is_dir():
+            raise PictureError(f"output folder {folder} {not_folder(folder)}")
+        if not os.access(folder, os.W_OK | os.X_OK):
+            raise PictureError(f"output folder {folder} is not writable (no write permission)")
+        return
+
+    # nearest existing parent
+    if not existing.is_dir():
+        raise PictureError(f"output folder {folder} cannot be made because {existing} {not_folder(existing)}")
+    if not os.access(existing, os.W_OK | os.X_OK):
+        raise PictureError(f"output folder {folder} cannot be made because {existing} is not writable "
+                           f"(no write permission)")
+
+
+def not_folder(path: Path) -> str:
+    return "is a file, not a folder" if path.is_file() else "is not a folder"
+
+
+def make_folder(folder: Path) -> None:
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+    except OSError as error:
+        raise PictureError(f"output folder {folder} cannot be made ({error.strerror})") from None
+
+
+# -- Drawing -------------------------------------------------------------------
 
 def size_px(bbox: kdb.DBox) -> tuple[int, int]:
     """Picture size for a cell of this box with the margin around it: WIDTH wide, or MAX_HEIGHT high if taller."""
-    m = MARGIN * max(bbox.width(), bbox.height())
-    w_um, h_um = bbox.width() + 2 * m, bbox.height() + 3 * m   # one more margin below, for the ruler
-    w, h = WIDTH, round(WIDTH * h_um / w_um)
-    if h > MAX_HEIGHT:
-        w, h = round(MAX_HEIGHT * w_um / h_um), MAX_HEIGHT
-    return max(w, 1), max(h, 1)
+    margin = MARGIN * max(bbox.width(), bbox.height())
+    width_um, height_um = bbox.width() + 2 * margin, bbox.height() + 3 * margin   # one more margin for the ruler
+    width, height = WIDTH, round(WIDTH * height_um / width_um)
+    if height > MAX_HEIGHT:
+        width, height = round(MAX_HEIGHT * width_um / height_um), MAX_HEIGHT
+    return max(width, 1), max(height, 1)
 
 
-def draw(src: Source, out: Path, lyp: Path) -> Path:
-    """Draw one cell to out (a PNG file)."""
+def draw(source: Source, folder: Path, lyp: Path) -> Path:
+    """Draw one cell to folder/<cell>.png."""
+    out = folder / f"{source.cell}.png"
+    if out.resolve().parent != folder.resolve():
+        raise PictureError(f"{source.path}: the picture of top cell {source.cell!r} would be written to {out}, "
+                           f"outside the output folder {folder}")
+
+    # view
     view = klay.LayoutView()
-    for key, value in (("background-color", "#000000"), ("grid-visible", "false"), ("text-visible", "true"),
-                       ("text-font", "2"), ("text-color", "#ffffff"), ("bitmap-oversampling", "2")):
+    for key, value in VIEW_CONFIG:
         view.set_config(key, value)
-    view.load_layout(str(src.path), False)
+    view.load_layout(str(source.path), False)
     view.load_layer_props(str(lyp), -1, True)
     view.max_hier()
 
-    b = src.bbox
-    m = MARGIN * max(b.width(), b.height())
-    # labels in a size taken from the cell (text-font 2, a stroke font, scales with the layout)
-    view.set_config("default-text-size", f"{max(b.width(), b.height()) / 40:.4f}")
-    y_ruler = b.bottom - 1.2 * m
+    # labels and ruler
+    box = source.bbox
+    margin = MARGIN * max(box.width(), box.height())
+    # text-font 2 is a stroke font, so the label size is given in um of the layout
+    view.set_config("default-text-size", f"{max(box.width(), box.height()) / 40:.4f}")
+    ruler_y = box.bottom - 1.2 * margin
     ruler = klay.Annotation()
-    ruler.p1 = kdb.DPoint(b.left, y_ruler)
-    ruler.p2 = kdb.DPoint(b.right, y_ruler)
+    ruler.p1 = kdb.DPoint(box.left, ruler_y)
+    ruler.p2 = kdb.DPoint(box.right, ruler_y)
     ruler.style = klay.Annotation.StyleArrowBoth
     ruler.outline = klay.Annotation.OutlineDiag
     ruler.fmt = "$(sprintf('%.2f um', abs(X)))"
     view.insert_annotation(ruler)
 
-    w, h = size_px(b)
-    # the shown area: the cell plus margins, widened to the picture's aspect ratio
-    area = kdb.DBox(b.left - m, b.bottom - 2 * m, b.right + m, b.top + m)
-    if area.width() / area.height() < w / h:
-        area = area.enlarged(kdb.DVector((area.height() * w / h - area.width()) / 2, 0))
+    # shown area, at the picture's aspect ratio
+    width, height = size_px(box)
+    area = kdb.DBox(box.left - margin, box.bottom - 2 * margin, box.right + margin, box.top + margin)
+    if area.width() / area.height() < width / height:
+        area = area.enlarged(kdb.DVector((area.height() * width / height - area.width()) / 2, 0))
     else:
-        area = area.enlarged(kdb.DVector(0, (area.width() * h / w - area.height()) / 2))
-    out.parent.mkdir(parents=True, exist_ok=True)
-    tmp = out.with_name(out.name + ".part")
-    gds = src.path if not src.path.is_absolute() else Path(src.path.name)   # no machine paths in a committed file
+        area = area.enlarged(kdb.DVector(0, (area.width() * height / width - area.height()) / 2))
+
+    # PNG, written whole or not at all
+    part = out.with_name(out.name + ".part")
+    gds = source.path if not source.path.is_absolute() else Path(source.path.name)   # no machine paths
     try:
-        view.save_image_with_options(str(tmp), w, h, 0, 2, 0, area, False)
-        label_png(tmp, {
-            "Title": f"{src.cell}: layout, every hierarchy level",
+        view.save_image_with_options(str(part), width, height, 0, 2, 0, area, False)
+        label_png(part, {
+            "Title": f"{source.cell}: layout, every hierarchy level",
             "Software": f"arnside.picture, klayout {getattr(kdb, '__version__', '(version unknown)')}",
-            "Comment": f"Generated by `python3 -m arnside.picture` from {gds.as_posix()} (top cell {src.cell}), "
+            "Comment": f"Generated by `python3 -m arnside.picture` from {gds.as_posix()} (top cell {source.cell}), "
                        f"layer colours from $PDK_ROOT/{LYP.as_posix()}. Do not edit; rebuild with `make pictures`.",
         })
-        os.replace(tmp, out)
+        os.replace(part, out)
+    except OSError as error:
+        raise PictureError(f"{out}: cannot write the picture ({error.strerror})") from None
+    except RuntimeError as error:
+        raise PictureError(f"{out}: cannot write the picture ({klayout_reason(error)})") from None
     finally:
-        tmp.unlink(missing_ok=True)
+        if part.is_file():
+            part.unlink()
     return out
 
 
@@ -157,43 +230,64 @@ def label_png(path: Path, text: dict[str, str]) -> None:
     path.write_bytes(data[:ihdr_end] + chunks + data[ihdr_end:])
 
 
+# -- Command line --------------------------------------------------------------
+
 def pictures(outdir: str | os.PathLike, gds: list[str]) -> list[Path]:
-    """Check every input, then draw each; raises PictureError listing every bad input."""
+    """Check every input and the output folder, then draw each; PictureError lists every fault."""
     if not gds:
         raise PictureError("no GDS file given")
     errors: list[str] = []
     sources: list[Source] = []
-    for g in gds:
+
+    # inputs
+    for name in gds:
         try:
-            sources.append(inspect(g))
-        except PictureError as e:
-            errors.append(str(e))
+            sources.append(inspect(name))
+        except PictureError as error:
+            errors.append(str(error))
+
+    # one picture per cell name
     seen: dict[str, Path] = {}
-    for s in sources:
-        if s.cell in seen:
-            errors.append(f"{s.path}: top cell {s.cell} is also the top cell of {seen[s.cell]}; "
-                          f"both would be drawn to {s.cell}.png")
-        seen.setdefault(s.cell, s.path)
+    for source in sources:
+        if source.cell in seen:
+            errors.append(f"{source.path}: top cell {source.cell} is also the top cell of {seen[source.cell]}, "
+                          f"so both would be drawn to {source.cell}.png")
+        seen.setdefault(source.cell, source.path)
+
+    # output folder
+    folder = Path(outdir)
+    try:
+        check_folder(folder)
+    except PictureError as error:
+        errors.append(str(error))
     if errors:
         raise PictureError("\n".join(errors))
+
+    # pictures
     lyp = layer_properties()
-    return [draw(s, Path(outdir) / f"{s.cell}.png", lyp) for s in sources]
+    make_folder(folder)
+    return [draw(source, folder, lyp) for source in sources]
 
 
 def main(argv: list[str] | None = None) -> int:
-    ap = argparse.ArgumentParser(prog="python3 -m arnside.picture",
-                                 description="PNG picture of the top cell of each GDS file, in the kit's colours.")
-    ap.add_argument("outdir", help="folder for the pictures (made if missing)")
-    ap.add_argument("gds", nargs="+", help="GDS files, each with exactly one top cell")
-    a = ap.parse_args(argv)
+    parser = argparse.ArgumentParser(
+        prog="python3 -m arnside.picture",
+        description="PNG picture of the top cell of each GDS file, in the kit's colours.",
+        epilog="Exit status 0 when every picture is written, 1 when an input or the output folder is refused "
+               "or a picture cannot be written.")
+    parser.add_argument("outdir", help="folder for the pictures, made if missing (make pictures uses doc/img)")
+    parser.add_argument("gds", nargs="+", help="GDS files, each with exactly one top cell")
+    args = parser.parse_args(argv)
+
     try:
-        done = pictures(a.outdir, a.gds)
-    except PictureError as e:
-        for line in str(e).splitlines():
+        done = pictures(args.outdir, args.gds)
+    except PictureError as error:
+        for line in str(error).splitlines():
             print(f"arnside.picture: {line}", file=sys.stderr)
         return 1
-    for p in done:
-        print(f"arnside.picture: wrote {p} ({p.stat().st_size // 1024} kB)")
+
+    for path in done:
+        print(f"arnside.picture: wrote {path} ({path.stat().st_size // 1024} kB)")
     return 0
 
 

@@ -1,124 +1,156 @@
-"""Layers and rule values of IHP SG13G2 that the generators use.
-
-Every value is cited from the kit's layout rules document, "SG13G2 Layout Rules" Rev. 0.4
-($PDK_ROOT/ihp-sg13g2/libs.doc/doc/SG13G2_os_layout_rules.pdf), by section and rule name.
-Lengths are in um; the database unit is 1 nm and every coordinate lies on the 5 nm grid (section 3.1).
-"""
+# ==============================================================================
+# tech.py
+# Layers and rule values of IHP SG13G2.
+# ==============================================================================
 from __future__ import annotations
 
 import math
 import numbers
+import re
 from dataclasses import dataclass
 
-KIT = "ihp-sg13g2"
-DBU = 0.001          # um per database unit
-GRID = 0.005         # um, section 3.1 (drawing grid)
+# Values are cited by section and rule name from the kit's "SG13G2 Layout Rules" Rev. 0.4,
+# $PDK_ROOT/ihp-sg13g2/libs.doc/doc/SG13G2_os_layout_rules.pdf. Lengths are in um.
 
-# GDS layer/datatype, section 2 (layer table).
+KIT  = "ihp-sg13g2"
+DBU  = 0.001          # um per database unit
+GRID = 0.005          # um, drawing grid (section 3.1)
+
+
+# -- Layers --------------------------------------------------------------------
+
+# GDS layer and datatype (section 2)
 LAYERS: dict[str, tuple[int, int]] = {
-    "Activ": (1, 0),
-    "Activ.pin": (1, 2),
-    "GatPoly": (5, 0),
-    "GatPoly.pin": (5, 2),
-    "Cont": (6, 0),
-    "nSD": (7, 0),
-    "Metal1": (8, 0),
-    "Metal1.pin": (8, 2),
-    "Metal1.text": (8, 25),
-    "Metal2": (10, 0),
-    "Metal2.pin": (10, 2),
-    "Metal2.text": (10, 25),
-    "pSD": (14, 0),
-    "Via1": (19, 0),
-    "SalBlock": (28, 0),
-    "Via2": (29, 0),
-    "Metal3": (30, 0),
-    "Metal3.pin": (30, 2),
-    "Metal3.text": (30, 25),
-    "NWell": (31, 0),
-    "nBuLay": (32, 0),
-    "Substrate": (40, 0),
+    "Activ":          (1, 0),
+    "Activ.pin":      (1, 2),
+    "GatPoly":        (5, 0),
+    "GatPoly.pin":    (5, 2),
+    "Cont":           (6, 0),
+    "nSD":            (7, 0),
+    "Metal1":         (8, 0),
+    "Metal1.pin":     (8, 2),
+    "Metal1.text":    (8, 25),
+    "Metal2":         (10, 0),
+    "Metal2.pin":     (10, 2),
+    "Metal2.text":    (10, 25),
+    "pSD":            (14, 0),
+    "Via1":           (19, 0),
+    "SalBlock":       (28, 0),
+    "Via2":           (29, 0),
+    "Metal3":         (30, 0),
+    "Metal3.pin":     (30, 2),
+    "Metal3.text":    (30, 25),
+    "NWell":          (31, 0),
+    "nBuLay":         (32, 0),
+    "Substrate":      (40, 0),
     "Substrate.text": (40, 25),
-    "PWell.block": (46, 21),
-    "HeatTrans": (51, 0),
-    "HeatRes": (52, 0),
-    "TEXT": (63, 0),
-    "EXTBlock": (111, 0),
-    "PolyRes": (128, 0),
-    "prBoundary": (189, 0),
+    "PWell.block":    (46, 21),
+    "HeatTrans":      (51, 0),
+    "HeatRes":        (52, 0),
+    "TEXT":           (63, 0),
+    "EXTBlock":       (111, 0),
+    "PolyRes":        (128, 0),
+    "prBoundary":     (189, 0),
 }
 
 
+# -- Rules ---------------------------------------------------------------------
+
 @dataclass(frozen=True)
 class Rule:
-    name: str      # the kit's rule name, e.g. "Gat.c"
-    value: float   # um (um2 for areas)
-    section: str   # section of the layout rules document
-    text: str      # the rule's description
+    name: str          # the kit's rule name, e.g. "Gat.c"
+    value: float
+    section: str       # section of the layout rules document
+    text: str          # the rule's description
+    unit: str = "um"   # um2 for areas
 
     def __str__(self) -> str:
-        return f"{self.name} ({self.text}, {self.value:g} um, layout rules section {self.section})"
+        return f"{self.name} ({self.text}, {self.value:g} {self.unit}, layout rules section {self.section})"
 
 
-def _r(name: str, value: float, section: str, text: str) -> Rule:
-    return Rule(name, value, section, text)
+def _r(name: str, value: float, section: str, text: str, unit: str = "um") -> Rule:
+    return Rule(name, value, section, text, unit)
 
 
 RULES: dict[str, Rule] = {r.name: r for r in [
-    # 5.5 Activ
-    _r("Act.a", 0.15, "5.5", "min. Activ width"),
-    _r("Act.b", 0.21, "5.5", "min. Activ space"),
-    _r("Act.c", 0.23, "5.5", "min. Activ drain/source extension"),
-    # 5.8 GatPoly
-    _r("Gat.a1", 0.13, "5.8", "min. GatPoly width for channel length of 1.2 V NFET"),
-    _r("Gat.b", 0.18, "5.8", "min. GatPoly space"),
-    _r("Gat.c", 0.18, "5.8", "min. GatPoly extension over Activ (end cap)"),
-    _r("Gat.d", 0.07, "5.8", "min. GatPoly space to Activ"),
-    # 5.10 pSD
-    _r("pSD.a", 0.31, "5.10", "min. pSD width"),
+    # Activ (5.5)
+    _r("Act.a",  0.15, "5.5",  "min. Activ width"),
+    _r("Act.b",  0.21, "5.5",  "min. Activ space"),
+    _r("Act.c",  0.23, "5.5",  "min. Activ drain/source extension"),
+
+    # GatPoly (5.8)
+    _r("Gat.a1", 0.13, "5.8",  "min. GatPoly width for channel length of 1.2 V NFET"),
+    _r("Gat.b",  0.18, "5.8",  "min. GatPoly space"),
+    _r("Gat.c",  0.18, "5.8",  "min. GatPoly extension over Activ (end cap)"),
+    _r("Gat.d",  0.07, "5.8",  "min. GatPoly space to Activ"),
+
+    # pSD (5.10)
+    _r("pSD.a",  0.31, "5.10", "min. pSD width"),
     _r("pSD.c1", 0.03, "5.10", "min. pSD enclosure of P+Activ in PWell"),
-    _r("pSD.d", 0.18, "5.10", "min. pSD space to unrelated N+Activ in PWell"),
-    _r("pSD.j", 0.30, "5.10", "min. pSD space to NFET gate not inside ThickGateOx"),
-    _r("pSD.n", 0.18, "5.10", "min. pSD enclosure of p-type poly resistors"),
-    # 5.13 SalBlock
-    _r("Sal.a", 0.42, "5.13", "min. SalBlock width"),
-    _r("Sal.c", 0.20, "5.13", "min. SalBlock extension over Activ or GatPoly"),
-    # 5.14 Cont
-    _r("Cnt.a", 0.16, "5.14", "min. and max. Cont width"),
-    _r("Cnt.b", 0.18, "5.14", "min. Cont space"),
+    _r("pSD.d",  0.18, "5.10", "min. pSD space to unrelated N+Activ in PWell"),
+    _r("pSD.j",  0.30, "5.10", "min. pSD space to NFET gate not inside ThickGateOx"),
+    _r("pSD.n",  0.18, "5.10", "min. pSD enclosure of p-type poly resistors"),
+
+    # SalBlock (5.13)
+    _r("Sal.a",  0.42, "5.13", "min. SalBlock width"),
+    _r("Sal.c",  0.20, "5.13", "min. SalBlock extension over Activ or GatPoly"),
+
+    # Cont (5.14)
+    _r("Cnt.a",  0.16, "5.14", "min. and max. Cont width"),
+    _r("Cnt.b",  0.18, "5.14", "min. Cont space"),
     _r("Cnt.b1", 0.20, "5.14", "min. Cont space in an array of more than 4 rows and 4 columns"),
-    _r("Cnt.c", 0.07, "5.14", "min. Activ enclosure of Cont"),
-    _r("Cnt.d", 0.07, "5.14", "min. GatPoly enclosure of Cont"),
-    _r("Cnt.e", 0.14, "5.14", "min. Cont on GatPoly space to Activ"),
-    _r("Cnt.f", 0.11, "5.14", "min. Cont on Activ space to GatPoly"),
+    _r("Cnt.c",  0.07, "5.14", "min. Activ enclosure of Cont"),
+    _r("Cnt.d",  0.07, "5.14", "min. GatPoly enclosure of Cont"),
+    _r("Cnt.e",  0.14, "5.14", "min. Cont on GatPoly space to Activ"),
+    _r("Cnt.f",  0.11, "5.14", "min. Cont on Activ space to GatPoly"),
     _r("Cnt.g2", 0.09, "5.14", "min. pSD overlap of Cont on pSD-Activ"),
-    # 5.16 Metal1
-    _r("M1.a", 0.16, "5.16", "min. Metal1 width"),
-    _r("M1.b", 0.18, "5.16", "min. Metal1 space"),
-    _r("M1.c1", 0.05, "5.16", "min. Metal1 endcap enclosure of Cont"),
-    _r("M1.d", 0.09, "5.16", "min. Metal1 area (um2)"),
-    _r("M1.e", 0.22, "5.16", "min. Metal1 space where one line is wider than 0.3 um over a run of 1 um"),
-    # 5.17 Metal(n=2-5)
-    _r("Mn.a", 0.20, "5.17", "min. Metal(n) width"),
-    _r("Mn.b", 0.21, "5.17", "min. Metal(n) space"),
-    _r("Mn.c1", 0.05, "5.17", "min. Metal(n) endcap enclosure of Via(n-1)"),
-    _r("Mn.e", 0.24, "5.17", "min. Metal(n) space where one line is wider than 0.39 um over a run of 1 um"),
-    # 5.19 Via1
-    _r("V1.a", 0.19, "5.19", "min. and max. Via1 width"),
-    _r("V1.b", 0.22, "5.19", "min. Via1 space"),
-    _r("V1.c", 0.01, "5.19", "min. Metal1 enclosure of Via1"),
-    _r("V1.c1", 0.05, "5.19", "min. Metal1 endcap enclosure of Via1"),
-    # 6.3 Rppd
-    _r("Rppd.a", 0.50, "6.3", "min. Rppd GatPoly width"),
-    _r("Rppd.b", 0.18, "6.3", "min. pSD enclosure of Rppd GatPoly"),
-    _r("Rppd.c", 0.20, "6.3", "min. and max. SalBlock space to Cont"),
-    _r("Rppd.d", 0.18, "6.3", "min. EXTBlock enclosure of Rppd GatPoly"),
-    _r("Rppd.e", 0.50, "6.3", "min. SalBlock length"),
+
+    # Metal1 (5.16)
+    _r("M1.a",   0.16, "5.16", "min. Metal1 width"),
+    _r("M1.b",   0.18, "5.16", "min. Metal1 space"),
+    _r("M1.c1",  0.05, "5.16", "min. Metal1 endcap enclosure of Cont"),
+    _r("M1.d",   0.09, "5.16", "min. Metal1 area", "um2"),
+    _r("M1.e",   0.22, "5.16", "min. Metal1 space where one line is wider than 0.3 um over a run of 1 um"),
+
+    # Metal(n), n = 2 to 5 (5.17)
+    _r("Mn.a",   0.20, "5.17", "min. Metal(n) width"),
+    _r("Mn.b",   0.21, "5.17", "min. Metal(n) space"),
+    _r("Mn.c1",  0.05, "5.17", "min. Metal(n) endcap enclosure of Via(n-1)"),
+    _r("Mn.e",   0.24, "5.17", "min. Metal(n) space where one line is wider than 0.39 um over a run of 1 um"),
+
+    # Via1 (5.19)
+    _r("V1.a",   0.19, "5.19", "min. and max. Via1 width"),
+    _r("V1.b",   0.22, "5.19", "min. Via1 space"),
+    _r("V1.c",   0.01, "5.19", "min. Metal1 enclosure of Via1"),
+    _r("V1.c1",  0.05, "5.19", "min. Metal1 endcap enclosure of Via1"),
+
+    # Rppd (6.3)
+    _r("Rppd.a", 0.50, "6.3",  "min. Rppd GatPoly width"),
+    _r("Rppd.b", 0.18, "6.3",  "min. pSD enclosure of Rppd GatPoly"),
+    _r("Rppd.c", 0.20, "6.3",  "min. and max. SalBlock space to Cont"),
+    _r("Rppd.d", 0.18, "6.3",  "min. EXTBlock enclosure of Rppd GatPoly"),
+    _r("Rppd.e", 0.50, "6.3",  "min. SalBlock length"),
 ]}
 
 
+# -- Checks --------------------------------------------------------------------
+
 class RuleError(ValueError):
-    """A generator parameter outside the kit's rules (or outside a generator's own stated range)."""
+    """A parameter or name outside the kit's rules or a generator's own range."""
+
+
+NAME_MAX    = 64
+_IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+
+
+def require_name(what: str, name: object) -> str:
+    """A cell name: an ASCII identifier of at most NAME_MAX characters."""
+    if not isinstance(name, str) or not _IDENTIFIER.fullmatch(name):
+        raise RuleError(f"{what} {name!r} is not an identifier (ASCII letters, digits and underscores, "
+                        f"not starting with a digit)")
+    if len(name) > NAME_MAX:
+        raise RuleError(f"{what} {name[:16]!r}... has {len(name)} characters, more than {NAME_MAX}")
+    return name
 
 
 def rule(name: str) -> float:
@@ -143,7 +175,7 @@ def require_min(param: str, value: float, rule_name: str) -> None:
 
 
 def dbu(value_um: float) -> int:
-    """um to database units, refusing values off the 1 nm database grid."""
+    """um to database units, refusing values off the 1 nm grid."""
     v = round(value_um / DBU)
     if abs(v * DBU - value_um) > 1e-9:
         raise RuleError(f"{value_um!r} um is not on the 1 nm database grid")

@@ -1,14 +1,21 @@
-"""arnside.draw.rppd: refusals just past each limit, the hand numbers of the 5 kOhm string, what is drawn."""
+# ==============================================================================
+# test_rppd.py
+# Tests of the rppd string generator's checks and drawing.
+# ==============================================================================
 from __future__ import annotations
 
 import math
 
 import klayout.db as kdb
+import numpy
 import pytest
 
 from arnside import tech
 from arnside.draw import rppd
+from arnside.draw.common import write_gds
 
+
+# -- Helpers -------------------------------------------------------------------
 
 def bodies(cell: kdb.Cell) -> list[kdb.Box]:
     ly = cell.layout()
@@ -32,25 +39,36 @@ def pin_boxes(cell: kdb.Cell) -> dict[str, kdb.Box]:
     return out
 
 
-# -- refusals -------------------------------------------------------------------------------------------------
+def gds_bytes(ly: kdb.Layout, top: kdb.Cell, path) -> bytes:
+    write_gds(ly, top, path)
+    return path.read_bytes()
+
+
+# -- Refusals and limits -------------------------------------------------------
 
 @pytest.mark.parametrize("kw, words", [
-    (dict(r=5000.0, w=0.495), ["w = 0.495", "Rppd.a"]),
-    (dict(r=5000.0, w=0.502), ["w = 0.502", "5 nm drawing grid"]),
-    (dict(r=5000.0, w=10.005), ["w = 10.005", "at most 10 um"]),
-    (dict(r=5000.0, w=math.inf), ["w = inf", "not a finite length"]),
-    (dict(r=5000.0, nseg=0), ["nseg = 0", "1..64"]),
-    (dict(r=5000.0, nseg=65), ["nseg = 65", "1..64"]),
-    (dict(r=5000.0, nseg=2.0), ["nseg = 2.0", "whole number"]),
-    (dict(r=0.0), ["r = 0.0", "positive resistance"]),
-    (dict(r=-5000.0), ["r = -5000.0", "positive resistance"]),
-    (dict(r=math.nan), ["r = nan", "positive resistance"]),
-    (dict(r="5k"), ["r = '5k'", "positive resistance"]),
+    (dict(r=5000.0, w=0.495),                    ["w = 0.495", "Rppd.a"]),
+    (dict(r=5000.0, w=0.502),                    ["w = 0.502", "5 nm drawing grid"]),
+    (dict(r=5000.0, w=10.005),                   ["w = 10.005", "at most 10 um"]),
+    (dict(r=5000.0, w=math.inf),                 ["w = inf", "not a finite length"]),
+    (dict(r=5000.0, nseg=0),                     ["nseg = 0", "1..64"]),
+    (dict(r=5000.0, nseg=65),                    ["nseg = 65", "1..64"]),
+    (dict(r=5000.0, nseg=2.0),                   ["nseg = 2.0", "whole number"]),
+    (dict(r=0.0),                                ["r = 0.0", "positive resistance"]),
+    (dict(r=-5000.0),                            ["r = -5000.0", "positive resistance"]),
+    (dict(r=math.nan),                           ["r = nan", "positive resistance"]),
+    (dict(r="5k"),                               ["r = '5k'", "positive resistance"]),
+    (dict(r=True),                               ["r = True", "positive resistance"]),
+    (dict(r=5000.0, nseg=True),                  ["nseg = True", "whole number"]),
+    (dict(r=5000.0, nseg=numpy.int64(0)),        ["nseg = 0", "1..64"]),
+    (dict(r=5000.0, nseg=numpy.int64(65)),       ["nseg = 65", "1..64"]),
+    (dict(r=5000.0, nseg=numpy.float64(2.0)),    ["nseg = np.float64(2.0)", "whole number"]),
+    (dict(r=5000.0, nseg=numpy.bool_(True)),     ["nseg = np.True_", "whole number"]),
     # 2 segments of w = 0.5: the contact ends alone are 2 x 140 Ohm = 280 Ohm
-    (dict(r=280.0), ["r = 280", "no body length"]),
-    (dict(r=279.9), ["r = 279.9", "no body length"]),
+    (dict(r=280.0),                              ["r = 280", "no body length"]),
+    (dict(r=279.9),                              ["r = 279.9", "no body length"]),
     # a body shorter than Rppd.e: 2 x (140 + 260 x 0.485 / 0.506) = 778 Ohm
-    (dict(r=778.0), ["l = 0.485", "Rppd.e"]),
+    (dict(r=778.0),                              ["l = 0.485", "Rppd.e"]),
     # a body longer than the generator's 50 um: 1 segment of 50.005 um
     (dict(r=140 + 260 * 50.005 / 0.506, nseg=1), ["l = 50.005", "at most 50 um"]),
 ])
@@ -62,11 +80,11 @@ def test_rppd_string_refuses(kw, words):
 
 
 @pytest.mark.parametrize("nseg, w, l, words", [
-    (2, 0.5, 0.495, ["l = 0.495", "Rppd.e"]),
-    (2, 0.5, 4.597, ["l = 4.597", "5 nm drawing grid"]),
-    (2, 0.495, 4.595, ["w = 0.495", "Rppd.a"]),
-    (0, 0.5, 4.595, ["nseg = 0"]),
-    (65, 0.5, 4.595, ["nseg = 65"]),
+    (2,  0.5,   0.495, ["l = 0.495", "Rppd.e"]),
+    (2,  0.5,   4.597, ["l = 4.597", "5 nm drawing grid"]),
+    (2,  0.495, 4.595, ["w = 0.495", "Rppd.a"]),
+    (0,  0.5,   4.595, ["nseg = 0"]),
+    (65, 0.5,   4.595, ["nseg = 65"]),
 ])
 def test_check_params_refuses(nseg, w, l, words):
     with pytest.raises(tech.RuleError) as e:
@@ -80,13 +98,45 @@ def test_check_params_accepts_just_inside(nseg, w, l):
     rppd.check_params(nseg, w, l)
 
 
+@pytest.mark.parametrize("nseg", [numpy.int64(2), numpy.int32(2), numpy.uint8(2)])
+def test_nseg_of_any_integer_type_draws_as_int(nseg, tmp_path):
+    ly, top = rppd.rppd_string(5000.0, nseg=nseg, name="string")
+    reference = rppd.rppd_string(5000.0, nseg=2, name="string")
+    assert gds_bytes(ly, top, tmp_path / "a.gds") == gds_bytes(*reference, tmp_path / "b.gds")
+    rppd.check_params(nseg, 0.5, 4.595)
+
+
+@pytest.mark.parametrize("name, words", [
+    ("a" * 65,   ["65 characters", "more than 64"]),
+    ("5k",       ["'5k'", "not an identifier"]),
+    ("../../x",  ["'../../x'", "not an identifier"]),
+    ("",         ["''", "not an identifier"]),
+    ("rppd_5kΩ", ["'rppd_5kΩ'", "not an identifier"]),
+])
+def test_cell_name_refused(name, words):
+    with pytest.raises(tech.RuleError) as e:
+        rppd.rppd_string(5000.0, name=name)
+    for w in words:
+        assert w in str(e.value), (w, str(e.value))
+
+
+def test_cell_name_of_64_characters_accepted():
+    ly, top = rppd.rppd_string(5000.0, name="a" * 64)
+    assert top.name == "a" * 64
+
+
+def test_default_name_is_an_identifier():
+    ly, top = rppd.rppd_string(799.5)
+    assert top.name == "rppd_799p5"
+
+
 def test_shortest_body_is_drawn():
     # 2 x (140 + 260 x 0.505 / 0.506) = 798.9 Ohm -> l = 0.505 um, just above Rppd.e
     ly, top = rppd.rppd_string(799.0)
     assert [round(b.height() * ly.dbu, 6) for b in bodies(top)] == [0.505, 0.505]
 
 
-# -- hand numbers ---------------------------------------------------------------------------------------------
+# -- Hand numbers --------------------------------------------------------------
 
 def test_5k_hand_numbers():
     # per segment: 2500 Ohm = 70e-6 / 0.5e-6 + 260 l / 0.506  ->  l = 2360 x 0.506 / 260 = 4.5929 -> 4.595 um
@@ -96,6 +146,8 @@ def test_5k_hand_numbers():
     # the kit's worst and best sheet resistance (res_wcs 286, res_bcs 234 Ohm/sq)
     assert rppd.segment_ohm(0.5, 4.595, rsh=286.0) > rppd.segment_ohm(0.5, 4.595) > rppd.segment_ohm(0.5, 4.595, 234.0)
 
+
+# -- What is drawn -------------------------------------------------------------
 
 def test_drawn_5k():
     ly, top = rppd.rppd_string(5000.0)

@@ -1,12 +1,18 @@
-"""Drawing helpers shared by the generators: boxes in um, contact and via rows, port labels."""
+# ==============================================================================
+# common.py
+# Drawing helpers and the GDS writer shared by generators.
+# ==============================================================================
 from __future__ import annotations
 
 import math
+import os
 
 import klayout.db as kdb
 
 from arnside import tech
 
+
+# -- Layout and cell -----------------------------------------------------------
 
 def new_layout() -> kdb.Layout:
     ly = kdb.Layout()
@@ -14,12 +20,17 @@ def new_layout() -> kdb.Layout:
     return ly
 
 
+def name_number(value: float) -> str:
+    """A number as it may stand in a cell name, e.g. 0.45 as 0p45."""
+    return f"{value:g}".replace(".", "p").replace("-", "m").replace("+", "")
+
+
 class Canvas:
     """A cell plus its layout, with shape helpers taking um."""
 
     def __init__(self, ly: kdb.Layout, name: str):
         self.ly = ly
-        self.cell = ly.create_cell(name)
+        self.cell = ly.create_cell(tech.require_name("cell name", name))
         self._idx: dict[str, int] = {}
 
     def layer(self, name: str) -> int:
@@ -38,14 +49,14 @@ class Canvas:
         self.cell.shapes(self.layer(layer)).insert(region)
 
     def ring(self, layer: str, x0: float, y0: float, x1: float, y1: float, w: float) -> None:
-        """A closed rectangular ring of width w whose outer edge is (x0, y0, x1, y1), as one polygon."""
+        """A closed ring of width w inside the box, as one polygon."""
         outer = kdb.Region(kdb.Box(tech.dbu(x0), tech.dbu(y0), tech.dbu(x1), tech.dbu(y1)))
         inner = kdb.Region(kdb.Box(tech.dbu(x0 + w), tech.dbu(y0 + w), tech.dbu(x1 - w), tech.dbu(y1 - w)))
         self.polygon(layer, outer - inner)
 
     def cuts(self, layer: str, x0: float, y0: float, x1: float, y1: float,
              size: float, space: float, enclosure: float) -> int:
-        """As many square cuts of `size` as fit inside the box less `enclosure`, centred; returns the count."""
+        """Centred square cuts that fit the box less enclosure; returns the count."""
         nx = _fit(x1 - x0 - 2 * enclosure, size, space)
         ny = _fit(y1 - y0 - 2 * enclosure, size, space)
         if nx < 1 or ny < 1:
@@ -53,16 +64,18 @@ class Canvas:
         pitch = size + space
         wx = nx * size + (nx - 1) * space
         wy = ny * size + (ny - 1) * space
-        # centred, rounded down to the grid so that neither side's enclosure falls below `enclosure`
+
+        # Centred, then rounded down to the grid, so neither side's enclosure falls below `enclosure`.
         cx0 = _snap(x0 + enclosure + math.floor((x1 - x0 - 2 * enclosure - wx) / 2 / tech.GRID + 1e-9) * tech.GRID)
         cy0 = _snap(y0 + enclosure + math.floor((y1 - y0 - 2 * enclosure - wy) / 2 / tech.GRID + 1e-9) * tech.GRID)
+
         for i in range(nx):
             for j in range(ny):
                 self.box(layer, cx0 + i * pitch, cy0 + j * pitch, cx0 + i * pitch + size, cy0 + j * pitch + size)
         return nx * ny
 
     def port(self, metal: str, name: str, x0: float, y0: float, x1: float, y1: float) -> None:
-        """A port: pin shape and label on the metal's pin layer, and the label on its text layer (LVS decks)."""
+        """Pin shape and label on the metal's pin layer, label on its text layer (LVS)."""
         self.box(f"{metal}.pin", x0, y0, x1, y1)
         xc, yc = _snap((x0 + x1) / 2), _snap((y0 + y1) / 2)
         t = kdb.Trans(tech.dbu(xc), tech.dbu(yc))
@@ -90,9 +103,69 @@ def _snap(v: float) -> float:
     return round(round(v / tech.GRID) * tech.GRID, 6)
 
 
-def write_gds(ly: kdb.Layout, top: kdb.Cell, path: str) -> None:
-    opt = kdb.SaveLayoutOptions()
-    opt.format = "GDS2"
-    opt.gds2_write_timestamps = False   # the same sources give the same bytes
-    opt.select_all_cells()
-    ly.write(path, opt)
+# -- GDS writer ----------------------------------------------------------------
+
+class OutputPathError(ValueError):
+    """An output path that cannot name a GDS file; nothing was written."""
+
+
+class WriteError(OSError):
+    """A GDS write that failed; no file is left at the path."""
+
+
+def check_output(path: str | os.PathLike) -> str:
+    """The path as text, if its folder exists and it is not a folder."""
+    text = os.fspath(path)
+    if not text:
+        raise OutputPathError("the output path is empty")
+    folder = os.path.dirname(text) or "."
+    if not os.path.lexists(folder):
+        raise OutputPathError(f"cannot write {text} because its folder {folder} does not exist")
+    if not os.path.isdir(folder):
+        raise OutputPathError(f"cannot write {text} because {folder} is not a folder")
+    if os.path.isdir(text):
+        raise OutputPathError(f"cannot write {text} because it is a folder")
+    if os.path.lexists(text) and not os.path.isfile(text):
+        raise OutputPathError(f"cannot write {text} because it exists and is not a regular file")
+    return text
+
+
+def write_gds(ly: kdb.Layout, top: kdb.Cell, path: str | os.PathLike) -> None:
+    """Writes every cell of ly to path, whole or not at all."""
+    text = check_output(path)
+    options = kdb.SaveLayoutOptions()
+    options.format = "GDS2"
+    options.gds2_write_timestamps = False   # the same sources give the same bytes
+    options.select_all_cells()
+    data = ly.write_bytes(options)
+
+    # Temporary beside the target, renamed over it when complete. klayout's own writer is not used, since
+    # past a file size limit it leaves a truncated file and reports nothing. Python raises OSError (EFBIG).
+    temporary = os.path.join(os.path.dirname(text), f".{os.path.basename(text)}.{os.getpid()}.tmp")
+    try:
+        descriptor = os.open(temporary, os.O_WRONLY | os.O_CREAT | os.O_EXCL, 0o666)
+        try:
+            with os.fdopen(descriptor, "wb") as stream:
+                stream.write(data)
+                stream.flush()
+                os.fsync(stream.fileno())
+            os.replace(temporary, text)
+        except BaseException:
+            _remove(temporary)
+            raise
+    except OSError as error:
+        reason = error.strerror or str(error)
+        kept = _remove(text)
+        outcome = f"and its old file could not be removed ({kept})" if kept else "so no file is left there"
+        raise WriteError(f"could not write {text} ({reason}), {outcome}") from error
+
+
+def _remove(path: str) -> str:
+    """Removes path if it exists; returns the reason it could not, or ''."""
+    try:
+        os.unlink(path)
+    except FileNotFoundError:
+        pass
+    except OSError as error:
+        return error.strerror or str(error)
+    return ""

@@ -1,43 +1,50 @@
-"""rppd: a string of equal rppd segments (unsalicided p+ poly resistor), drawn with klayout.db.
-
-Each segment is a straight body of w x l (PolyRes under SalBlock, inside pSD and EXTBlock: the device
-recognition of layout rules section 6.3), with a GatPoly head at each end carrying one ContBar under Metal1.
-Segments stand side by side and Metal1 jumpers join them top and bottom in turn (a serpentine of straight
-segments: no bent resistor). Ports A (first segment, bottom) and B (last segment) on Metal1.
-
-Resistance per segment, as the kit's rppd model and symbol compute it (resistors_mod.lib, rppd.sym):
-    R = RZ / w + RSH * l / (w + DW)      RZ = 70e-6 Ohm m (both ends), RSH = 260 Ohm/sq (typical), DW = 6 nm
-"""
+# ==============================================================================
+# rppd.py
+# Strings of equal rppd poly resistor segments.
+# ==============================================================================
 from __future__ import annotations
 
 import math
+import numbers
 
 import klayout.db as kdb
 
 from arnside import tech
-from arnside.draw.common import Canvas, new_layout
+from arnside.draw.common import Canvas, name_number, new_layout
 
 R = tech.rule
 
-RSH = 260.0         # Ohm/sq, typical (cornerRES.lib: res_typ rsh_rppd; 234 bcs, 286 wcs)
-RZ = 70e-6          # Ohm m, contact ends of one segment together (rppd.sym value; resistors_mod.lib rzspec * 2)
-DW = 0.006          # um, width offset (resistors_mod.lib weff = w + 0.006e-6)
-HEAD = R("Rppd.c") + R("Cnt.a") + R("Cnt.d")   # 0.43: SalBlock edge to head end
-SEG_GAP = 0.40      # poly to poly between segments (>= Gat.b; heads' Metal1 then 0.44 apart, >= M1.b)
-L_MIN = 0.50        # Rppd.e: min. SalBlock length, so min. body length
-L_MAX = 50.0        # generator range
-W_MAX = 10.0        # generator range
-NSEG_MAX = 64       # generator range
-CONTBAR_MIN = 0.34  # CntB.a1: min. ContBar length (section 5.15)
 
+# -- Model and pitches ---------------------------------------------------------
+
+# the kit's rppd model (cornerRES.lib, resistors_mod.lib, rppd.sym)
+RSH         = 260.0                                  # Ohm/sq, typical (res_typ rsh_rppd; 234 bcs, 286 wcs)
+RZ          = 70e-6                                  # Ohm m, both contact ends of a segment (rzspec * 2)
+DW          = 0.006                                  # um, width offset (weff = w + 0.006e-6)
+
+# pitches (um)
+HEAD        = R("Rppd.c") + R("Cnt.a") + R("Cnt.d")  # 0.43, SalBlock edge to head end
+SEG_GAP     = 0.40                                   # poly to poly (>= Gat.b), heads' Metal1 0.44 apart (>= M1.b)
+CONTBAR_MIN = 0.34                                   # CntB.a1, min. ContBar length (section 5.15)
+
+# generator ranges
+L_MIN       = 0.50                                   # Rppd.e, min. SalBlock length, so min. body length
+L_MAX       = 50.0
+W_MAX       = 10.0
+NSEG_MAX    = 64
+
+
+# -- Resistance ----------------------------------------------------------------
 
 def segment_ohm(w: float, l: float, rsh: float = RSH) -> float:
+    # As the kit's model and symbol compute it: R = RZ / w + RSH * l / (w + DW).
     return RZ / (w * 1e-6) + rsh * l / (w + DW)
 
 
 def segment_length(r_total: float, nseg: int, w: float) -> float:
-    """Body length of each of nseg equal segments for r_total at typical sheet resistance, on the 5 nm grid."""
+    """Body length of each of nseg segments for r_total, typical, on the grid."""
     check_nseg(nseg)
+    nseg = int(nseg)
     r_seg = r_total / nseg - RZ / (w * 1e-6)
     if r_seg <= 0:
         raise tech.RuleError(f"r = {r_total:g} Ohm in {nseg} segments of w = {w:g} um leaves no body length "
@@ -46,8 +53,10 @@ def segment_length(r_total: float, nseg: int, w: float) -> float:
     return round(round(l / tech.GRID) * tech.GRID, 6)
 
 
+# -- Checks --------------------------------------------------------------------
+
 def check_nseg(nseg: int) -> None:
-    if isinstance(nseg, bool) or not isinstance(nseg, int):
+    if isinstance(nseg, bool) or not isinstance(nseg, numbers.Integral):
         raise tech.RuleError(f"nseg = {nseg!r} is not a whole number of segments")
     if nseg < 1 or nseg > NSEG_MAX:
         raise tech.RuleError(f"nseg = {nseg} is outside the generator's range 1..{NSEG_MAX}")
@@ -66,10 +75,15 @@ def check_params(nseg: int, w: float, l: float) -> None:
         raise tech.RuleError(f"l = {l:g} um is above the generator's range (at most {L_MAX:g} um)")
 
 
+# -- Drawing -------------------------------------------------------------------
+
 def draw(cv: Canvas, nseg: int, w: float, l: float, x: float = 0.0, y: float = 0.0, ports: bool = True,
          names: tuple[str, str] = ("A", "B")) -> dict[str, tuple[float, float, float, float]]:
-    """Draw the string with the first body's lower left corner at (x, y); returns the port boxes (Metal1)."""
+    """Draws the string, first body's corner at (x, y); returns the Metal1 port boxes."""
     check_params(nseg, w, l)
+    nseg = int(nseg)
+
+    # bodies side by side, a head at each end
     pitch = w + SEG_GAP
     xs = [x + i * pitch for i in range(nseg)]
     heads = []
@@ -89,7 +103,8 @@ def draw(cv: Canvas, nseg: int, w: float, l: float, x: float = 0.0, y: float = 0
             (xi + 0.02, y - HEAD, xi + w - 0.02, y - R("Rppd.c") + 0.07),
             (xi + 0.02, y + l + R("Rppd.c") - 0.07, xi + w - 0.02, y + l + HEAD),
         ))
-    # Metal1: heads, jumpers top (0-1, 2-3, ...) and bottom (1-2, 3-4, ...)
+
+    # Metal1 heads and serpentine jumpers
     for lo, hi in heads:
         cv.box("Metal1", *lo)
         cv.box("Metal1", *hi)
@@ -97,11 +112,15 @@ def draw(cv: Canvas, nseg: int, w: float, l: float, x: float = 0.0, y: float = 0
         end = 1 if i % 2 == 0 else 0
         a, b = heads[i][end], heads[i + 1][end]
         cv.box("Metal1", a[0], a[1], b[2], b[3])
+
+    # resistor recognition (section 6.3)
     sal_x0, sal_x1 = xs[0] - R("Sal.c"), xs[-1] + w + R("Sal.c")
     cv.box("SalBlock", sal_x0, y, sal_x1, y + l)
     e = R("Rppd.b")
     cv.box("pSD", sal_x0, y - HEAD - e, sal_x1, y + l + HEAD + e)
     cv.box("EXTBlock", sal_x0, y - HEAD - e, sal_x1, y + l + HEAD + e)
+
+    # ports at the free ends
     a_box = heads[0][0]
     b_box = heads[-1][1] if nseg % 2 == 1 else heads[-1][0]
     if ports:
@@ -110,16 +129,20 @@ def draw(cv: Canvas, nseg: int, w: float, l: float, x: float = 0.0, y: float = 0
     return {names[0]: a_box, names[1]: b_box}
 
 
+# -- Cell ----------------------------------------------------------------------
+
 def rppd_string(r: float, w: float = 0.5, nseg: int = 2, name: str | None = None) -> tuple[kdb.Layout, kdb.Cell]:
-    """A layout holding one top cell: nseg equal rppd segments in series, r Ohm at typical sheet resistance."""
-    if not (isinstance(r, (int, float)) and math.isfinite(r) and r > 0):
+    """A layout holding nseg segments in series, r Ohm typical, as its top cell."""
+    if isinstance(r, bool) or not (isinstance(r, numbers.Real) and math.isfinite(r) and r > 0):
         raise tech.RuleError(f"r = {r!r} is not a positive resistance in Ohm")
     tech.require_grid("w", w)
     tech.require_min("w", w, "Rppd.a")
     l = segment_length(r, nseg, w)
     check_params(nseg, w, l)
     ly = new_layout()
-    cv = Canvas(ly, name or f"rppd_{r:g}")
+    cv = Canvas(ly, name if name is not None else f"rppd_{name_number(r)}")
     draw(cv, nseg, w, l)
+
+    # boundary
     cv.cell.shapes(cv.layer("prBoundary")).insert(cv.cell.bbox())
     return ly, cv.cell
