@@ -1,30 +1,7 @@
-"""Run an ngspice deck against the kit's models and read back the figures it prints.
-
-    run_deck(deck_text, workdir, corner="tt")  -> {"name": value, ...}
-    parse_figures(text, expect=("name", ...))  -> {"name": value, ...}
-
-run_deck writes into workdir (one folder per run):
-    .spiceinit   the kit's OSDI models (psp103, psp103_nqs, r3_cmc, mosvar), the kit's models folder on the
-                 sourcepath (as $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit does), one thread, 10 digits
-    run.sp       a title line, the corner libraries, .temp, a fixed seed, then deck_text
-    run.log      everything ngspice printed (stdout, then stderr)
-and runs `ngspice -b run.sp` in workdir; ngspice reads .spiceinit from its working folder only (not from HOME
-when the working folder holds one).
-
-Corners (the kit's section names in libs.tech/ngspice/models):
-    | corner | cornerMOSlv.lib | cornerRES.lib | cornerCAP.lib | cornerDIO.lib |
-    |--------|-----------------|---------------|---------------|---------------|
-    | tt     | mos_tt          | res_typ       | cap_typ       | dio_tt        |
-    | ss     | mos_ss          | res_wcs       | cap_wcs       | dio_ss        |
-    | ff     | mos_ff          | res_bcs       | cap_bcs       | dio_ff        |
-
-Threads: ngspice 45 built with OpenMP sets its thread count from the variable num_threads (default 2) and
-ignores OMP_NUM_THREADS, so `set num_threads=1` goes into .spiceinit; OMP_NUM_THREADS=1 is set as well.
-
-Figures: a deck prints each as `name = value`, by `echo "name = $&vec"` or by `meas` (which appends
-`from= .. to= ..` or `at= ..`). Anything that makes a figure doubtful raises NgspiceError: a non-zero exit, a
-time-out, an error line from ngspice, a missing, empty, non-numeric, nan or inf value, a figure printed twice.
-"""
+# ==============================================================================
+# ngspice.py
+# Runs ngspice decks on the kit and reads their figures.
+# ==============================================================================
 from __future__ import annotations
 
 import math
@@ -33,22 +10,25 @@ import re
 import subprocess
 from pathlib import Path
 
-KIT = "ihp-sg13g2"
-OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
-CORNERS: dict[str, dict[str, str]] = {
-    "tt": {"cornerMOSlv.lib": "mos_tt", "cornerRES.lib": "res_typ", "cornerCAP.lib": "cap_typ",
-           "cornerDIO.lib": "dio_tt"},
-    "ss": {"cornerMOSlv.lib": "mos_ss", "cornerRES.lib": "res_wcs", "cornerCAP.lib": "cap_wcs",
-           "cornerDIO.lib": "dio_ss"},
-    "ff": {"cornerMOSlv.lib": "mos_ff", "cornerRES.lib": "res_bcs", "cornerCAP.lib": "cap_bcs",
-           "cornerDIO.lib": "dio_ff"},
-}
+# -- Kit and run settings ------------------------------------------------------
 
-SEED = 1
+KIT       = "ihp-sg13g2"
+OSDI      = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+SEED      = 1
 TIMEOUT_S = 300.0
 
-# Lines of ngspice output that mean the run cannot be trusted (matched case-insensitively, stdout and stderr).
+# the kit's section in each corner library
+CORNERS: dict[str, dict[str, str]] = {
+    "tt": {"cornerMOSlv.lib": "mos_tt", "cornerRES.lib": "res_typ", "cornerCAP.lib": "cap_typ", "cornerDIO.lib": "dio_tt"},
+    "ss": {"cornerMOSlv.lib": "mos_ss", "cornerRES.lib": "res_wcs", "cornerCAP.lib": "cap_wcs", "cornerDIO.lib": "dio_ss"},
+    "ff": {"cornerMOSlv.lib": "mos_ff", "cornerRES.lib": "res_bcs", "cornerCAP.lib": "cap_bcs", "cornerDIO.lib": "dio_ff"},
+}
+
+
+# -- Output patterns -----------------------------------------------------------
+
+# Any of these in stdout or stderr, in any case, makes the run untrustworthy.
 ERROR_PATTERNS = [
     r"^\s*error\b",                      # "Error: ...", "Error on line ...", "ERROR: ..."
     r"\bfatal\b",
@@ -68,9 +48,9 @@ ERROR_PATTERNS = [
 ]
 _ERROR_RE = re.compile("|".join(f"(?:{p})" for p in ERROR_PATTERNS), re.IGNORECASE)
 
-# `name = value [key= value ...]`: the part before "=" is one token (possibly empty: "= 5" is garbled).
+# figure lines, `name = value [key= value ...]`; an empty name ("= 5") is garbled
 _FIGURE_RE = re.compile(r"^\s*(?P<name>[^\s=]*)\s*=\s*(?P<rest>.*?)\s*$")
-_NAME_RE = re.compile(r"^[A-Za-z_][A-Za-z0-9_.]*$")
+_NAME_RE   = re.compile(r"^[A-Za-z_][A-Za-z0-9_.]*$")
 _MEAS_KEYS = {"from", "to", "at", "targ", "trig", "when"}
 
 
@@ -78,8 +58,10 @@ class NgspiceError(RuntimeError):
     """A run or its output that cannot give a trustworthy figure."""
 
 
+# -- Kit files -----------------------------------------------------------------
+
 def kit_folder() -> Path:
-    """$PDK_ROOT/ihp-sg13g2, or a clear error when PDK_ROOT or the kit is missing."""
+    """$PDK_ROOT/ihp-sg13g2; raises when PDK_ROOT or the kit is missing."""
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise NgspiceError("PDK_ROOT is not set: it must name the folder holding ihp-sg13g2")
@@ -98,6 +80,9 @@ def models_folder() -> Path:
 
 def spiceinit_text() -> str:
     ng = kit_folder() / "libs.tech" / "ngspice"
+
+    # ngspice 45 built with OpenMP ignores OMP_NUM_THREADS and takes its thread
+    # count from num_threads, which defaults to 2.
     lines = [
         "* written by arnside.ngspice",
         "set num_threads=1",
@@ -106,6 +91,8 @@ def spiceinit_text() -> str:
         f"set rndseed={SEED}",
         f"setcs sourcepath = ( $sourcepath '{models_folder()}' )",
     ]
+
+    # the kit's OSDI models
     for name in OSDI:
         p = ng / "osdi" / name
         if not p.is_file():
@@ -127,22 +114,26 @@ def deck_head(corner: str, temp: float) -> str:
     return "\n".join(lines) + "\n"
 
 
+# -- Runs ----------------------------------------------------------------------
+
 def run_deck(deck_text: str, workdir: str | os.PathLike, corner: str = "tt", timeout_s: float = TIMEOUT_S,
              expect: tuple[str, ...] | list[str] = (), temp: float = 27.0) -> dict[str, float]:
-    """Run deck_text at a corner and return its figures.
-
-    deck_text holds netlist lines and a .control block; run_deck writes the title line, so a first line of
-    deck_text is read as a netlist line (start it with `*`). expect names the figures that must be printed.
-    The deck's own `.end` is optional."""
+    """Runs deck_text at a corner; its first line is a netlist line, not the title."""
     if not deck_text.strip():
         raise NgspiceError("empty deck")
+
+    # ngspice reads .spiceinit from its working folder and then skips the one in HOME.
     work = Path(workdir)
     work.mkdir(parents=True, exist_ok=True)
     (work / ".spiceinit").write_text(spiceinit_text())
+
+    # title, corner libraries, deck
     body = deck_text.rstrip() + "\n"
     if not re.search(r"^\s*\.end\s*$", body, re.IGNORECASE | re.MULTILINE):
         body += ".end\n"
     (work / "run.sp").write_text(deck_head(corner, temp) + body)
+
+    # run, log stdout then stderr
     env = dict(os.environ, OMP_NUM_THREADS="1")
     try:
         p = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, env=env, capture_output=True, text=True,
@@ -159,8 +150,10 @@ def run_deck(deck_text: str, workdir: str | os.PathLike, corner: str = "tt", tim
     return parse_figures(out, expect)
 
 
+# -- Figures -------------------------------------------------------------------
+
 def parse_figures(text: str, expect: tuple[str, ...] | list[str] = ()) -> dict[str, float]:
-    """Figures from ngspice output lines `name = number` (echo, or meas with its from=/to=/at= tail)."""
+    """Figures from `name = number` lines that echo or meas print."""
     figures: dict[str, float] = {}
     for n, line in enumerate(text.splitlines(), 1):
         if _ERROR_RE.search(line):
@@ -172,7 +165,7 @@ def parse_figures(text: str, expect: tuple[str, ...] | list[str] = ()) -> dict[s
         if not name:
             raise NgspiceError(f"line {n} {line.strip()!r} gives a value without a name")
         if not _NAME_RE.match(name):
-            continue  # e.g. "v(b) = ..." from print: not a figure
+            continue  # print output such as "v(b) = ..."
         if name in figures:
             raise NgspiceError(f"figure {name} is printed twice (line {n})")
         figures[name] = _value(name, rest, n)
@@ -191,7 +184,8 @@ def _value(name: str, rest: str, n: int) -> float:
         raise NgspiceError(f"figure {name} has no value (line {n})")
     v = _number(name, toks[0], n)
     tail = toks[1:]
-    # a meas line: "name = v from= a to= b" or "name = v at= t" (ngspice prints the key and "=" joined)
+
+    # meas tail, "from= a to= b" or "at= t", with each key and its "=" joined
     while tail:
         key = tail[0]
         if not (key.endswith("=") and key[:-1].lower() in _MEAS_KEYS and len(tail) >= 2):
@@ -210,6 +204,8 @@ def _number(name: str, tok: str, n: int) -> float:
         raise NgspiceError(f"figure {name} is {tok} (line {n})")
     return v
 
+
+# -- Helpers -------------------------------------------------------------------
 
 def _text(b: bytes | str | None) -> str:
     if b is None:

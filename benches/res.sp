@@ -1,4 +1,7 @@
-* res: rppd_5k resistance at DC (1 V across A-B)
+* ==============================================================================
+* res.sp
+* DC resistance of rppd_5k, 1 V across A-B.
+* ==============================================================================
 Xdut a b rppd_5k
 Va a 0 dc 1
 Vb b 0 0

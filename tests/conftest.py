@@ -1,4 +1,7 @@
-"""Shared pytest set-up: the `slow` marker (runs that call signoff extract and ngspice; they run in `pytest -q`)."""
+# ==============================================================================
+# conftest.py
+# Shared pytest set-up, the slow marker.
+# ==============================================================================
 
 
 def pytest_configure(config):

@@ -1,41 +1,29 @@
-"""arnside.ngspice: figures read strictly from ngspice output; real runs against the kit's models."""
+# ==============================================================================
+# test_ngspice.py
+# Tests of the ngspice runner and its figure parser.
+# ==============================================================================
 from __future__ import annotations
 
 import time
+from pathlib import Path
 
 import pytest
 
 from arnside import ngspice
 from arnside.ngspice import NgspiceError, parse_figures
 
-DIVIDER = """\
-* divider: 1 V over 1 kOhm and 3 kOhm
-V1 a 0 dc 1
-R1 a b 1k
-R2 b 0 3k
-.control
-op
-let vb = v(b)
-echo "vb = $&vb"
-.endc
-.end
-"""
-
-# one kit rppd body, 0.5 um x 4.595 um: 140 Ohm of contact ends + rsh x 4.595 / 0.506 (+ the model's own xw)
-RPPD = """\
-* one rppd segment of the kit
-V1 a 0 dc 1
-XR1 a 0 sub rppd w=0.5e-6 l=4.595e-6 m=1 b=0
-Rsub sub 0 1m
-.control
-op
-let r_ohm = 1 / abs(i(v1))
-echo "r_ohm = $&r_ohm"
-.endc
-"""
+CASES = Path(__file__).parent / "cases" / "ngspice"
 
 
-# -- parse_figures --------------------------------------------------------------------------------------------
+def case(name: str) -> str:
+    """A deck from tests/cases/ngspice; fails the test when the file is missing."""
+    path = CASES / name
+    if not path.is_file():
+        pytest.fail(f"test input {path} is missing", pytrace=False)
+    return path.read_text()
+
+
+# -- Parser --------------------------------------------------------------------
 
 def test_parse_good_text():
     text = """
@@ -92,30 +80,32 @@ def test_parse_error_line_raises(line):
         parse_figures(f"ron_ohm_um = 710.7\n{line}\nr_ohm = 5000\n")
 
 
-# -- the kit --------------------------------------------------------------------------------------------------
+# -- Kit -----------------------------------------------------------------------
 
 def test_missing_pdk_root(monkeypatch, tmp_path):
+    deck = case("divider.sp")
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(NgspiceError, match="PDK_ROOT is not set"):
-        ngspice.run_deck(DIVIDER, tmp_path)
+        ngspice.run_deck(deck, tmp_path)
 
 
 def test_pdk_root_without_kit(monkeypatch, tmp_path):
+    deck = case("divider.sp")
     (tmp_path / "nokit").mkdir()
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(NgspiceError, match="ihp-sg13g2"):
-        ngspice.run_deck(DIVIDER, tmp_path / "run")
+        ngspice.run_deck(deck, tmp_path / "run")
 
 
 def test_unknown_corner(tmp_path):
     with pytest.raises(NgspiceError, match="nokit"):
-        ngspice.run_deck(DIVIDER, tmp_path, corner="nokit")
+        ngspice.run_deck(case("divider.sp"), tmp_path, corner="nokit")
 
 
-# -- real runs ------------------------------------------------------------------------------------------------
+# -- Runs ----------------------------------------------------------------------
 
 def test_divider(tmp_path):
-    f = ngspice.run_deck(DIVIDER, tmp_path, expect=("vb",))
+    f = ngspice.run_deck(case("divider.sp"), tmp_path, expect=("vb",))
     assert f["vb"] == pytest.approx(0.75, rel=1e-6)
     init = (tmp_path / ".spiceinit").read_text()
     assert "set num_threads=1" in init
@@ -127,8 +117,10 @@ def test_divider(tmp_path):
 
 
 def test_corners_order_rppd(tmp_path):
-    """The corner libraries load, by section: rppd is 234 (ff: res_bcs) < 260 (tt) < 286 (ss: res_wcs) Ohm/sq."""
-    r = {c: ngspice.run_deck(RPPD, tmp_path / c, corner=c, expect=("r_ohm",))["r_ohm"] for c in ("tt", "ss", "ff")}
+    # Each corner loads its own section, rsh 234 (ff), 260 (tt) and 286 (ss) Ohm/sq. The
+    # contact ends give 140 Ohm, and the body's width is w + 0.006 um (weff) + 0.006 um (xw).
+    deck = case("rppd_segment.sp")
+    r = {c: ngspice.run_deck(deck, tmp_path / c, corner=c, expect=("r_ohm",))["r_ohm"] for c in ("tt", "ss", "ff")}
     assert r["ff"] < r["tt"] < r["ss"]
     assert r["tt"] == pytest.approx(140 + 260 * 4.595 / 0.512, rel=0.01)
     assert r["ss"] == pytest.approx(140 + 286 * 4.595 / 0.512, rel=0.01)
@@ -136,7 +128,7 @@ def test_corners_order_rppd(tmp_path):
 
 def test_missing_figure_in_run(tmp_path):
     with pytest.raises(NgspiceError, match="r_ohm"):
-        ngspice.run_deck(DIVIDER, tmp_path, expect=("vb", "r_ohm"))
+        ngspice.run_deck(case("divider.sp"), tmp_path, expect=("vb", "r_ohm"))
 
 
 @pytest.mark.parametrize("line", [
@@ -145,32 +137,30 @@ def test_missing_figure_in_run(tmp_path):
     "R1 a b 1k\nQ9 a b",        # a device without a model
 ])
 def test_syntax_error_raises(tmp_path, line):
-    deck = DIVIDER.replace("R1 a b 1k", line)
-    assert deck != DIVIDER
+    divider = case("divider.sp")
+    deck = divider.replace("R1 a b 1k", line)
+    assert deck != divider
     with pytest.raises(NgspiceError):
         ngspice.run_deck(deck, tmp_path)
 
 
 def test_control_error_raises(tmp_path):
-    deck = DIVIDER.replace("let vb = v(b)", "let vb = v(nonexist)")
+    divider = case("divider.sp")
+    deck = divider.replace("let vb = v(b)", "let vb = v(nonexist)")
     with pytest.raises(NgspiceError):
         ngspice.run_deck(deck, tmp_path, expect=("vb",))
 
 
 def test_timeout_raises(tmp_path):
-    deck = """\
-* a control loop that outlasts the time-out
-V1 a 0 dc 1
-R1 a 0 1k
-.control
-let i = 0
-while i < 1e12
-let i = i + 1
-end
-echo "i = $&i"
-.endc
-"""
+    deck = case("timeout_loop.sp")
     t0 = time.monotonic()
     with pytest.raises(NgspiceError, match="timed out"):
         ngspice.run_deck(deck, tmp_path, timeout_s=1.0)
     assert time.monotonic() - t0 < 20
+
+
+# -- Case files ----------------------------------------------------------------
+
+def test_missing_case_file_fails():
+    with pytest.raises(pytest.fail.Exception, match="nosuch.sp is missing"):
+        case("nosuch.sp")

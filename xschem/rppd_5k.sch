@@ -4,7 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {rppd_5k: two equal rppd segments in series, w = 0.5 um, l = 4.595 um each (layout: arnside/draw/rppd.py)} -160 -140 0 0 0.3 0.3 {}
+T {================================================================================
+rppd_5k.sch
+5 kOhm resistor of two rppd segments in series.
+================================================================================} -160 -240 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 0 -30 0 0 {name=R1
 w=0.5e-6
 l=4.595e-6

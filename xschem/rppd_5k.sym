@@ -17,3 +17,7 @@ B 5 -2.5 -62.5 2.5 -57.5 {name=A dir=inout}
 B 5 -2.5 57.5 2.5 62.5 {name=B dir=inout}
 T {@symname} 15 -10 0 0 0.2 0.2 {}
 T {@name} 15 -30 0 0 0.2 0.2 {}
+T {================================================================================
+rppd_5k.sym
+5 kOhm rppd resistor symbol, two segments.
+================================================================================} -10 -140 0 0 0.15 0.15 {hide=instance}

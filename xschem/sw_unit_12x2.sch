@@ -4,7 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {sw_unit_12x2: switch unit cell, sg13_lv_nmos, 12 fingers of 2 um, L = 0.13 um (layout: arnside/draw/fet.py)} -160 -120 0 0 0.3 0.3 {}
+T {================================================================================
+sw_unit_12x2.sch
+Switch unit cell, sg13_lv_nmos, 12 fingers of 2 um.
+================================================================================} -160 -220 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1
 l=0.13u
 w=24u

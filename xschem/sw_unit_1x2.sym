@@ -25,3 +25,7 @@ T {D} 5 -55 0 0 0.15 0.15 {}
 T {G} -55 -15 0 0 0.15 0.15 {}
 T {S} 5 45 0 0 0.15 0.15 {}
 T {B} 45 -15 0 0 0.15 0.15 {}
+T {================================================================================
+sw_unit_1x2.sym
+Switch unit cell symbol, 1 finger of 2 um.
+================================================================================} -40 -140 0 0 0.15 0.15 {hide=instance}

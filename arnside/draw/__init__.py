@@ -1,1 +1,6 @@
-"""One module per primitive; each draws with klayout.db only (no kit PCell, no kit cell)."""
+# ==============================================================================
+# __init__.py
+# Drawing modules, one per primitive.
+# ==============================================================================
+
+# Each module draws with klayout.db alone and places no kit PCell or kit cell.

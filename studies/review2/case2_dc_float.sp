@@ -1,35 +1,36 @@
-* case 2 (issue 7): TX-mode line with blocking capacitors and no DC path to VSS.
-* Lumped SPDT of kit devices (cells.inc), tt, 27 C, vdd 1.2 V: S_TX 8 cells on (VCTX = 1.2 V through 5 kOhm per
-* cell), S_RX 8 cells off, H_TX 1 cell off (VCRX = 0 V through 5 kOhm), H_RX 1 cell on, bodies to VSS through
-* 10 kOhm, 100 fF at ANT. 50 Ohm source at TX, 50 Ohm loads at ANT and RX.
-* Three port set-ups:
-*   cap    : blocking capacitor at TX, ANT and RX, nothing else (the case): 100 pF at 0.1 GHz (-j16 Ohm),
-*            10 pF at 2.45 GHz (-j6.5 Ohm); 10 pF at 0.1 GHz would be -j159 Ohm, a mismatch of its own
-*   bleed  : as cap, plus an rppd resistor (w = 0.5 um, l = lbl, about 30 kOhm) from TX and from ANT to VSS
-*   dc     : ports DC-coupled (the benches' set-up; blocking capacitors bypassed by 1 mOhm)
-* One .tran per set-up, level and frequency, from 0 V; the source starts at t = 0. At 13 dBm, cap and bleed run
-* 5 time constants of the bleed (30 kOhm x 2 Cblk): 30 us at 0.1 GHz, 3 us at 2.45 GHz; the rest run shorter.
-* Figures (name = value): <setup>_<f>_<level>_vdc_tx_v, _vdc_ant_v: mean line voltage (inside the capacitors)
-* over the last 10 cycles; _vdc_tx_mid_v: the same at half time (drift check); _vtx_min_v, _vtx_max_v: the TX line's
-* extremes over the last 10 cycles; _gain_db: fundamental power in the ANT load over the available power;
-* _idc_ma: mean current out of the block through the 50 Ohm ports (the rectified current, in the dc set-up);
-* _comp_db = gain(-7 dBm) - gain(13 dBm); dc_f0g1_sweep_pin<P>dbm_comp_db: compression at P dBm, 0.1 GHz,
-* DC-coupled ports (the level where the benches' set-up reaches 1 dB at 0.1 GHz).
-* Diagnosis (not a circuit option): cap set-up, 0.1 GHz, 13 dBm, 10 us, with VCRX at 0 V and at -1.5 V (H_TX and
-* S_RX held hard off; -1.5 V overstresses their gates): diag_vcrx<0|m1v5>_vdc_tx_v. What remains at -1.5 V is the on
-* S_TX's own rectification (its gate, fixed at 1.2 V at 0.1 GHz, lets it conduct on negative swings only).
+* ==============================================================================
+* case2_dc_float.sp
+* TX-mode line behind blocking capacitors, no DC path to VSS.
+* ==============================================================================
+* Set-up and results are in doc/study-review2.md. Each figure prints as
+* <set-up>_<f>_<level>_<figure>. The set-ups are cap (blocking capacitors
+* alone), bleed (cap plus an rppd from TX and from ANT to VSS) and dc (ports
+* DC-coupled, as in the benches). Figures are taken over the last 10 cycles.
+*   vdc_tx_v, vdc_ant_v    mean line voltage inside the capacitors
+*   vdc_tx_mid_v           vdc_tx_v at half time, a drift check
+*   vtx_min_v, vtx_max_v   extremes of the TX line
+*   gain_db                fundamental in the ANT load over the available power
+*   idc_ma                 mean current out through the 50 Ohm ports
+*   comp_db                gain at -7 dBm minus gain at 13 dBm
+
+* -- Circuit -------------------------------------------------------------------
+
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .include cells.inc
 .temp 27
 .param f0=1e8 vinc=1.4125 rcap=1e12 rbl_s=1e12 lbl=59u cblk=10p vcrx_dc=0
 
+* lumped SPDT, TX mode
 Xsw txi rxi anti vctx vcrx spdt cs_tx=8 cs_rx=8 ch_tx=1 ch_rx=1 nfh_tx=12 nfh_rx=12 cesd=100f
 Vctx vctx 0 dc 1.2
 Vcrx vcrx 0 dc {vcrx_dc}
-* source: 50 Ohm, open-circuit amplitude 2 x incident
+
+* 50 Ohm source, open-circuit amplitude twice the incident wave
 Vs src 0 dc 0 sin(0 {2*vinc} {f0} 0 0 0)
 Rs src txo 50
+
+* blocking capacitors, bypassed by rcap = 1 mOhm in the dc set-up
 Cbt txo txi {cblk}
 Rbt txo txi {rcap}
 Cba anti antl {cblk}
@@ -38,24 +39,32 @@ Rl antl 0 50
 Cbr rxi rxl {cblk}
 Rbr rxi rxl {rcap}
 Rlr rxl 0 50
-* bleed resistors (rppd); rbl_s = 1 mOhm puts them in, 1 TOhm leaves them out
+
+* rppd bleed resistors, in with rbl_s = 1 mOhm and out with 1 TOhm
 XRbt txi bt1 0 rppd w=0.5e-6 l={lbl} m=1 b=0
 Rbts bt1 0 {rbl_s}
 XRba anti ba1 0 rppd w=0.5e-6 l={lbl} m=1 b=0
 Rbas ba1 0 {rbl_s}
-* a copy of the bleed resistor on its own, to print its value
+
+* a lone copy of the bleed resistor
 XRt tst 0 0 rppd w=0.5e-6 l={lbl} m=1 b=0
 Vtst tst 0 dc 1
 
 .control
 set num_threads=1
 set rndseed=1
-* the bleed resistor's value at DC (a copy of it, on its own, 1 V across)
+
+* -- Bleed resistor ------------------------------------------------------------
+
 op
 let rbl = 1 / abs(i(vtst))
 echo bleed_r_ohm = $&rbl
-* set-up 0 = cap, 1 = bleed, 2 = dc
+
+* -- Set-ups, levels and frequencies -------------------------------------------
+
 foreach f 1e8 2.45e9
+
+  * 100 pF at 0.1 GHz, as 10 pF would be a -j159 Ohm mismatch of its own
   if $f < 1e9
     set fl = f0g1
     alterparam cblk = 100p
@@ -63,6 +72,8 @@ foreach f 1e8 2.45e9
     set fl = f2g45
     alterparam cblk = 10p
   end
+
+  * set-up 0 = cap, 1 = bleed, 2 = dc
   foreach s 0 1 2
     if $s = 0
       set setup = cap
@@ -79,12 +90,15 @@ foreach f 1e8 2.45e9
       alterparam rcap = 1e-3
       alterparam rbl_s = 1e12
     end
+
     foreach lvl -7 13
+      * incident amplitude, run time and step
       let vi = sqrt(2 * 50 * 1e-3 * 10^($lvl / 10))
       alterparam vinc = $&vi
       alterparam f0 = $f
       reset
       let per = 1 / $f
+      * At 13 dBm, cap and bleed run 5 time constants of 30 kOhm and twice cblk.
       if $f < 1e9
         let tstep = per / 50
         let tstop = 2e-6
@@ -107,6 +121,8 @@ foreach f 1e8 2.45e9
       set vis = $&vi
       save v(txi) v(anti) v(antl) v(txo) v(rxl)
       tran $step $stop 0 $step
+
+      * means and extremes over the last 10 cycles, and at half time
       let per = 1 / $f
       let vi = $vis
       let tstop = $stop
@@ -119,8 +135,12 @@ foreach f 1e8 2.45e9
       meas tran vtxm integ v(txi) from=$&t0 to=$&t0e
       meas tran vmin min v(txi) from=$&t1 to=$&tstop
       meas tran vmax max v(txi) from=$&t1 to=$&tstop
+
+      * current out through the ports
       let iout = (v(txo) + v(antl) + v(rxl)) / 50
       meas tran qout integ iout from=$&t1 to=$&tstop
+
+      * fundamental in the ANT load
       let cc = v(antl) * cos(2 * pi * $f * time)
       let ss = v(antl) * sin(2 * pi * $f * time)
       meas tran ic integ cc from=$&t1 to=$&tstop
@@ -134,6 +154,8 @@ foreach f 1e8 2.45e9
       let vdc_ant = vant / tw
       let vdc_txm = vtxm / tw
       let idc = qout / tw * 1000
+
+      * figures
       if $lvl > 0
         set ll = p13dbm
         let comp = $gsss - gain
@@ -157,7 +179,10 @@ foreach f 1e8 2.45e9
     end
   end
 end
-* compression vs level, DC-coupled ports (the benches' set-up), 0.1 GHz: where does it reach 1 dB?
+
+* -- Compression against level -------------------------------------------------
+
+* dc set-up at 0.1 GHz, and the level where compression reaches 1 dB
 alterparam rcap = 1e-3
 alterparam rbl_s = 1e12
 alterparam f0 = 1e8
@@ -196,7 +221,11 @@ foreach lvl -7 1 4 5 6 7 10
   end
   destroy all
 end
-* diagnosis: which devices pump the line (cap set-up, 0.1 GHz, 13 dBm)
+
+* -- Diagnosis -----------------------------------------------------------------
+
+* Which devices pump the line, in cap at 0.1 GHz and 13 dBm. VCRX at -1.5 V
+* holds H_TX and S_RX hard off and overstresses their gates.
 alterparam rcap = 1e12
 alterparam rbl_s = 1e12
 alterparam cblk = 100p

@@ -1,18 +1,14 @@
-* case 3 (issue 7): ESD strength at ANT. Two anti-parallel stacks of K n+/p-well diodes (ANT to VSS), each diode
-* a x the kit's 2 kV ESD diode junction (diodevss_mod, area 35 um2, perimeter 58.08 um: models/sg13g2_esd.lib,
-* subckt diodevss_2kv), each in its own isolated p-well: the kit's isolbox, w = a x 10 um, l = 37.3 um (assumed:
-* a copies of the kit's diodevss_2kv outline, 9.72 x 37.05 um, plus an NWell ring), NWell to VDD through 100 kOhm.
-* The lumped SPDT (cells.inc) sits at ANT, unpowered: VCTX = VCRX = VDD = 0 V, TX and RX 50 Ohm to VSS.
-* Parts:
-*  A  hand calculation: return loss and loss of a lone shunt C on 50 Ohm at 5 GHz, and a .sp check of it
-*  B  the string's capacitance at ANT at 0 V (5 GHz), K = 1..5, a = 1, 4, 16, 32, 64, isolated wells in
-*  C  the string's DC current at +-1.41 V (13 dBm peak), 85 C, VDD 1.08 V, K = 1..5, a = 1: how many diodes RF needs
-*  D  HBM: 100 pF at +-2 kV through 1.5 kOhm (and 3 uH: a 2 ns rise, JS-001's shortest) into ANT, 60 ns (the
-*     peak comes at 3-5 ns); peak HBM and string current, peak |V(ANT)|, |V(ANT) - V(TX)| (drain-source of S_TX) and
-*     |V(ANT) - gate| of S_TX and S_RX. The isolbox junctions are left out here (iso = 0): the kit models them for
-*     reverse bias only ("model is designed for reverse direction", models/diodes.lib) and the transient does not
-*     converge with them at ESD levels. Gear integration, reltol 1e-3.
-*  D2 as D, positive, K = 3, a = 1 and 4, at 250, 500 and 1000 V
+* ==============================================================================
+* case3_esd.sp
+* ESD strength at ANT with two anti-parallel diode stacks.
+* ==============================================================================
+* Set-up and results are in doc/study-review2.md. Each diode is a times the
+* kit's 2 kV ESD junction (diodevss_mod, from subckt diodevss_2kv in
+* models/sg13g2_esd.lib). Its isolbox size is assumed, a copies of the kit
+* cell's outline plus an NWell ring.
+
+* -- Circuit -------------------------------------------------------------------
+
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerDIO.lib dio_tt
@@ -20,7 +16,7 @@
 .temp 27
 .param k=3 a=1 vhbm=2000 rsw=1e12 vx_dc=0 rhbm=1.5k iso=1 vdd_dc=0
 
-* --- the SPDT at ANT (ESD string drawn below, so cesd = 0)
+* lumped SPDT at ANT, unpowered, cesd = 0 as the string is drawn below
 Xsw tx rx ant vctx vcrx spdt cs_tx=8 cs_rx=8 ch_tx=1 ch_rx=1 nfh_tx=12 nfh_rx=12 cesd=0
 Vctx vctx 0 dc 0
 Vcrx vcrx 0 dc 0
@@ -28,7 +24,9 @@ Vvdd vdd 0 dc {vdd_dc}
 Rtx tx 0 50
 Rrx rx 0 50
 
-* --- the string: stack "up" conducts when ANT > 0, stack "down" when ANT < 0; diode i > k is bypassed
+* -- ESD string ----------------------------------------------------------------
+
+* one diode in its isolbox, bypassed when i > k, so one netlist holds every K
 .subckt esd_d an ca vdd k=3 i=1 a=1 iso=1
 D1 an ca diodevss_mod area={35*a} pj={58.08*a}
 Rbyp an ca {(i > k) ? 1e-3 : 1e12}
@@ -36,12 +34,16 @@ Riso an pw {(iso > 0) ? 1e-3 : 1e12}
 Xiso pw nw 0 isolbox w={10u*a} l=37.3u
 Rnw nw vdd 100k
 .ends esd_d
+
+* stack u, conducts when ANT > 0
 Vsu ant u0 dc 0
 Xu1 u0 u1 vdd esd_d k={k} i=1 a={a} iso={iso}
 Xu2 u1 u2 vdd esd_d k={k} i=2 a={a} iso={iso}
 Xu3 u2 u3 vdd esd_d k={k} i=3 a={a} iso={iso}
 Xu4 u3 u4 vdd esd_d k={k} i=4 a={a} iso={iso}
 Xu5 u4 0  vdd esd_d k={k} i=5 a={a} iso={iso}
+
+* stack d, conducts when ANT < 0
 Vsd ant d0 dc 0
 Xd1 d1 d0 vdd esd_d k={k} i=1 a={a} iso={iso}
 Xd2 d2 d1 vdd esd_d k={k} i=2 a={a} iso={iso}
@@ -49,11 +51,14 @@ Xd3 d3 d2 vdd esd_d k={k} i=3 a={a} iso={iso}
 Xd4 d4 d3 vdd esd_d k={k} i=4 a={a} iso={iso}
 Xd5 0  d4 vdd esd_d k={k} i=5 a={a} iso={iso}
 
-* --- a test source at ANT for parts B and C (rsw = 1 mOhm connects it)
+* -- Sources -------------------------------------------------------------------
+
+* test source at ANT for parts B and C, connected by rsw = 1 mOhm
 Vx vx 0 dc {vx_dc} ac 1
 Rsw vx ant {rsw}
 
-* --- HBM: 100 pF charged to vhbm, 3 uH, 1.5 kOhm (rhbm = 1 TOhm leaves it out)
+* HBM source, left out by rhbm = 1 TOhm. The 3 uH gives a 2 ns rise, the
+* shortest of JS-001.
 Chbm hv 0 100p ic={vhbm}
 Lhbm hv hl 3u
 Rhbm hl hm {rhbm}
@@ -62,7 +67,10 @@ Vhbm hm ant dc 0
 .control
 set num_threads=1
 set rndseed=1
-* --- A: hand calculation, shunt C on 50 Ohm at 5 GHz: x = w C Z0, |S11| = x / sqrt(4 + x^2), |S21| = 2 / sqrt(4 + x^2)
+
+* -- A, shunt C on 50 Ohm at 5 GHz ---------------------------------------------
+
+* closed form, x = w C Z0, |S11| = x / sqrt(4 + x^2), |S21| = 2 / sqrt(4 + x^2)
 foreach cf 100 150 330 450
   let x = 2 * pi * 5e9 * $cf * 1e-15 * 50
   let rl = -20 * log10(x / sqrt(4 + x^2))
@@ -70,7 +78,10 @@ foreach cf 100 150 330 450
   echo hand_c{$cf}ff_rl_5g_db = $&rl
   echo hand_c{$cf}ff_il_5g_db = $&il
 end
-* --- B: capacitance of the string at ANT, 0 V, 5 GHz (isolated wells in, NWell to VDD = 0 through 100 kOhm)
+
+* -- B, string capacitance at ANT ----------------------------------------------
+
+* 0 V and 5 GHz, isolated wells in, NWell to VDD = 0
 alterparam rhbm = 1e12
 alterparam rsw = 1e-3
 alterparam vx_dc = 0
@@ -90,7 +101,10 @@ foreach av 1 4 16 32 64
     destroy all
   end
 end
-* --- C: DC current of the string at +-1.41 V, 85 C, VDD 1.08 V (isolated wells in)
+
+* -- C, string DC current ------------------------------------------------------
+
+* +-1.41 V is the peak of 13 dBm, at 85 C and VDD 1.08 V, isolated wells in
 alterparam a = 1
 alterparam vdd_dc = 1.08
 foreach kv 1 2 3 4 5
@@ -110,7 +124,13 @@ foreach kv 1 2 3 4 5
     destroy all
   end
 end
-* --- D: HBM +-2 kV (unpowered: VDD = VCTX = VCRX = 0)
+
+* -- D, HBM at +-2 kV ----------------------------------------------------------
+
+* Unpowered, VDD = VCTX = VCRX = 0. The isolbox junctions are left out
+* (iso = 0), since the kit models them for reverse bias only
+* (models/diodes.lib) and the transient does not converge with them at ESD
+* levels.
 alterparam rsw = 1e12
 alterparam vx_dc = 0
 alterparam vdd_dc = 0
@@ -159,7 +179,10 @@ foreach av 1 4 16 32 64
     end
   end
 end
-* --- D2: which HBM level does a string of K = 3 hold below a given V(ANT)? positive, a = 1 and 4
+
+* -- D2, HBM level against V(ANT) ----------------------------------------------
+
+* positive, K = 3, a = 1 and 4
 foreach av 1 4
   foreach vh 250 500 1000
     alterparam a = $av
