@@ -182,9 +182,12 @@ def drawn_bodies(gds: Path, cell: str) -> list[tuple[float, float]]:
     """(w, l) in um of each PolyRes body of cell in gds, w across and l along the current (y)."""
     if not Path(gds).is_file():
         raise HandCheckError(f"{gds}: no such file")
-    layout = kdb.Layout()
+    # Warnings off, since klayout would print its reason a second time on stderr.
+    layout  = kdb.Layout()
+    options = kdb.LoadLayoutOptions()
+    options.warn_level = 0
     try:
-        layout.read(str(gds))
+        layout.read(str(gds), options)
     except RuntimeError as error:
         reason = str(error).split(", in file:")[0].removesuffix(" in Layout.read")
         raise HandCheckError(f"{gds}: cannot read the GDS, garbled or truncated ({reason})") from None

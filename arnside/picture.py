@@ -85,9 +85,12 @@ def inspect(path: str | os.PathLike) -> Source:
                            f"first bytes {head.hex(' ')})")
 
     # whole library
-    layout = kdb.Layout()
+    # Warnings off, since klayout would print its reason a second time on stderr.
+    layout  = kdb.Layout()
+    options = kdb.LoadLayoutOptions()
+    options.warn_level = 0
     try:
-        layout.read(str(file))
+        layout.read(str(file), options)
     except RuntimeError as error:
         raise PictureError(f"{file}: garbled or truncated GDSII ({klayout_reason(error)})") from None
 

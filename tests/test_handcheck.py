@@ -144,6 +144,16 @@ def test_garbled_gds_is_refused(rppd_gds, how):
         assert str(bad) in str(caught.value)
 
 
+def test_garbled_gds_prints_nothing_else(capfd, tmp_path):
+    """klayout's own reader warnings go to the process's stdout, past capsys."""
+    bad = tmp_path / "odd_record.gds"
+    bad.write_bytes(b"\x00\x06\x00\x02" + bytes(range(200)))   # HEADER, then a record of odd length
+    with pytest.raises(HandCheckError):
+        handcheck.drawn_bodies(bad, handcheck.RES_CELL)
+    captured = capfd.readouterr()
+    assert captured.out == "" and captured.err == ""
+
+
 @pytest.mark.parametrize("how", GARBLED[:2])
 def test_cli_garbled_gds(tmp_path, monkeypatch, capsys, rppd_gds, how):
     """The real checks on a project folder whose rppd_5k.gds is garbled, and which has no other view."""

@@ -268,6 +268,18 @@ def test_command_line_exit_status(tmp_path, good_gds):
     assert f"arnside.picture: {missing}: no such file" in result.stderr
 
 
+def test_command_line_garbled_gds_one_line(tmp_path):
+    """klayout's own reader warnings would add lines of their own, on stdout."""
+    bad = tmp_path / "odd_record.gds"
+    bad.write_bytes(b"\x00\x06\x00\x02" + bytes(range(200)))   # HEADER, then a record of odd length
+    result = subprocess.run([sys.executable, "-m", "arnside.picture", str(tmp_path / "img"), str(bad)],
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode == 1
+    lines = result.stderr.splitlines()
+    assert len(lines) == 1 and lines[0].startswith(f"arnside.picture: {bad}: garbled")
+    assert result.stdout == ""
+
+
 def test_command_line_unwritable_folder(tmp_path, good_gds):
     blocker = tmp_path / "file.txt"
     blocker.write_text("a file\n")
