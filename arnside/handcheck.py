@@ -17,6 +17,7 @@ import klayout.db as kdb
 
 from arnside import ngspice, tech
 from arnside.draw import fet, rppd
+from arnside.draw.common import ReadError, read_gds
 
 ROOT   = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/primitives.toml"
@@ -182,15 +183,10 @@ def drawn_bodies(gds: Path, cell: str) -> list[tuple[float, float]]:
     """(w, l) in um of each PolyRes body of cell in gds, w across and l along the current (y)."""
     if not Path(gds).is_file():
         raise HandCheckError(f"{gds}: no such file")
-    # Warnings off, since klayout would print its reason a second time on stderr.
-    layout  = kdb.Layout()
-    options = kdb.LoadLayoutOptions()
-    options.warn_level = 0
     try:
-        layout.read(str(gds), options)
-    except RuntimeError as error:
-        reason = str(error).split(", in file:")[0].removesuffix(" in Layout.read")
-        raise HandCheckError(f"{gds}: cannot read the GDS, garbled or truncated ({reason})") from None
+        layout = read_gds(gds)
+    except ReadError as error:
+        raise HandCheckError(f"{gds}: cannot read the GDS, garbled or truncated ({error})") from None
 
     # cell and layer
     top = layout.cell(cell)

@@ -6,7 +6,6 @@ from __future__ import annotations
 
 import argparse
 import os
-import re
 import struct
 import sys
 import zlib
@@ -17,6 +16,7 @@ import klayout.db as kdb
 import klayout.lay as klay
 
 from arnside import tech
+from arnside.draw.common import ReadError, klayout_reason, read_gds
 
 # -- Settings ------------------------------------------------------------------
 
@@ -46,12 +46,6 @@ class Source:
     path: Path
     cell: str
     bbox: kdb.DBox   # um
-
-
-def klayout_reason(error: RuntimeError) -> str:
-    """A klayout error message without its file and method tail."""
-    reason = str(error).split(", in file:")[0]
-    return re.sub(r" in \w+\.\w+$", "", reason)
 
 
 # -- Checks --------------------------------------------------------------------
@@ -85,14 +79,10 @@ def inspect(path: str | os.PathLike) -> Source:
                            f"first bytes {head.hex(' ')})")
 
     # whole library
-    # Warnings off, since klayout would print its reason a second time on stderr.
-    layout  = kdb.Layout()
-    options = kdb.LoadLayoutOptions()
-    options.warn_level = 0
     try:
-        layout.read(str(file), options)
-    except RuntimeError as error:
-        raise PictureError(f"{file}: garbled or truncated GDSII ({klayout_reason(error)})") from None
+        layout = read_gds(file)
+    except ReadError as error:
+        raise PictureError(f"{file}: garbled or truncated GDSII ({error})") from None
 
     # one top cell
     tops = layout.top_cells()

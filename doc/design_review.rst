@@ -53,8 +53,8 @@ The table gives each case, what the study showed with the rule that follows from
        is 2.4 pF and an RL of 1.1 dB. The rule is to state the HBM level, to give each diode >= 43.7 um of
        perimeter per ampere, to keep K >= 3 and below the clamp limit, and to add a discharge bench at ANT and a
        measured test structure, since the models are not fitted at ampere currents. The level stated is 2 kV
-       HBM at ANT (issue 5's level). The rows are hbm_share (the string carries >= 90 % of the peak current) in
-       signoff/spdt.toml and esd_leak (<= 1 uA at +-1.41 V) in signoff/primitives.toml. The clamp-voltage limit
+       HBM at ANT, the rating of issue 12's ESD string. The rows are hbm_share (the string carries >= 90 % of
+       the peak current) in signoff/spdt.toml and esd_leak (<= 1 uA at +-1.41 V) in signoff/primitives.toml. The clamp-voltage limit
        for the FETs at ANT is not set, since the kit gives no figure for ESD pulses.
      - still open
    * - R2-4

@@ -6,6 +6,7 @@ from __future__ import annotations
 
 import math
 import os
+import re
 
 import klayout.db as kdb
 
@@ -101,6 +102,32 @@ def _fit(length: float, size: float, space: float) -> int:
 def _snap(v: float) -> float:
     """Snap to the 5 nm grid (layout rules section 3.1)."""
     return round(round(v / tech.GRID) * tech.GRID, 6)
+
+
+# -- GDS reader ----------------------------------------------------------------
+
+class ReadError(ValueError):
+    """A GDS file that klayout cannot read to its end."""
+
+
+def klayout_reason(error: RuntimeError) -> str:
+    """A klayout error message without its file and method tail."""
+    reason = str(error).split(", in file:")[0]
+    return re.sub(r" in \w+\.\w+$", "", reason)
+
+
+def read_gds(path: str | os.PathLike) -> kdb.Layout:
+    """The whole layout of a GDS file, or ReadError with klayout's reason."""
+    layout  = kdb.Layout()
+    options = kdb.LoadLayoutOptions()
+
+    # Warnings off, since klayout prints its reason again on stdout.
+    options.warn_level = 0
+    try:
+        layout.read(os.fspath(path), options)
+    except RuntimeError as error:
+        raise ReadError(klayout_reason(error)) from None
+    return layout
 
 
 # -- GDS writer ----------------------------------------------------------------
