@@ -35,9 +35,14 @@ The kpex extraction (issue 10) and the SPDT's benches have no measured time yet.
 
 ## 4 CI runs
 
-Each run of the whole `.ci/run` is a row of the table below, in the order the runs were made. A new CI run is added as
-a row at the end of this table, under its own run name.
+Each run of the whole `.ci/run` on a clean clone with an empty HOME is a row of the table below, in the order the
+runs were made. The plan's budget is 30 minutes on 2 cores, and CI must end within 60 minutes. A new CI run is added
+as a row at the end of this table, under its own run name.
 
-| run | made | what ran | time | budget |
+| run | made | what ran | tests | time |
 |---|---|---|---|---|
-| R2 | 2026-12-23 | `bash .ci/run`, with signoff/spdt.toml, whose items all stand open | 54 s | 60 min on 2 cores (limit 120) |
+| R2 | 2026-12-23 | `bash .ci/run`, with signoff/spdt.toml, whose items all stand open | not recorded | 54 s |
+| R3 | 2026-12-23, commit 8769489 (issue 9) | `bash .ci/run`, both configurations ending in `SIGNOFF OPEN` | 221 passed, 2 skipped | 60 s |
+
+In R3 pytest took 16.4 s. The two skipped tests check an output folder without write permission, which does not stop
+a process running as root, as CI does.
