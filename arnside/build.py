@@ -66,13 +66,7 @@ def main(argv: list[str] | None = None) -> int:
     command.add_argument("out", metavar="OUT", help="the GDS file to write, in a folder that exists")
     args = command.parse_args(argv)
 
-    # cell name first, so a path-like name is refused as a name
-    try:
-        recipe(args.cell)
-    except tech.RuleError as error:
-        print(f"arnside.build: {error}", file=sys.stderr)
-        return EXIT_REFUSED
-
+    # build() looks the name up first, so a path-like name is refused as a name
     try:
         build(args.cell, args.out)
     except tech.RuleError as error:

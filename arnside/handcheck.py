@@ -85,16 +85,15 @@ def schematic_netlist(cell: str, root: Path = ROOT) -> Path:
     return _need(root / "build" / "netlist" / f"{cell}.spice", "the schematic netlist")
 
 
-def bench_figure(bench: str, figure: str, root: Path = ROOT, corner: str = "tt", timeout_s: float = 600.0,
-                 out: str | Path | None = None) -> float:
+def bench_figure(bench: str, figure: str, out: str | Path, root: Path = ROOT, corner: str = "tt",
+                 timeout_s: float = 600.0) -> float:
     """A figure of a signoff bench on the extracted netlist, from `signoff sim CONFIG BENCH --corner C`."""
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner]
 
     # Each check gets its own --out folder, since without one every run shares build/signoff/*.sim.* and
     # signoff refuses a second run there at the same time.
-    if out is not None:
-        Path(out).mkdir(parents=True, exist_ok=True)
-        command += ["--out", str(Path(out).resolve())]
+    Path(out).mkdir(parents=True, exist_ok=True)
+    command += ["--out", str(Path(out).resolve())]
 
     try:
         result = subprocess.run(command, cwd=root, capture_output=True, text=True, timeout=timeout_s,
@@ -221,7 +220,7 @@ def ron_extracted_vs_schematic(workdir: str | Path, root: Path = ROOT) -> tuple[
     """Ron*W (Ohm um) of sw_unit_12x2, the unit bench on the extracted netlist against own deck on the schematic."""
     reference = ron_figure(schematic_netlist(UNIT_CELL, root), Path(workdir) / "ron_schematic", "schematic")
     _need(root / "build" / "gds" / f"{UNIT_CELL}.gds", "the layout")
-    figure = bench_figure("unit", "ron_ohm_um", root, out=Path(workdir) / "signoff")
+    figure = bench_figure("unit", "ron_ohm_um", Path(workdir) / "signoff", root)
     return figure, reference, error_pct(figure, reference)
 
 
@@ -235,7 +234,7 @@ def rppd_vs_sheet(workdir: str | Path, root: Path = ROOT) -> tuple[float, float,
     """R (Ohm) of rppd_5k, the res bench on its extracted netlist against the drawn squares x sheet resistance."""
     gds = _need(root / "build" / "gds" / f"{RES_CELL}.gds", "the layout")
     reference = rppd_reference(gds)
-    figure = bench_figure("res", "r_ohm", root, out=Path(workdir) / "signoff")
+    figure = bench_figure("res", "r_ohm", Path(workdir) / "signoff", root)
     return figure, reference, error_pct(figure, reference)
 
 

@@ -223,7 +223,7 @@ def test_signoff_not_on_path(tmp_path, monkeypatch):
     empty.mkdir()
     monkeypatch.setenv("PATH", str(empty))
     with pytest.raises(HandCheckError, match="signoff is not on PATH"):
-        handcheck.bench_figure("res", "r_ohm", out=tmp_path / "signoff")
+        handcheck.bench_figure("res", "r_ohm", tmp_path / "signoff")
 
 
 def test_cli_os_error_line(tmp_path, monkeypatch, capsys):
