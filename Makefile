@@ -16,20 +16,29 @@ PYTHON   := $(VENV)/bin/python
 STAMP    := build/.setup
 TOOLS    := xschem ngspice magic netgen klayout signoff
 
-CELLS    := sw_unit_12x2 sw_unit_3x2 sw_unit_1x2 rppd_5k
+# Cells with an isolated well are extracted by klayout-pex, which needs Python 3.12.
+WELLS    := swfet_4 swfet_8 swfet_1 swfet_2_3x2
+CELLS    := sw_unit_12x2 sw_unit_3x2 sw_unit_1x2 rppd_5k $(WELLS)
 GDS      := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SRC      := arnside/tech.py arnside/build.py $(wildcard arnside/draw/*.py)
+
+PEX      := $(WELLS:%=build/pex/%.spice)
+KPEX_VER := 0.11.1
+VENV312  := build/venv312
+KPEX     := $(VENV312)/bin/kpex
+STAMP312 := build/.setup-kpex
 
 # xschem wants a folder .xschem in HOME, and CI runs with an empty HOME.
 XHOME    := $(CURDIR)/build/xhome
 XSCHEM   := HOME=$(XHOME) xschem -n -s -q -x --rcfile xschem/xschemrc \
             --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all tools setup views gds netlists signoff test pytest pictures clean
+.PHONY: all tools setup setup-kpex views gds netlists pex lvs-kpex schematics signoff test pytest pictures \
+        data clean
 .DELETE_ON_ERROR:
 
-all: views signoff
+all: views lvs-kpex signoff
 
 # -- Tools and set-up ----------------------------------------------------------
 
@@ -50,11 +59,30 @@ $(STAMP): pyproject.toml | tools
 	$(PYTHON) -m pip install --quiet -e '.[test]'
 	@touch $@
 
+# Python 3.12 from PATH, else the newest 3.12 that pyenv holds.
+setup-kpex: $(STAMP312)
+
+$(STAMP312): | tools
+	@mkdir -p build
+	@py=$$(command -v python3.12 >/dev/null && python3.12 -c "" 2>/dev/null && echo python3.12); \
+	if [ -z "$$py" ] && command -v pyenv >/dev/null; then \
+	  v=$$(pyenv versions --bare | grep -E '^3\.12(\.[0-9]+)?$$' | tail -1); \
+	  [ -n "$$v" ] && py="$$(pyenv prefix $$v)/bin/python3.12"; \
+	fi; \
+	test -n "$$py" || { echo "make: klayout-pex needs Python 3.12; neither python3.12 nor pyenv has one"; exit 1; }; \
+	echo "$$py -m venv $(VENV312)"; \
+	$$py -m venv $(VENV312)
+	$(VENV312)/bin/python -m pip install --quiet --upgrade pip
+	$(VENV312)/bin/python -m pip install --quiet klayout-pex==$(KPEX_VER)
+	@$(KPEX) --version
+	@touch $@
+
 # -- Views ---------------------------------------------------------------------
 
-views: gds netlists
+views: gds netlists pex
 gds: $(GDS)
 netlists: $(NETLISTS)
+pex: $(PEX)
 
 build/gds/%.gds: $(SRC) | $(STAMP) tools
 	@mkdir -p $(@D)
@@ -72,6 +100,22 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc | $(STAMP) tools
 	@! grep -q 'IS MISSING' $@ \
 	  || { echo "netlist $@ has missing symbols; xschem's log:"; cat $(@D)/$*.xschem.txt; exit 1; }
 
+# The switch FETs' xschem views are written by arnside.schematic from the floor
+# plan that draws their layout, and committed; a test holds them equal.
+schematics: | $(STAMP)
+	for c in $(WELLS); do $(PYTHON) -m arnside.schematic $$c xschem || exit 1; done
+
+build/pex/%.spice: build/gds/%.gds build/netlist/%.spice arnside/pex.py | $(STAMP) $(STAMP312)
+	@mkdir -p $(@D)
+	$(PYTHON) -m arnside.pex --kpex $(KPEX) $* build/gds/$*.gds build/netlist/$*.spice $@
+
+# signoff's LVS refuses the isolbox (signoff/pending, tool: row), so the netlist
+# of kpex's LVS stage is compared with the schematic here.
+lvs-kpex: $(PEX) | $(STAMP)
+	@status=0; for c in $(WELLS); do \
+	  $(PYTHON) -m arnside.lvs $$c build/pex/$$c/$${c}__$$c/$${c}_extracted.cir build/netlist/$$c.spice || status=1; \
+	done; exit $$status
+
 # -- Tests and sign-off --------------------------------------------------------
 
 # Both configurations run. The target fails when either ends in SIGNOFF FAIL or
@@ -85,7 +129,7 @@ signoff: views | tools
 pytest: views | tools
 	$(PYTHON) -m pytest -q
 
-test: pytest signoff
+test: pytest lvs-kpex signoff
 
 # -- Pictures and cleaning -----------------------------------------------------
 

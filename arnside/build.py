@@ -11,7 +11,7 @@ from typing import Callable, NamedTuple
 import klayout.db as kdb
 
 from arnside import tech
-from arnside.draw import fet, rppd
+from arnside.draw import fet, rppd, swfet
 from arnside.draw.common import OutputPathError, WriteError, write_gds
 
 
@@ -28,6 +28,10 @@ CELLS: dict[str, Recipe] = {
     "sw_unit_3x2":  Recipe("switch unit cell, 3 fingers of 2 um",  lambda name: fet.sw_unit(3, 2.0, name=name)),
     "sw_unit_1x2":  Recipe("switch unit cell, 1 finger of 2 um",   lambda name: fet.sw_unit(1, 2.0, name=name)),
     "rppd_5k":      Recipe("5 kOhm rppd string of 2 segments",     lambda name: rppd.rppd_string(5000.0, name=name)),
+    "swfet_4":      Recipe("switch FET, 4 cells of 12 x 2 um",      lambda name: swfet.swfet(4, 12, 2.0, 4, name=name)),
+    "swfet_8":      Recipe("switch FET, 8 cells of 12 x 2 um",      lambda name: swfet.swfet(8, 12, 2.0, 8, name=name)),
+    "swfet_1":      Recipe("switch FET, 1 cell of 12 x 2 um",       lambda name: swfet.swfet(1, 12, 2.0, 1, name=name)),
+    "swfet_2_3x2":  Recipe("switch FET, 2 cells of 3 x 2 um",       lambda name: swfet.swfet(2, 3, 2.0, 2, name=name)),
 }
 
 EXIT_REFUSED = 2

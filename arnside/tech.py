@@ -41,6 +41,7 @@ LAYERS: dict[str, tuple[int, int]] = {
     "Metal3.pin":     (30, 2),
     "Metal3.text":    (30, 25),
     "NWell":          (31, 0),
+    "NWell.text":     (31, 25),
     "nBuLay":         (32, 0),
     "Substrate":      (40, 0),
     "Substrate.text": (40, 25),
@@ -48,6 +49,7 @@ LAYERS: dict[str, tuple[int, int]] = {
     "HeatTrans":      (51, 0),
     "HeatRes":        (52, 0),
     "TEXT":           (63, 0),
+    "Recog.diode":    (99, 31),
     "EXTBlock":       (111, 0),
     "PolyRes":        (128, 0),
     "prBoundary":     (189, 0),
@@ -118,11 +120,24 @@ RULES: dict[str, Rule] = {r.name: r for r in [
     _r("Mn.c1",  0.05, "5.17", "min. Metal(n) endcap enclosure of Via(n-1)"),
     _r("Mn.e",   0.24, "5.17", "min. Metal(n) space where one line is wider than 0.39 um over a run of 1 um"),
 
+    # NWell and nBuLay (5.1, 5.3)
+    _r("NW.a",   0.62, "5.1",  "min. NWell width"),
+    _r("NW.e",   0.24, "5.1",  "min. NWell enclosure of an NWell tie in N+Activ"),
+    _r("NW.f",   0.24, "5.1",  "min. NWell space to a substrate tie in P+Activ"),
+    _r("NBL.a",  1.00, "5.3",  "min. nBuLay width"),
+    _r("NBL.f",  0.50, "5.3",  "min. nBuLay space to unrelated P+Activ"),
+
     # Via1 (5.19)
     _r("V1.a",   0.19, "5.19", "min. and max. Via1 width"),
     _r("V1.b",   0.22, "5.19", "min. Via1 space"),
     _r("V1.c",   0.01, "5.19", "min. Metal1 enclosure of Via1"),
     _r("V1.c1",  0.05, "5.19", "min. Metal1 endcap enclosure of Via1"),
+
+    # Via2 (5.20)
+    _r("V2.a",   0.19, "5.20", "min. and max. Via2 width"),
+    _r("V2.b",   0.22, "5.20", "min. Via2 space"),
+    _r("V2.b1",  0.29, "5.20", "min. Via2 space in an array of more than 3 rows and 3 columns"),
+    _r("V2.c1",  0.05, "5.20", "min. Metal2 endcap enclosure of Via2"),
 
     # Rppd (6.3)
     _r("Rppd.a", 0.50, "6.3",  "min. Rppd GatPoly width"),

@@ -1,26 +1,55 @@
 * ==============================================================================
 * unit.sp
-* On-resistance and gate capacitance per um of sw_unit_12x2.
+* Ron, Coff, gate charge and gate rise of swfet_4.
 * ==============================================================================
-* The cell is 12 fingers of 2 um, so 24 um wide, the 24 below.
-Xdut d g s b sw_unit_12x2
-Vd d 0 dc 10m
-Vg g 0 dc {vdd} pwl(0 0 10p 0 1.01n {vdd} 2n {vdd})
-Vs s 0 0
-Vb b 0 0
+* swfet_4 is 4 cells of 12 fingers of 2 um, so 96 um wide, the 96 below.
+Xdut d s g vdd 0 swfet_4
+Vd d 0 dc 10m ac 0
+Vs s 0 dc 0
+Vg g 0 dc {vdd} pwl(0 0 100p 0 110p {vdd} 3n {vdd})
+Vdd vdd 0 dc {vdd}
+
+* The isolation box's diodes are modelled in reverse only, and without these
+* hints the operating point at the ss corners settles at body -0.75 V and NWell
+* 8.5 V, a state the silicon has no path to.
+.nodeset v(xdut.nwell)={vdd} v(xdut.body)=0
 .control
-* on-resistance at Vds = 10 mV
+
+* on-resistance at Vds = 10 mV, gate at vdd
 op
+let vsupply = v(vdd)
 let ron = 0.01 / abs(i(vd))
-let ron_um = ron * 24
+let ron_um = ron * 96
 echo "ron_ohm_um = $&ron_um"
-* gate charge over a 1 ns ramp from 0 V
-* Cg is Qg / vdd over the full swing, the charge a gate driver moves, not a
-* small-signal capacitance.
+
+* off capacitance at 5 GHz, gate at 0 V through its resistors
+* 1 V AC at D, S at AC ground; the current into Vs is j omega Coff.
 alter vd dc = 0
-tran 5p 1.5n
-meas tran qg integ i(vg) from=0 to=1.5n
-let cg = abs(qg) / op1.v(g) * 1e15 / 24
+alter vd acmag = 1
+alter vg dc = 0
+ac lin 1 5g 5g
+let coff = imag(i(vs)) / (2 * pi * 5e9) * 1e15 / 96
+echo "coff_ff_per_um = $&coff"
+alter vd acmag = 0
+
+* gate charge and rise after a 10 ps step at 100 ps
+* The supply is read from the op plot, since each analysis makes a plot of its own.
+* Cg is Qg / vdd over the full swing, the charge the driver moves.
+tran 5p 3n
+meas tran qg integ i(vg) from=0 to=3n
+let cg = abs(qg) / op1.vsupply * 1e15 / 96
 echo "cg_ff_per_um = $&cg"
+let v10 = 0.1 * op1.vsupply
+let v90 = 0.9 * op1.vsupply
+meas tran a0 when v(xdut.gate0)=$&v10 rise=1
+meas tran b0 when v(xdut.gate0)=$&v90 rise=1
+meas tran a1 when v(xdut.gate1)=$&v10 rise=1
+meas tran b1 when v(xdut.gate1)=$&v90 rise=1
+meas tran a2 when v(xdut.gate2)=$&v10 rise=1
+meas tran b2 when v(xdut.gate2)=$&v90 rise=1
+meas tran a3 when v(xdut.gate3)=$&v10 rise=1
+meas tran b3 when v(xdut.gate3)=$&v90 rise=1
+let rise = max(max(b0 - a0, b1 - a1), max(b2 - a2, b3 - a3)) * 1e12
+echo "rise_ps = $&rise"
 .endc
 .end

@@ -83,6 +83,12 @@ class Canvas:
         self.cell.shapes(self.layer(f"{metal}.pin")).insert(kdb.Text(name, t))
         self.cell.shapes(self.layer(f"{metal}.text")).insert(kdb.Text(name, t))
 
+    def label(self, layer: str, name: str, x: float, y: float) -> None:
+        """A net name at (x, y), on the layer's text layer where it has one."""
+        text = f"{layer}.text" if f"{layer}.text" in tech.LAYERS else layer
+        t = kdb.Trans(tech.dbu(_snap(x)), tech.dbu(_snap(y)))
+        self.cell.shapes(self.layer(text)).insert(kdb.Text(name, t))
+
     def bbox_um(self, *layers: str) -> tuple[float, float, float, float]:
         b = kdb.Box()
         for name in layers or tuple(self._idx):

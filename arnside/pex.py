@@ -1,0 +1,207 @@
+# ==============================================================================
+# pex.py
+# Runs klayout-pex on a cell and writes its simulation netlist.
+# ==============================================================================
+from __future__ import annotations
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass
+
+from arnside import tech
+from arnside.draw.common import ReadError, read_gds
+
+# kpex makes a port of every label in the top cell. The labels that name inner nets (gate0, body, nwell)
+# are therefore added to the schematic that kpex reads, and taken off the port list of the netlist it
+# writes, which keeps their names for probes.
+
+KPEX_ARGS = ["--pdk", "ihp-sg13g2", "--2.5D", "--mode", "RC", "--threads", "1"]
+TEXT_TYPE = 25                                       # datatype of the metals' text layers
+TIMEOUT   = 900                                      # seconds for one cell
+
+
+class PexError(RuntimeError):
+    """A failed extraction or an unreadable input, with its reason."""
+
+
+# -- Inputs --------------------------------------------------------------------
+
+def subckt_ports(netlist: str, cell: str) -> list[str]:
+    """The ports of .subckt cell in a SPICE netlist, continuation lines joined."""
+    text = re.sub(r"\n\+", " ", netlist)
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
+            return [w for w in words[2:] if "=" not in w]
+    raise PexError(f"the netlist has no .subckt {cell}")
+
+
+def labels(gds: str, cell: str) -> list[str]:
+    """Names of the texts on the top cell's metal text layers, in sorted order."""
+    try:
+        layout = read_gds(gds)
+    except ReadError as error:
+        raise PexError(f"{gds}: cannot read the GDS ({error})") from None
+    top = layout.cell(cell)
+    if top is None:
+        raise PexError(f"{gds} has no cell {cell}")
+    names = set()
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        if info.datatype != TEXT_TYPE:
+            continue
+        for shape in top.shapes(index).each():
+            if shape.is_text():
+                names.add(shape.text_string)
+    return sorted(names)
+
+
+def probe_schematic(netlist: str, cell: str, inner: list[str]) -> str:
+    """The schematic with the inner labelled nets added to its .subckt line."""
+    lines = netlist.splitlines()
+    for i, line in enumerate(lines):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
+            lines[i] = line.rstrip() + "".join(f" {n}" for n in inner)
+            return "\n".join(lines) + "\n"
+    raise PexError(f"the netlist has no .subckt {cell}")
+
+
+# -- Output --------------------------------------------------------------------
+
+@dataclass
+class Summary:
+    ports: list[str]
+    devices: dict[str, int]
+    wiring_ff: float
+    resistors: int
+
+
+VALUE = re.compile(r"^([-+0-9.eE]+)([a-zA-Z]*)$")
+SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def spice_number(text: str) -> float:
+    match = VALUE.match(text)
+    if not match or match.group(2).lower() not in SCALE:
+        raise PexError(f"cannot read the value {text!r}")
+    return float(match.group(1)) * SCALE[match.group(2).lower()]
+
+
+def restrict_ports(netlist: str, cell: str, ports: list[str]) -> tuple[str, Summary]:
+    """kpex's netlist with exactly the schematic's ports, in its order, and what it holds."""
+    text = re.sub(r"\n\+", " ", netlist)
+    out: list[str] = []
+    devices: dict[str, int] = {}
+    wiring = 0.0
+    resistors = 0
+    found = False
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt" and len(words) >= 2 and words[1] == cell:
+            have = words[2:]
+            missing = [p for p in ports if p not in have]
+            if missing:
+                raise PexError(f"kpex's netlist of {cell} lacks the ports {', '.join(missing)}; "
+                               f"it has {', '.join(have)}")
+            out.append(f".subckt {cell} " + " ".join(ports))
+            found = True
+            continue
+        if words and words[0][0] in "Cc" and not words[0].lower().startswith(".c"):
+            wiring += spice_number(words[3])
+        elif words and words[0][0] in "Rr":
+            resistors += 1
+        elif words and words[0][0] in "Xx":
+            model = next((w for w in words[1:] if "=" not in w and not w.startswith(("\\", "$")) and
+                          w in KNOWN), None)
+            if model:
+                devices[model] = devices.get(model, 0) + 1
+        out.append(line)
+    if not found:
+        raise PexError(f"kpex's netlist has no .subckt {cell}")
+    return "\n".join(out) + "\n", Summary(ports, devices, wiring * 1e15, resistors)
+
+
+KNOWN = ("sg13_lv_nmos", "rppd", "isolbox")
+
+
+# -- Run -----------------------------------------------------------------------
+
+def write_text(path: str, text: str) -> None:
+    temporary = os.path.join(os.path.dirname(path) or ".", f".{os.path.basename(path)}.{os.getpid()}.tmp")
+    try:
+        with open(temporary, "w", encoding="ascii") as stream:
+            stream.write(text)
+        os.replace(temporary, path)
+    except BaseException:
+        if os.path.exists(temporary):
+            os.unlink(temporary)
+        raise
+
+
+def extract(kpex: str, gds: str, schematic: str, cell: str, work: str, out: str) -> Summary:
+    tech.require_name("cell", cell)
+    for path in (gds, schematic):
+        if not os.path.isfile(path):
+            raise PexError(f"there is no file {path}")
+    with open(schematic, encoding="utf-8", errors="replace") as stream:
+        source = stream.read()
+    ports = subckt_ports(source, cell)
+    inner = [n for n in labels(gds, cell) if n not in ports]
+
+    # kpex in its own run folder
+    os.makedirs(work, exist_ok=True)
+    probe = os.path.join(work, f"{cell}.probe.spice")
+    write_text(probe, probe_schematic(source, cell, inner))
+    netlist = os.path.join(work, f"{cell}.kpex.spice")
+    if os.path.exists(netlist):
+        os.unlink(netlist)
+    command = [kpex, "extract", *KPEX_ARGS, "--gds", gds, "--cell", cell, "--schematic", probe,
+               "--out-dir", work, "--out-netlist", netlist]
+    log = os.path.join(work, "kpex.txt")
+    with open(log, "w") as stream:
+        try:
+            result = subprocess.run(command, stdout=stream, stderr=subprocess.STDOUT, timeout=TIMEOUT)
+        except FileNotFoundError:
+            raise PexError(f"kpex is not installed at {kpex}; make setup-kpex makes it") from None
+        except subprocess.TimeoutExpired:
+            raise PexError(f"kpex did not finish {cell} in {TIMEOUT} s; its log is {log}") from None
+    if result.returncode != 0 or not os.path.isfile(netlist):
+        raise PexError(f"kpex failed on {cell} (exit {result.returncode}); its log is {log}")
+
+    # the netlist with the schematic's ports
+    with open(netlist, encoding="utf-8", errors="replace") as stream:
+        text, summary = restrict_ports(stream.read(), cell, ports)
+    header = (f"* {cell}: klayout-pex {' '.join(KPEX_ARGS)}, written by python -m arnside.pex\n"
+              f"* inner labelled nets: {' '.join(inner) or 'none'}\n")
+    write_text(out, header + text)
+    return summary
+
+
+def main(argv: list[str] | None = None) -> int:
+    command = argparse.ArgumentParser(prog="python -m arnside.pex",
+                                      description="Extracts a cell with klayout-pex into a simulation netlist.")
+    command.add_argument("cell", metavar="CELL")
+    command.add_argument("gds", metavar="GDS")
+    command.add_argument("schematic", metavar="SCHEMATIC", help="the cell's schematic netlist")
+    command.add_argument("out", metavar="OUT", help="the netlist to write")
+    command.add_argument("--kpex", default="build/venv312/bin/kpex")
+    command.add_argument("--work", default=None, help="run folder (default build/pex/CELL)")
+    args = command.parse_args(argv)
+    work = args.work or os.path.join("build", "pex", args.cell)
+    try:
+        summary = extract(args.kpex, args.gds, args.schematic, args.cell, work, args.out)
+    except (PexError, tech.RuleError) as error:
+        print(f"arnside.pex: {args.cell}: {error}", file=sys.stderr)
+        return 1
+    kinds = ", ".join(f"{n} {k}" for k, n in sorted(summary.devices.items()))
+    print(f"arnside.pex: {args.cell}: {kinds}; wiring {summary.wiring_ff:.2f} fF in "
+          f"{summary.resistors} resistors' network -> {args.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
