@@ -131,10 +131,17 @@ pytest: views | tools
 
 test: pytest lvs-kpex signoff
 
+# -- Characterisation ----------------------------------------------------------
+
+# data/unit_cell.csv: bench unit on the extracted swfet_4 at each corner.
+data: views | tools
+	@mkdir -p data
+	$(PYTHON) -m arnside.unitcell data/unit_cell.csv
+
 # -- Pictures and cleaning -----------------------------------------------------
 
-pictures: $(GDS) | tools
-	$(PYTHON) -m arnside.picture doc/img $(GDS)
+pictures: $(GDS) build/gds/swfet_4_straps.gds | tools
+	$(PYTHON) -m arnside.picture doc/img $^
 
 clean:
 	rm -rf build

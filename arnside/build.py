@@ -22,7 +22,7 @@ class Recipe(NamedTuple):
     make: Callable[[str], tuple[kdb.Layout, kdb.Cell]]
 
 
-# every signed-off layout is made here
+# every layout is made here; signoff/primitives.toml lists those it signs off
 CELLS: dict[str, Recipe] = {
     "sw_unit_12x2": Recipe("switch unit cell, 12 fingers of 2 um", lambda name: fet.sw_unit(12, 2.0, name=name)),
     "sw_unit_3x2":  Recipe("switch unit cell, 3 fingers of 2 um",  lambda name: fet.sw_unit(3, 2.0, name=name)),
@@ -32,6 +32,8 @@ CELLS: dict[str, Recipe] = {
     "swfet_8":      Recipe("switch FET, 8 cells of 12 x 2 um",      lambda name: swfet.swfet(8, 12, 2.0, 8, name=name)),
     "swfet_1":      Recipe("switch FET, 1 cell of 12 x 2 um",       lambda name: swfet.swfet(1, 12, 2.0, 1, name=name)),
     "swfet_2_3x2":  Recipe("switch FET, 2 cells of 3 x 2 um",       lambda name: swfet.swfet(2, 3, 2.0, 2, name=name)),
+    "swfet_4_straps": Recipe("swfet_4's Activ, metals and vias, a picture's view",
+                             lambda name: swfet.strap_plan(4, 12, 2.0, 4, name=name)),
 }
 
 EXIT_REFUSED = 2

@@ -60,12 +60,14 @@ def labels(gds: str, cell: str) -> list[str]:
 
 
 def probe_schematic(netlist: str, cell: str, inner: list[str]) -> str:
-    """The schematic with the inner labelled nets added to its .subckt line."""
-    lines = netlist.splitlines()
+    """The schematic with the inner labelled nets added to its .subckt line's ports."""
+    lines = re.sub(r"\n\+", " ", netlist).splitlines()
     for i, line in enumerate(lines):
         words = line.split()
         if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
-            lines[i] = line.rstrip() + "".join(f" {n}" for n in inner)
+            ports = [w for w in words[2:] if "=" not in w]
+            params = [w for w in words[2:] if "=" in w]
+            lines[i] = " ".join(words[:2] + ports + inner + params)
             return "\n".join(lines) + "\n"
     raise PexError(f"the netlist has no .subckt {cell}")
 
@@ -88,7 +90,19 @@ def spice_number(text: str) -> float:
     match = VALUE.match(text)
     if not match or match.group(2).lower() not in SCALE:
         raise PexError(f"cannot read the value {text!r}")
-    return float(match.group(1)) * SCALE[match.group(2).lower()]
+    try:
+        return float(match.group(1)) * SCALE[match.group(2).lower()]
+    except ValueError:
+        raise PexError(f"cannot read the value {text!r}") from None
+
+
+def capacitor_ff(words: list[str]) -> float:
+    """The value in fF of a capacitor line split into words, an inline $ comment left out."""
+    if "$" in words:
+        words = words[:words.index("$")]
+    if len(words) != 4:
+        raise PexError(f"cannot read the capacitor line {' '.join(words)!r}")
+    return spice_number(words[3]) * 1e15
 
 
 def restrict_ports(netlist: str, cell: str, ports: list[str]) -> tuple[str, Summary]:
@@ -110,8 +124,8 @@ def restrict_ports(netlist: str, cell: str, ports: list[str]) -> tuple[str, Summ
             out.append(f".subckt {cell} " + " ".join(ports))
             found = True
             continue
-        if words and words[0][0] in "Cc" and not words[0].lower().startswith(".c"):
-            wiring += spice_number(words[3])
+        if words and words[0][0] in "Cc":
+            wiring += capacitor_ff(words)
         elif words and words[0][0] in "Rr":
             resistors += 1
         elif words and words[0][0] in "Xx":
@@ -122,10 +136,39 @@ def restrict_ports(netlist: str, cell: str, ports: list[str]) -> tuple[str, Summ
         out.append(line)
     if not found:
         raise PexError(f"kpex's netlist has no .subckt {cell}")
-    return "\n".join(out) + "\n", Summary(ports, devices, wiring * 1e15, resistors)
+    return "\n".join(out) + "\n", Summary(ports, devices, wiring, resistors)
 
 
 KNOWN = ("sg13_lv_nmos", "rppd", "isolbox")
+
+
+# -- Wiring capacitance --------------------------------------------------------
+
+# The issue asks that kpex's netlist hold at least the wiring capacitance that Magic's flat extraction
+# of the same cell finds. Both sums take every capacitor of the file, whichever subcircuit holds it.
+
+def capacitance_ff(netlist: str) -> float:
+    """The sum in fF of a SPICE netlist's capacitors."""
+    text = re.sub(r"\n\+", " ", netlist)
+    total = 0.0
+    count = 0
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0][0] in "Cc":
+            total += capacitor_ff(words)
+            count += 1
+    if count == 0:
+        raise PexError("the netlist holds no capacitor")
+    return total
+
+
+def wiring_ratio(extracted: str, reference: str) -> float:
+    """An extracted netlist's capacitance over a reference netlist's."""
+    total = capacitance_ff(extracted)
+    base = capacitance_ff(reference)
+    if base <= 0.0:
+        raise PexError(f"the reference netlist's capacitors sum to {base:g} fF, which cannot scale a ratio")
+    return total / base
 
 
 # -- Run -----------------------------------------------------------------------
@@ -167,6 +210,8 @@ def extract(kpex: str, gds: str, schematic: str, cell: str, work: str, out: str)
             result = subprocess.run(command, stdout=stream, stderr=subprocess.STDOUT, timeout=TIMEOUT)
         except FileNotFoundError:
             raise PexError(f"kpex is not installed at {kpex}; make setup-kpex makes it") from None
+        except OSError as error:
+            raise PexError(f"kpex at {kpex} cannot run ({error.strerror or error})") from None
         except subprocess.TimeoutExpired:
             raise PexError(f"kpex did not finish {cell} in {TIMEOUT} s; its log is {log}") from None
     if result.returncode != 0 or not os.path.isfile(netlist):

@@ -141,11 +141,18 @@ def main(argv: list[str] | None = None) -> int:
         if args.cell not in CELLS:
             raise tech.RuleError(f"unknown cell {args.cell!r}, known cells are {', '.join(CELLS)}")
         text = swfet_schematic(args.cell, *CELLS[args.cell])
-        write(os.path.join(args.folder, f"{args.cell}.sch"), text)
-        write(os.path.join(args.folder, f"{args.cell}.sym"), swfet_symbol(args.cell))
+        sch = os.path.join(args.folder, f"{args.cell}.sch")
+        sym = os.path.join(args.folder, f"{args.cell}.sym")
+        check_output(sch)
+        check_output(sym)
+        write(sym, swfet_symbol(args.cell))
+        write(sch, text)
     except (tech.RuleError, OutputPathError) as error:
         print(f"arnside.schematic: {args.cell}: {error}", file=sys.stderr)
         return 2
+    except OSError as error:
+        print(f"arnside.schematic: {args.cell}: could not write ({error.strerror or error})", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -41,6 +41,31 @@ def gds_bytes(ly: kdb.Layout, top: kdb.Cell, path) -> bytes:
     return path.read_bytes()
 
 
+def device_activ(cell: kdb.Cell) -> kdb.Region:
+    """The device's Activ, without the tie ring."""
+    return kdb.Region([p for p in region(cell, "Activ").each() if p.holes() == 0])
+
+
+def under_label(cell: kdb.Cell, metal: str, name: str) -> kdb.Region:
+    """The merged metal polygons under the one text of a net on the metal's text layer."""
+    ly = cell.layout()
+    li = ly.find_layer(*tech.LAYERS[f"{metal}.text"])
+    spots = [s.text.trans.disp for s in cell.shapes(li).each() if s.is_text() and s.text_string == name]
+    assert len(spots) == 1, (metal, name, spots)
+    p = spots[0]
+    found = region(cell, metal).interacting(kdb.Region(kdb.Box(p.x - 1, p.y - 1, p.x + 1, p.y + 1)))
+    assert found.count() == 1, (metal, name)
+    return found
+
+
+def gate_bars(cell: kdb.Cell) -> tuple[kdb.Polygon, kdb.Polygon]:
+    """The field GatPoly below and above the Activ, each a bar with its finger ends."""
+    activ = device_activ(cell)
+    field = sorted((region(cell, "GatPoly") - activ).each(), key=lambda p: p.bbox().bottom)
+    assert len(field) == 2, field
+    return field[0], field[1]
+
+
 # -- Refusals and limits -------------------------------------------------------
 
 @pytest.mark.parametrize("nf, wf, l, words", [
@@ -146,10 +171,10 @@ def test_draws_layers_ports_and_fingers(nf):
     assert top.name == f"sw_unit_{nf}x2"
     for layer in ("Activ", "GatPoly", "Cont", "Metal1", "Metal2", "Via1", "pSD"):
         assert not region(top, layer).is_empty(), layer
-    assert texts(top, "Metal2.pin") == {"D", "S"}
-    assert texts(top, "Metal1.pin") == {"G", "B"}
-    assert texts(top, "Metal2.text") == {"D", "S"}
-    assert texts(top, "Metal1.text") == {"G", "B"}
+    assert texts(top, "Metal2.pin") == {"D"}
+    assert texts(top, "Metal1.pin") == {"S", "G", "B"}
+    assert texts(top, "Metal2.text") == {"D"}
+    assert texts(top, "Metal1.text") == {"S", "G", "B"}
 
     channels = region(top, "GatPoly") & region(top, "Activ")
     assert len(channels) == nf
@@ -175,3 +200,103 @@ def test_tie_ring_clears_the_device(nf):
     device += region(top, "Metal1") - kdb.Region(outer_ring(top, "Metal1"))
     assert not device.is_empty()
     assert (device - inside).is_empty()
+
+
+# -- Wiring --------------------------------------------------------------------
+
+WIRING_NF = [1, 3, 12]
+
+
+def drains(nf: int) -> int:
+    return (nf + 1) // 2
+
+
+def sources(nf: int) -> int:
+    return nf // 2 + 1
+
+
+@pytest.mark.parametrize("nf", WIRING_NF)
+def test_metal2_over_the_activ_is_the_drain_pads_alone(nf):
+    ly, top = fet.sw_unit(nf, 2.0)
+    activ = device_activ(top)
+    a = activ.bbox()
+    pad_w = round(fet.M2_COL / ly.dbu)
+    pad_h = round((tech.rule("V1.a") + 2 * tech.rule("V1.c1")) / ly.dbu)
+
+    # one pad at the top of each drain column
+    over = region(top, "Metal2") & activ
+    assert over.count() == drains(nf)
+    for p in over.each():
+        b = p.bbox()
+        assert p.is_box()
+        assert (b.width(), b.height(), b.top) == (pad_w, pad_h, a.top)
+
+    # no Metal2 below the pads, where the S columns run
+    big = 100_000
+    below = kdb.Region(kdb.Box(-big, -big, big, a.top - pad_h))
+    assert (region(top, "Metal2") & below).is_empty()
+    assert (region(top, "Metal2") & under_label(top, "Metal1", "S")).is_empty()
+
+
+@pytest.mark.parametrize("nf", WIRING_NF)
+def test_source_columns_carry_no_via1(nf):
+    ly, top = fet.sw_unit(nf, 2.0)
+    activ = device_activ(top)
+    vias = region(top, "Via1")
+    source = under_label(top, "Metal1", "S")
+    assert (source & activ).count() == sources(nf)
+    assert (vias & source).is_empty()
+
+    # one Via1 per drain column, under its Metal2 pad
+    columns = (region(top, "Metal1") & activ) - source
+    assert columns.count() == drains(nf)
+    for column in columns.each():
+        assert vias.inside(kdb.Region(column)).count() == 1
+    assert vias.count() == drains(nf)
+    assert (vias - (region(top, "Metal2") & activ)).is_empty()
+
+
+@pytest.mark.parametrize("nf", WIRING_NF)
+def test_each_gate_finger_reaches_both_bars(nf):
+    ly, top = fet.sw_unit(nf, 2.0)
+    activ = device_activ(top)
+    a = activ.bbox()
+    lower, upper = gate_bars(top)
+    assert lower.bbox().top == a.bottom
+    assert upper.bbox().bottom == a.top
+
+    channels = region(top, "GatPoly") & activ
+    assert channels.count() == nf
+    for channel in channels.each():
+        finger = kdb.Region(channel)
+        assert finger.interacting(kdb.Region(lower)).count() == 1
+        assert finger.interacting(kdb.Region(upper)).count() == 1
+
+
+@pytest.mark.parametrize("nf", WIRING_NF)
+def test_each_bar_is_contacted_at_both_ends_under_metal1(nf):
+    ly, top = fet.sw_unit(nf, 2.0)
+    enclosure = round(tech.rule("Cnt.d") / ly.dbu)
+    contacts = region(top, "Cont")
+    metal1 = region(top, "Metal1")
+    source = under_label(top, "Metal1", "S")
+
+    # two contacts per bar, one at each end
+    ends: list[kdb.Region] = [kdb.Region(), kdb.Region()]
+    for bar in gate_bars(top):
+        b = bar.bbox()
+        on_bar = contacts.inside(kdb.Region(bar))
+        assert on_bar.count() == 2
+        left, right = sorted(on_bar.each(), key=lambda p: p.bbox().left)
+        assert left.bbox().left - b.left == enclosure
+        assert b.right - right.bbox().right == enclosure
+        assert (on_bar - metal1).is_empty()
+        assert (on_bar & source).is_empty()
+        ends[0].insert(left)
+        ends[1].insert(right)
+
+    # each side's two ends under one side strap, the left one G
+    straps = [metal1.interacting(side) for side in ends]
+    assert [s.count() for s in straps] == [1, 1]
+    assert (straps[0] ^ under_label(top, "Metal1", "G")).is_empty()
+    assert (straps[0] & straps[1]).is_empty()

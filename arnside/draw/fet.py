@@ -200,8 +200,10 @@ def draw(cv: Canvas, nf: int, wf: float, l: float = 0.13, tap: bool = True,
 
     # body tie ring (a matrix draws its own)
     if tap:
-        rx0, ry0 = sx0 - TAP_GAP - TAP_W, s_strap[0] - TAP_GAP - TAP_W
-        rx1, ry1 = sx1 + TAP_GAP + TAP_W, d_strap[1] + TAP_GAP + TAP_W
+        # The gate pads stand 0.02 um beyond the side straps.
+        over = (R("Cnt.a") + 2 * R("Cnt.d") - M1_STRAP) / 2
+        rx0, ry0 = sx0 - over - TAP_GAP - TAP_W, s_strap[0] - TAP_GAP - TAP_W
+        rx1, ry1 = sx1 + over + TAP_GAP + TAP_W, d_strap[1] + TAP_GAP + TAP_W
         out["B"] = tie_ring(cv, rx0, ry0, rx1, ry1)
 
     if ports:

@@ -207,7 +207,7 @@ def _matrix(cv: Canvas, f: Floor) -> None:
                 vx = f.exit_right - VIA_PAD
             cv.box("Metal1", x0, y - EXIT_W / 2, x1, y + EXIT_W / 2)
             _via1(cv, vx, y - VIA_PAD / 2)
-            cv.label("Metal1", gate_net(k), (x0 + x1) / 2 if c == 0 else (x0 + x1) / 2, y)
+            cv.label("Metal1", gate_net(k), (x0 + x1) / 2, y)
 
 
 def _straps(cv: Canvas, f: Floor) -> None:
@@ -378,7 +378,10 @@ def _body_and_nwell(cv: Canvas, f: Floor) -> None:
     cv.port("Metal2", "VDD", vx - PORT_W / 2, vy - PORT_W / 2, vx + PORT_W / 2, vy + PORT_W / 2)
 
 
-# -- Cell ----------------------------------------------------------------------
+# -- Cells ---------------------------------------------------------------------
+
+STRAP_LAYERS = ("Activ", "Metal1", "Via1", "Metal2", "Via2", "Metal3",
+                "Metal1.text", "Metal2.text", "Metal3.text", "prBoundary")
 
 def swfet(cells: int, nf: int, wf: float, rows: int, l: float = 0.13, name: str | None = None
           ) -> tuple[kdb.Layout, kdb.Cell]:
@@ -389,3 +392,15 @@ def swfet(cells: int, nf: int, wf: float, rows: int, l: float = 0.13, name: str 
     draw(cv, p)
     cv.cell.shapes(cv.layer("prBoundary")).insert(cv.cell.bbox())
     return ly, cv.cell
+
+
+def strap_plan(cells: int, nf: int, wf: float, rows: int, l: float = 0.13, name: str | None = None
+               ) -> tuple[kdb.Layout, kdb.Cell]:
+    """The switch FET's Activ, metals and vias alone, for the datasheet's picture of its straps."""
+    ly, top = swfet(cells, nf, wf, rows, l, name=name if name is not None else f"swfet_{cells}_straps")
+    keep = {tech.LAYERS[n] for n in STRAP_LAYERS}
+    for index in ly.layer_indexes():
+        info = ly.get_info(index)
+        if (info.layer, info.datatype) not in keep:
+            ly.clear_layer(index)
+    return ly, top
