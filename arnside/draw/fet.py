@@ -28,7 +28,7 @@ GATE_BAR   = 0.16                                   # thin gate bar between its 
 POLY_GAP   = R("Gat.c")                             # 0.18, Activ edge to the gate bar (end cap)
 POLY_BAR   = R("Cnt.a") + 2 * R("Cnt.d")            # 0.30, the gate bar encloses its contacts by Cnt.d
 M1_STRAP   = R("Cnt.a") + 2 * R("M1.c1")            # 0.26, gate strap, contact endcaps each side
-SIDE_GAP   = 0.40                                   # source column to gate side strap (>= M1.b), less coupling
+SIDE_GAP   = 0.40                                   # 0.21 um column edge to gate side strap (>= M1.b)
 TAP_W      = R("Cnt.a") + 2 * R("Cnt.c")            # 0.30, tie ring Activ and Metal1 width
 TAP_GAP    = 0.30                                   # everything else to the tie ring (>= M1.e, Act.b, pSD.j)
 
@@ -65,7 +65,7 @@ def check_params(nf: int, wf: float, l: float, tap: bool = True) -> None:
         raise tech.RuleError(f"l = {l:g} um is above the generator's range (at most {L_MAX:g} um)")
     if wf < WF_MIN - 1e-9:
         raise tech.RuleError(
-            f"wf = {wf:g} um is below {WF_MIN:g} um: its {M1_COL:g} um Metal1 S/D column would break rule "
+            f"wf = {wf:g} um is below {WF_MIN:g} um: its {M1_COL:g} um Metal1 drain column would break rule "
             f"{tech.RULES['M1.d']}")
     if wf > WF_MAX + 1e-9:
         raise tech.RuleError(f"wf = {wf:g} um is above the generator's range (at most {WF_MAX:g} um)")

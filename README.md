@@ -6,12 +6,14 @@ draw every shape. No kit PCell or kit cell is copied.
 
 ## Cells
 
-The cells built so far are listed below. Their datasheet is doc/primitives.md.
+The cells built so far are listed below. Their datasheets are doc/primitives.md and doc/swfet.md.
 
 | cell | what | device | ports |
 |---|---|---|---|
-| sw_unit_12x2, sw_unit_3x2, sw_unit_1x2 | switch unit cell | sg13_lv_nmos with NF fingers of 2 um and L = 0.13 um, sources and drains shared (S D S D), the gate contacted at both ends, in a p+ tie ring | D G S B |
+| sw_unit_12x2, sw_unit_3x2, sw_unit_1x2 | switch unit cell | sg13_lv_nmos with NF fingers of 2 um and L = 0.13 um, sources and drains shared (S D S D), sources leaving down on Metal1 and drains up on Metal2, the gate contacted at both ends, in a p+ tie ring | D G S B |
 | rppd_5k | 5 kOhm rppd string | 2 equal segments of 0.5 x 4.595 um | A B |
+| swfet_4, swfet_8 | switch FET | 4 or 8 unit cells of 12 x 2 um in an isolated p-well, each through its own 5 kOhm gate string, body to VSS through 10 kOhm, NWell to VDD through 100 kOhm | D S G VDD VSS |
+| swfet_1, swfet_2_3x2 | switch FET, the smallest matrices | 1 cell of 12 x 2 um, 2 cells of 3 x 2 um | D S G VDD VSS |
 
 The plan is the project's architecture document. What is not built yet stands on signoff/pending.
 
@@ -19,12 +21,19 @@ The plan is the project's architecture document. What is not built yet stands on
 
 Two commands build and check the project on a fresh machine.
 
-    make          # set-up, every view (GDS, schematic netlists), then the sign-off
+    make          # set-up, every view (GDS, schematic and kpex netlists), then the sign-off
     make test     # set-up, views, the tests (pytest), then the sign-off
 
 `make` makes a Python venv in build/venv and installs the package with its dependencies (klayout, numpy, scikit-rf,
-pytest). Everything built goes to build/, which is never committed. `make pictures` draws the layout pictures of the
-datasheets into doc/img.
+pytest). It makes a second venv, build/venv312, with klayout-pex 0.11.1, which needs Python 3.12 (from PATH, or the
+newest 3.12 that pyenv holds). Everything built goes to build/, which is never committed. `make pictures` draws the
+layout pictures of the datasheets into doc/img, and `make data` runs the unit bench at every corner into
+data/unit_cell.csv.
+
+The switch FETs' xschem views are written by `python -m arnside.schematic CELL xschem` (`make schematics`) from the
+floor plan that draws their layout, and are committed. Their extraction is klayout-pex's (`make pex`), and
+`make lvs-kpex` compares kpex's LVS netlist with the schematic, since signoff's LVS refuses the isolation box (see
+signoff/pending).
 
 The project needs xschem, ngspice, magic, netgen, klayout and **`signoff`**, the project's sign-off, on PATH. The
 machine image provides them. `PDK_ROOT` must hold ihp-sg13g2. Every `make` checks the tools and `PDK_ROOT`, not only
@@ -52,7 +61,7 @@ The exit status tells the two failures apart, as the table shows.
 | 2 | the input was refused |
 
 A generator parameter outside the kit's rules raises `arnside.tech.RuleError`, whose message names the value and the
-rule. For wf = 0.4 um, for example, the message begins `wf = 0.4 um is below 0.45 um: its 0.21 um Metal1 S/D column
+rule. For wf = 0.4 um, for example, the message begins `wf = 0.4 um is below 0.45 um: its 0.21 um Metal1 drain column
 would break rule M1.d`.
 
 ## Layout of the repository
@@ -62,8 +71,10 @@ The table gives what each folder holds.
 | path | what it holds |
 |---|---|
 | arnside/tech.py | layers and rule values, each cited from the kit's layout rules by section |
-| arnside/draw/ | the generators, fet.py (sw_unit) and rppd.py (rppd strings) |
+| arnside/draw/ | the generators, fet.py (sw_unit), swfet.py (the switch FET) and rppd.py (rppd strings) |
 | arnside/build.py | the command that builds named cells into GDS files |
+| arnside/schematic.py, pex.py, lvs.py | the switch FETs' xschem views, their kpex extraction, and the LVS stand-in |
+| data/ | characterisation tables, each naming its generator and run |
 | xschem/ | schematics and symbols of each cell, and the xschemrc that reads the kit's and then this folder |
 | benches/ | the ngspice decks that signoff runs, each printing `name = value` |
 | signoff/ | primitives.toml, spdt.toml, spdt.limits.toml (equal to the locked one) and pending |

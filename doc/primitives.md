@@ -5,55 +5,72 @@ layout. No release has been cut yet, and milestone 1 is open.
 
 ## 1 Cells
 
-The library holds three sizes of the switch unit cell and one rppd resistor string. The table below gives each cell's
-device, its ports in subcircuit order and its drawn size.
+The library holds three sizes of the switch unit cell and one rppd resistor string. The switch FETs built from the
+unit cell, swfet_4, swfet_8, swfet_1 and swfet_2_3x2, have their own datasheet, doc/swfet.md. The table below gives
+each cell of this sheet with its device, its ports in subcircuit order and its drawn size.
 
 | cell | device | W or R | ports (subckt order) | drawn size |
 |---|---|---|---|---|
-| sw_unit_12x2 | sg13_lv_nmos, 12 x 2 um, L 0.13 um | W 24 um | D G S B | 8.580 x 5.260 um |
-| sw_unit_3x2 | sg13_lv_nmos, 3 x 2 um, L 0.13 um | W 6 um | D G S B | 3.990 x 5.260 um |
-| sw_unit_1x2 | sg13_lv_nmos, 1 x 2 um, L 0.13 um | W 2 um | D G S B | 2.970 x 5.260 um |
+| sw_unit_12x2 | sg13_lv_nmos, 12 x 2 um, L 0.13 um | W 24 um | D G S B | 8.950 x 6.980 um |
+| sw_unit_3x2 | sg13_lv_nmos, 3 x 2 um, L 0.13 um | W 6 um | D G S B | 4.360 x 6.980 um |
+| sw_unit_1x2 | sg13_lv_nmos, 1 x 2 um, L 0.13 um | W 2 um | D G S B | 3.340 x 6.980 um |
 | rppd_5k | rppd, 2 segments 0.5 x 4.595 um | 5 kOhm nominal | A B | 1.800 x 5.815 um |
 
-The drawn size is the cell's bounding box, which equals its prBoundary, read from the GDS that run S1 read (section
-4.1). The product of its sides equals the S1 area in section 4.4.
+The drawn size is the cell's bounding box, which equals its prBoundary. It was read with klayout.db from the files
+build/gds/*.gds that `make gds` left for run L2 (section 4.1).
 
 ---
 
 ## 2 sw_unit: switch unit cell
 
 The generator `arnside.draw.fet.sw_unit` draws a multi-finger sg13_lv_nmos for the series and shunt arms of the
-switch. A p+ substrate tie ring closes the cell, so that it stands alone. The planned `swfet` matrix will draw its own
-body ring (`tap=False`).
+switch. A p+ substrate tie ring closes the cell, so that it stands alone. The swfet matrix draws the same cell without
+the ring (`tap=False`) inside its own rings, as doc/swfet.md section 2 describes.
 
 ### 2.1 Construction
 
+The cell is wired for the least drain-source coupling, as design review M1 asks. Sources leave the fingers downwards
+on Metal1 and drains leave upwards on Metal2, so that the only S and D wires side by side are the contact columns over
+the Activ.
+
 The NF gate fingers of width WF share their diffusions, so that NF fingers make NF + 1 diffusion columns. Even columns
-are sources and odd columns are drains. Each column carries a Cont column under a Metal1 column, and a Via1 column up
-to a Metal2 tooth. Source teeth run down to the S bar and drain teeth run up to the D bar, so that the two nets form a
-pair of Metal2 combs. With NF even both outer columns are sources, and sw_unit_12x2 has 7 source and 6 drain columns.
+are sources and odd columns are drains, and each carries a Cont column under a Metal1 column. With NF even both outer
+columns are sources, and sw_unit_12x2 has 7 source and 6 drain columns.
 
-The gate fingers end on a GatPoly bar above and below the Activ, with one Cont per finger on each bar. Metal1 straps
-over both bars and two Metal1 side bars close a Metal1 gate ring, so the gate is contacted at both ends. The body is a
-p+ tie ring with Cont along all four sides. The prBoundary is the cell's bounding box, at the outer pSD edge.
+Each source column runs on Metal1 from the top of the Activ down across the lower gate bar to the Metal1 S strap, and
+it carries no Via1. Each drain column ends at the top of the Activ in a wider Metal1 pad with one Via1. From there a
+Metal2 tooth rises across the upper gate bar to the Metal2 D strap, so that no Metal2 runs beside a source column over
+the Activ.
 
-The dimensions below come from fet.py, where each is built from rules in arnside/tech.py.
+Both ends of every gate finger join a thin GatPoly bar, one below and one above the Activ. Each bar is contacted only
+at its two ends, on a GatPoly pad with one Cont under a Metal1 side strap, so that no gate metal runs beside or over the
+S and D wiring. Every finger is therefore contacted at both ends, and the two side straps meet only through the two
+bars. The body is a p+ tie ring with Cont along all four sides. The prBoundary is the cell's bounding box, at the outer
+pSD edge.
 
-| feature | dimension | rule |
+The dimensions below come from the constants and the class Levels in fet.py, where most are built from rules in
+arnside/tech.py.
+
+| feature | dimension | rule or constant |
 |---|---|---|
 | end diffusion (Activ) | 0.34 um | Cnt.c + Cnt.a + Cnt.f |
 | shared diffusion (Activ) | 0.38 um | Cnt.a + 2 Cnt.f |
 | gate pitch | 0.51 um at L = 0.13 um | |
 | Activ length | 0.68 + NF L + (NF - 1) 0.38 um, which is 6.42 um for 12 fingers | |
-| Cont cuts of an S/D column | 0.16 um, spaced 0.18 um, 6 of them at WF = 2 um | |
-| Metal1 S/D column | 0.21 um wide | |
-| Via1 cuts of an S/D column | 0.19 um, spaced 0.22 um, 5 of them at WF = 2 um | |
-| Metal2 tooth | 0.23 um wide | |
-| S and D bars (Metal2) | 0.50 um high, 0.50 um from the other net's teeth | |
-| GatPoly bars | 0.30 um high, 0.18 um beyond the Activ above and below | Gat.c |
-| Metal1 gate straps and side bars | 0.26 um wide | |
-| tie ring, Activ and Metal1 | 0.30 um wide, 0.30 um from everything inside | |
-| tie ring, pSD | 0.03 um beyond the Activ | |
+| Cont cuts of an S/D column | 0.16 um, spaced 0.18 um, 6 of them at WF = 2 um | Cnt.a, Cnt.b |
+| Metal1 source column | 0.16 um wide, from the top of the Activ down to the S strap | S_COL |
+| Metal1 drain column | 0.16 um wide over the Activ, 0.21 um wide at WF below 0.475 um | S_COL, M1.d |
+| drain pad (Metal1) | 0.21 x 0.29 um at the column's top end | M1_COL, V1.a + 2 V1.c1 |
+| Via1 of a drain column | one, 0.19 um, 0.05 um below the top of the Activ | V1.a, V1.c1 |
+| Metal2 drain tooth | 0.23 um wide, from the drain pad to the top of the D strap | M2_COL |
+| GatPoly fingers | 0.34 um beyond the Activ above and below | |
+| GatPoly bars | 0.16 um high, 0.18 um beyond the Activ | GATE_BAR, Gat.c |
+| gate pads (GatPoly) | 0.30 x 0.30 um, at both ends of each bar, one Cont each | Cnt.a + 2 Cnt.d |
+| Metal1 side straps | 0.26 um wide, with the gate pads 0.02 um beyond them on each side | Cnt.a + 2 M1.c1 |
+| side strap to the outer columns | 0.425 um from a 0.16 um source column, 0.40 um from a drain pad | SIDE_GAP from a 0.21 um column |
+| S strap (Metal1) and D strap (Metal2) | 1.00 um high, 0.40 um beyond the ends of the side straps | STRAP_H, STRAP_GAP |
+| tie ring, Activ and Metal1 | 0.30 um wide, 0.30 um from the gate pads and from the S and D straps | TAP_W, TAP_GAP |
+| tie ring, pSD | 0.03 um beyond the Activ | pSD.c1 |
 
 ### 2.2 Ports
 
@@ -62,9 +79,9 @@ signoff/primitives.toml and in xschem/sw_unit_*.sym.
 
 | port | layer (pin, text) | where | note |
 |---|---|---|---|
-| D | Metal2 (10/2, 10/25) | D bar, top | spans the drain teeth only |
-| G | Metal1 (8/2, 8/25) | top gate strap | both straps belong to the Metal1 gate ring, so both are G |
-| S | Metal2 (10/2, 10/25) | S bar, bottom | spans all teeth |
+| D | Metal2 (10/2, 10/25) | D strap, top | spans the cell from side strap to side strap |
+| G | Metal1 (8/2, 8/25) | left side strap | the right side strap joins it through the two GatPoly bars only |
+| S | Metal1 (8/2, 8/25) | S strap, bottom | spans the cell as the D strap does |
 | B | Metal1 (8/2, 8/25) | bottom side of the tie ring | the whole ring is B, p+ in the substrate |
 
 ### 2.3 Parameters and refusals
@@ -77,7 +94,7 @@ below and refuses the others with `arnside.tech.RuleError`, whose message gives 
 |---|---|---|---|
 | nf | not a whole number, or a bool | | "is not a whole number of fingers" |
 | nf | outside the range | 1 .. 64 | "outside the generator's range 1..64" |
-| wf | below the range | 0.45 um | rule M1.d, since its 0.21 um Metal1 column would fall below the minimum Metal1 area of 0.09 um2 |
+| wf | below the range | 0.45 um | rule M1.d, with a margin, since a drain's 0.21 um Metal1 column of 0.45 um holds 0.0945 um2 against the minimum of 0.09 um2 |
 | wf | above the range | 10 um | the generator's range |
 | wf | off the grid | 5 nm | layout rules section 3.1 |
 | l | below the range | 0.13 um | rule Gat.a1 |
@@ -92,66 +109,79 @@ The parameter tap draws the tie ring when True and leaves it out when False.
 
 ### 2.4 sw_unit_12x2: 12 x 2 um (W = 24 um)
 
-sw_unit_12x2 is the characterised cell. `arnside.build` draws it as `fet.sw_unit(12, 2.0)`.
+sw_unit_12x2 is the cell of swfet_4, swfet_8 and swfet_1, and the one that bench `lone` measures. `arnside.build`
+draws it as `fet.sw_unit(12, 2.0)`.
 
-![sw_unit_12x2 layout (P1)](img/sw_unit_12x2.png)
+![sw_unit_12x2 layout (P2)](img/sw_unit_12x2.png)
 
-*Picture: run P1, doc/img/sw_unit_12x2.png. In the kit's colours Activ is green, GatPoly red, Cont cyan, Metal1 blue,
+*Picture: run P2, doc/img/sw_unit_12x2.png. In the kit's colours Activ is green, GatPoly red, Cont cyan, Metal1 blue,
 Via1 lilac, Metal2 a grey hatch, pSD a beige outline and prBoundary violet.*
 
-The bench `unit` (benches/unit.sp) measures two rows on the extracted sw_unit_12x2. Row ron_w is Ron x 24 um from a DC
-run at Vds = 10 mV, with the gate at vdd and S and B at 0 V. Row cg_w is the gate charge Qg over a 0 -> vdd ramp of
-1 ns, with S, D and B at 0 V, divided by vdd and by 24 um. The table gives the figures of run S1 at the four corners
-of section 4.2, from build/signoff/primitives/spec/values.csv. The worst corner is in bold.
+The bench `lone` (benches/lone.sp) measures the extracted sw_unit_12x2 alone, with its gate held through 5 kOhm and
+its body through 10 kOhm, as design review M1 measured. Ron x 24 um comes from a DC operating point at Vds = 10 mV with
+the gate at vdd. Coff per um comes from an AC run at 5 GHz with 1 V on D, S at AC ground and the gate at 0 V, as
+Im(I_S) / omega divided by 24 um. No row judges the bench, so its figures stand in the run logs
+build/lone2_C/spec/lone/C/run.log and in no values.csv. The table gives the figures of run L2 at the four corners of
+section 4.2.
 
-| row | figure | limit | tt | ss_hot | ff_cold | ss_cold | worst | status |
-|---|---|---|---|---|---|---|---|---|
-| ron_w | unit.ron_ohm_um | <= 1100 Ohm um | 710.73 | **978.96** | 574.24 | 839.01 | 978.96 at ss_hot | met |
-| cg_w | unit.cg_ff_per_um | <= 2.1 fF/um | 1.5311 | 1.4606 | **1.6085** | 1.4672 | 1.6085 at ff_cold | met |
+| figure | tt | ss_hot | ff_cold | ss_cold |
+|---|---|---|---|---|
+| lone.ron_ohm_um (Ohm um) | 732.33 | 1000.5 | 595.93 | 860.43 |
+| lone.coff_ff_per_um (fF/um) | 0.48682 | 0.49576 | 0.48049 | 0.48898 |
 
-For the cell as drawn, the table below gives the S1 figures divided (Ron) or multiplied (Cg) by W = 24 um.
+For the cell as drawn, the table below gives the L2 figures divided (Ron) or multiplied (Coff) by W = 24 um.
 
 | | tt | ss_hot | ff_cold | ss_cold |
 |---|---|---|---|---|
-| Ron (Ohm) | 29.61 | 40.79 | 23.93 | 34.96 |
-| Cg (fF) | 36.75 | 35.06 | 38.60 | 35.21 |
+| Ron (Ohm) | 30.51 | 41.69 | 24.83 | 35.85 |
+| Coff (fF) | 11.68 | 11.90 | 11.53 | 11.74 |
 
-Coff and the rise time are not measured yet. The `unit` bench moves to an extracted swfet_4 in issue 10, and the row
-`rise` stays on signoff/pending until then. The per-um figures above are of this lone cell. The plan characterises on
-a 4-cell swfet because its interleaved straps add Coff that a lone cell misses.
+Run L1 measured the same cell before its tie ring moved outwards by 0.02 um on each side. The two runs differ only in
+Coff, which L2 gives 0.00017 to 0.00018 fF/um lower at each corner (0.04 %). Ron agrees to the digits printed.
+
+The same bench on the cell of commit 1d526a0, with interleaved Metal2 S and D combs, gave Coff 0.676 fF/um and Ron
+710.73 Ohm um at tt (L1). The new wiring takes Coff at tt to 0.487 fF/um (L2), 28 % less, for 3.0 % more Ron, since
+each drain column now has one Via1 instead of five. The old cell's figure agrees with the design review's 0.68 fF/um
+for sw_unit_12x2 (M1). The new one stands below the 0.50 fF/um that the review measured on the same device wired
+kit-style, with a Metal1 source drop and a Metal2 drain comb. doc/swfet.md section 6.2 compares the two wirings at
+all four corners.
+
+The lone bench measures no gate charge and no rise time. Rows ron_w, cg_w, coff_w and rise judge the extracted
+swfet_4, whose straps, buses and resistors the lone cell lacks, so the figures above are not a measurement of it
+(section 4.4).
 
 ### 2.5 sw_unit_3x2: 3 x 2 um (W = 6 um)
 
-sw_unit_3x2 is a quarter of sw_unit_12x2, the size that a quartered-NF fault makes. `arnside.build` draws it as
-`fet.sw_unit(3, 2.0)`. With NF odd, the outer columns are S on the left and D on the right.
+sw_unit_3x2 is a quarter of sw_unit_12x2, the size that a quartered-NF fault makes, and the cell of swfet_2_3x2.
+`arnside.build` draws it as `fet.sw_unit(3, 2.0)`. With NF odd, the outer columns are S on the left and D on the right,
+so the right side strap stands 0.40 um from a drain pad.
 
-![sw_unit_3x2 layout (P1)](img/sw_unit_3x2.png)
+![sw_unit_3x2 layout (P2)](img/sw_unit_3x2.png)
 
-*Picture: run P1, doc/img/sw_unit_3x2.png.*
+*Picture: run P2, doc/img/sw_unit_3x2.png.*
 
-The cell passed drc, lvs and pex in S1, and its area and wiring C are in section 4.4. No bench characterises it, as
-the S1 note "cells that no bench measured" records. The per-um figures of sw_unit_12x2 are not a measurement of this
-cell.
+No bench characterises the cell, since the lone bench is written for sw_unit_12x2. The per-um figures of sw_unit_12x2
+are not a measurement of this cell. Its sign-off is in section 4.4.
 
 ### 2.6 sw_unit_1x2: 1 x 2 um (W = 2 um)
 
 sw_unit_1x2 has the generator's smallest NF. `arnside.build` draws it as `fet.sw_unit(1, 2.0)`. It has one S column
-and one D column, so the D bar (port D) is only one tooth wide, 0.23 x 0.50 um.
+and one D column, so a single Metal2 tooth feeds the D strap of 2.04 x 1.00 um.
 
-![sw_unit_1x2 layout (P1)](img/sw_unit_1x2.png)
+![sw_unit_1x2 layout (P2)](img/sw_unit_1x2.png)
 
-*Picture: run P1, doc/img/sw_unit_1x2.png.*
+*Picture: run P2, doc/img/sw_unit_1x2.png.*
 
-The cell passed drc, lvs and pex in S1, and its area and wiring C are in section 4.4. No bench characterises it.
+No bench characterises the cell. Its sign-off is in section 4.4.
 
 ---
 
 ## 3 rppd_5k: 5 kOhm rppd string
 
 The generator `arnside.draw.rppd.rppd_string` draws the gate resistor of the switch cells, one 5 kOhm string per unit
-cell. The body and NWell tie resistors to come will use it too. The resistor is unsalicided p+ poly, the kit's rppd,
-drawn as straight segments of equal length side by side. Metal1 jumpers join the segments alternately at top and
-bottom, so no resistor is bent.
+cell. The body and NWell resistors of swfet are drawn by the same code (doc/swfet.md section 2.3). The resistor is
+unsalicided p+ poly, the kit's rppd, drawn as straight segments of equal length side by side. Metal1 jumpers join the
+segments alternately at top and bottom, so no resistor is bent.
 
 ### 3.1 Construction
 
@@ -231,8 +261,7 @@ The generator checks nseg before it computes l.
 ### 3.4 Figures
 
 The bench `res` (benches/res.sp) applies 1 V across A and B at DC and reports R = 1 V / I. The table gives the figures
-of run S1 on the extracted rppd_5k at the four corners, from build/signoff/primitives/spec/values.csv. The worst
-corner is in bold.
+of run S1 on the extracted rppd_5k at the four corners, from its spec/values.csv. The worst corner is in bold.
 
 | row | figure | limit | tt | ss_hot | ff_cold | ss_cold | worst | status |
 |---|---|---|---|---|---|---|---|---|
@@ -248,20 +277,22 @@ the corners the S1 figures spread from -10.9 % to +9.1 % of 5 kOhm.
 ### 4.1 Runs
 
 Every figure in this sheet names one of the runs below. A figure computed from the generator code names the
-function instead.
+function instead. Runs S1, P1 and H1 were made before the rewiring of issue 10, and this sheet keeps their record only
+where it still holds.
 
 | run | what | made | files |
 |---|---|---|---|
-| **S1** | `signoff run signoff/primitives.toml` (signoff 1.6c), after `make views` | 2026-12-23 03:18 UTC, commit e60353e plus a changed working tree (below) | build/signoff/primitives/report.json, spec/values.csv, spec/table.md |
-| **P1** | `python3 -m arnside.picture` on build/gds/*.gds (what `make pictures` runs), on the GDS that S1 read | 2026-12-23 03:18 UTC | doc/img/*.png |
+| **S1** | `signoff run signoff/primitives.toml` (signoff 1.6c), after `make views`, the run before this change | 2026-12-23 03:18 UTC, commit e60353e plus a changed working tree (below) | build/signoff/primitives, since overwritten by S2 |
+| **P1** | `python3 -m arnside.picture` on build/gds/*.gds (what `make pictures` runs), on the GDS that S1 read | 2026-12-23 03:18 UTC | doc/img/rppd_5k.png |
+| **S2** | `signoff run signoff/primitives.toml` after `make views`, with the rows on swfet_4, as doc/swfet.md section 8 records | report.json written 2026-12-23 07:10 UTC | build/signoff/primitives/report.json, spec/values.csv |
+| **L1** | `signoff sim signoff/primitives.toml lone --corner C` at the four corners, on the rewired cell before its tie ring moved and on the cell of 1d526a0, as doc/swfet.md section 8 records | before the tie ring moved | doc/swfet.md section 6.2 |
+| **L2** | `make gds netlists`, then `signoff sim signoff/primitives.toml lone --corner C --out build/lone2_C -j 1` for each corner | 2026-12-23 07:32 UTC, commit 9b16b85 plus the working tree with the tie ring 0.02 um further out | build/lone2_C/spec/lone/C/run.log, on build/gds/sw_unit_12x2.gds of sha256 ecfa125f |
+| **P2** | `python3 -m arnside.picture` as `make pictures` runs it, on the GDS that L2 read | 2026-12-23 07:23 UTC | doc/img/sw_unit_12x2.png, sw_unit_3x2.png, sw_unit_1x2.png |
 
 The working tree of S1 differed from e60353e in arnside/tech.py and arnside/draw/rppd.py by parameter checks only,
-with no shape changes. report.json lists the GDS files that S1 read by sha256 under `inputs`.
-
-The PNG files say in their own text chunks that arnside.picture made them, and from which GDS. The GDS files that P1
-drew are the ones S1 read, with the sha256 listed under `inputs` in report.json. P1 wrote the pictures before the
-documents moved from the folder docs to doc. They were moved to doc/img unchanged, and their bytes did not change.
-`make pictures` now writes doc/img.
+with no shape changes. The PNG files say in their own text chunks that arnside.picture made them, and from which GDS.
+P1 wrote rppd_5k.png before the documents moved from the folder docs to doc, and it was moved to doc/img unchanged.
+`make gds` rebuilt no file before L2, so P2 drew the GDS files that L2 read.
 
 ### 4.2 Corners
 
@@ -276,7 +307,9 @@ The corners are those of signoff/primitives.toml, listed below.
 
 ### 4.3 Extraction
 
-Magic extracts each cell from the GDS, as the pex step of signoff runs it, with the parasitics in the table below.
+Magic extracts each cell of this sheet from the GDS, as the pex step of signoff and `signoff sim` run it, with the
+parasitics in the table below. The switch FETs hold an isolated well and are extracted with klayout-pex instead, as
+doc/swfet.md section 5 describes.
 
 | cell | parasitics | what is extracted |
 |---|---|---|
@@ -284,58 +317,66 @@ Magic extracts each cell from the GDS, as the pex step of signoff runs it, with 
 | rppd_5k | `c` | devices and wiring C only, since Magic's resistance extraction can fail on cells without MOS |
 
 Magic's IHP extraction has no well junction capacitance. No cell on this sheet holds a well. The bench figures in
-sections 2.4 and 3.4 are simulated on the extracted netlists (values.csv column `netlist` = `layout`), not on the
-schematic.
+sections 2.4 and 3.4 are simulated on the extracted netlists, not on the schematic.
 
-### 4.4 Results of S1
+### 4.4 Rows and results
 
-S1 ended in `SIGNOFF OPEN`. The only open items were the plan's unbuilt cells (swfet_4, swfet_8, cmim_200f, esd_ant
-and ind_1n), the rows rise and esd_onset, and two faults, all listed in signoff/pending. For the four cells of this
-sheet, S1 passed drc on 4 of 4 with "no violation", lvs with devices, ports and port order matching in each cell, pex
-on 4 of 4, and the spec rows rppd_5k, ron_w and cg_w at all four corners. Mismatch was not simulated (S1 note).
+Issue 10 moved rows ron_w and cg_w from the lone sw_unit_12x2 to the extracted swfet_4, where rows coff_w and rise
+join them on bench `unit`. Their limits and the S2 figures are in doc/swfet.md section 6.1. No row judges a sw_unit
+cell now, and S2 lists all three among the cells that no bench measured. Row rppd_5k stays with its cell (section
+3.4).
 
-The table gives each cell's area and wiring parasitics from S1. The area is the S1 figure `CELL.area_um2` in
-report.json. The wiring C is the S1 figure `CELL.wiring_fF`, Magic's wiring capacitance of the whole cell. The count
-of wiring resistors comes from the pex items of S1.
+S2 passed drc, lvs and pex on the three sw_unit cells and on rppd_5k. It read the sw_unit cells before their tie ring
+moved outwards by 0.02 um on each side, each 0.04 um narrower than section 1 gives. No sign-off run has read the
+sw_unit cells as drawn now, so this sheet gives no signed-off area or wiring capacitance for them.
+
+S1, the run before this change, ended in `SIGNOFF OPEN`. It passed drc, lvs and pex on the four cells as they were
+drawn then, with the Metal2 S and D combs, and it met rows rppd_5k, ron_w and cg_w at all four corners, the last two
+on the lone sw_unit_12x2. Mismatch was not simulated (S1 note). The rppd_5k cell has not changed since, and S2 reports
+the same area and wiring C. The table gives them from S1. The area is the figure `rppd_5k.area_um2` in report.json and
+the wiring C is `rppd_5k.wiring_fF`, Magic's wiring capacitance of the whole cell.
 
 | cell | area (S1) | wiring C (S1) | wiring R (S1) |
 |---|---|---|---|
-| sw_unit_12x2 | 45.131 um2 | 14.468 fF | 47 resistors |
-| sw_unit_3x2 | 20.987 um2 | 5.167 fF | 11 resistors |
-| sw_unit_1x2 | 15.622 um2 | 3.076 fF | 4 resistors |
 | rppd_5k | 10.467 um2 | 1.659 fF | not extracted |
 
 ---
 
-## 5 Second calculations (run H1)
+## 5 Second calculations
 
-Run H1 ran `build/venv/bin/python -m arnside.handcheck` on 2026-12-23, on the same GDS as S1. pytest runs the same
-checks in tests/test_handcheck.py. Each check compares the figure that a signoff bench reports, from the deck that the
-row judges, with a second calculation. Each tolerance is tight enough to catch a factor of 2. The table gives the
-results.
+`build/venv/bin/python -m arnside.handcheck` compares the figure that a signoff bench reports with a second
+calculation, and pytest runs the same checks in tests/test_handcheck.py. Each tolerance is tight enough to catch a
+factor of 2.
+
+The Ron check of sw_unit_12x2 now takes its figure from the lone bench (section 2.4) on the extracted cell, and
+compares it with the project's own deck on the schematic netlist. Run H1 made its record on the old cell and the old
+unit bench, so this sheet gives no Ron figure of it.
+
+The rppd check is unchanged, and so is rppd_5k. Run H1 ran the checks on 2026-12-23, on the same GDS as S1. The table
+gives its rppd result.
 
 | check | first calculation | second calculation | bench figure | reference | error | tolerance |
 |---|---|---|---|---|---|---|
-| Ron*W of sw_unit_12x2, tt | the unit bench (`signoff sim`, Magic-extracted netlist) | the project's own deck on the schematic netlist (pre-layout, W from the generator) | 710.73 Ohm um | 665.74 Ohm um | +6.76 % | 15 % |
 | R of rppd_5k, tt | the res bench (`signoff sim`, extracted netlist) | squares x the kit's sheet resistance plus contact ends, 2 x (70e-6/w + 260 l/(w + 6 nm)) from the drawn PolyRes | 4946.9 Ohm | 5002.13 Ohm | -1.10 % | 5 % |
 
-The Ron error is the wiring R that the extracted cell adds over the bare device, in the S/D Metal1-Metal2 combs and
-the bars. The rppd error comes from the kit's model, which widens the body twice, by w + 6 nm in the subcircuit and by
-xw = 6 nm in r3_cmc. The simulated R therefore sits below the symbol's formula, and the generator targets the formula.
+The rppd error comes from the kit's model, which widens the body twice, by w + 6 nm in the subcircuit and by xw = 6 nm
+in r3_cmc. The simulated R therefore sits below the symbol's formula, and the generator targets the formula.
+
+The checks of the switch FET are described in doc/swfet.md, in its section on hand checks.
 
 ---
 
 ## 6 Not built yet
 
-The primitives of the plan that are not built yet are listed below with the open issue that builds each. Their items
-stand on signoff/pending.
+The switch FETs and their isolated p-well, with gate, body and NWell resistors, are built now and have their own
+datasheet, doc/swfet.md. The parts of the plan that are not built yet are listed below with the open issue that builds
+each. Their items stand on signoff/pending.
 
-| primitive | what | issue | state |
+| part | what | issue | state |
 |---|---|---|---|
-| swfet (swfet_4, swfet_8) | N unit cells as a matrix, interleaved S/D straps on Metal1-Metal3, a 5 kOhm rppd per cell | 10 | There is no matrix generator, schematic or layout. The `unit` bench moves to swfet_4 and prints rise_ps. |
-| isolated p-well | nBuLay, NWell ring, p+ body ring and n+ ring per FET, the kit's isolbox, with body and NWell resistors | 10, 11 | It is not built. The body-resistor-short and guard-ring-break faults and `make check-rings` wait on it (issue 11). |
+| ring faults | the body-resistor-short and guard-ring-break faults on swfet_4, and `make check-rings` | 11 | The body resistor and the rings are drawn, but there is no fault patch and no ring check. |
 | cmim (cmim_200f) | cap_cmim coupling capacitor, top plate first | 12 | There is no generator, schematic or layout. |
-| esd (esd_ant) | two anti-parallel stacks of n+/p-well diodes at ANT, each in its own isolated well | 12 | There is no generator, layout or esd bench (row esd_onset). |
+| esd (esd_ant) | two anti-parallel stacks of n+/p-well diodes at ANT, each in its own isolated well | 12 | There is no generator, layout or esd bench (rows esd_onset and esd_leak). |
 | ind (ind_1n) | octagonal TopMetal2 spiral with a TopMetal1 underpass, lumped model computed in code | none filed yet | There is no generator, schematic, kpex extraction or model. |
 
-Cells that hold an isolated well or the inductor will be extracted with klayout-pex (kpex), not Magic.
+The ESD string and the inductor will be extracted with klayout-pex (kpex), as the switch FETs are.
