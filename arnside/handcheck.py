@@ -16,7 +16,7 @@ from typing import Callable
 import klayout.db as kdb
 
 from arnside import ngspice, tech
-from arnside.draw import fet, rppd
+from arnside.draw import fet, rppd, swfet
 from arnside.draw.common import ReadError, read_gds
 
 ROOT   = Path(__file__).resolve().parents[1]
@@ -24,15 +24,26 @@ CONFIG = "signoff/primitives.toml"
 
 # -- Cells, bias and tolerances ------------------------------------------------
 
-UNIT_CELL  = "sw_unit_12x2"
-UNIT       = fet.SwUnit(nf=12, wf=2.0)   # as arnside.build draws sw_unit_12x2
-UNIT_PORTS = ("D", "G", "S", "B")
-VDS        = 0.01                        # V
-VGS        = 1.2                         # V, the tt corner's vdd
-RES_CELL   = "rppd_5k"
+UNIT_CELL    = "sw_unit_12x2"
+UNIT         = fet.SwUnit(nf=12, wf=2.0)           # as arnside.build draws sw_unit_12x2
+UNIT_PORTS   = ("D", "G", "S", "B")
+SWFET_CELL   = "swfet_4"
+SWFET        = swfet.check_params(4, 12, 2.0, 4)   # as arnside.build draws swfet_4
+SWFET_PORTS  = ("D", "S", "G", "VDD", "VSS")
+RES_CELL     = "rppd_5k"
+CORNER       = "tt"
+VDD          = 1.2                                 # V, the tt corner's vdd
+VDS          = 0.01                                # V
+VGS          = VDD
 
+# The Coff sum leaves out the extracted wiring from D and S to gate and body, about 10 % of
+# the bench's figure, so 20 % passes it and still refuses half or twice the reference.
 RON_TOL_PCT  = 15.0
 RPPD_TOL_PCT = 5.0
+RISE_TOL_PCT = 15.0
+COFF_TOL_PCT = 20.0
+RISE_FACTOR  = 2.2                                 # 10-90 % of a single RC, ln 9
+OFF_BODY_V   = 0.01                                # V, largest body voltage the off state allows
 
 # reference Ron on the schematic netlist, at tt and 27 C like the bench figures
 RON_DECK = """\
@@ -50,6 +61,40 @@ echo "ron_ohm_um = $&ron_ohm_um"
 .endc
 .end
 """
+
+# device capacitances of swfet_4 off, as the unit bench biases it for Coff
+OFF_DECK = """\
+* off: {cell} ({netlist_kind}), OP, G, D, S at 0 V, body at 0 V through its string, VDD at {vdd:g} V
+{kit}
+.include "{netlist}"
+Xdut d s g vdd 0 {cell}
+Vd d 0 dc 0
+Vs s 0 dc 0
+Vg g 0 dc 0
+Vdd vdd 0 dc {vdd:g}
+.nodeset v(xdut.nwell)={vdd:g} v(xdut.body)=0
+.control
+op
+let body_v = v(xdut.body)
+echo "body_v = $&body_v"
+{reads}
+.endc
+.end
+"""
+
+# kit sections the unit run loads beyond those of ngspice.deck_head
+UNIT_KIT = {"tt": (".lib cornerMOShv.lib mos_tt", ".lib cornerHBT.lib hbt_typ", ".include sg13g2_bondpad.lib")}
+
+# PSP 103 operating-point values of each sg13_lv_nmos, capacitances in F
+# sdint is -1 where PSP swapped drain and source, and its cgd, cgdol and cjd then belong to the third terminal.
+OP_VALUES   = ("cgd", "cgs", "cgb", "cgdol", "cgsol", "cjd", "cjs", "cds")
+ORIENTATION = "sdint"
+SWITCH_NETS = ("D", "S")
+
+# diodes inside the kit's isolbox, body to NWell (dpwdnw) and NWell to substrate (ddnwpsub)
+# The kit picks douteredge0 for xd = 0, which both netlists' isolbox leave at its default.
+BODY_NWELL_DIODES = ("dinner", "dinneredge", "dinrevl", "dinrevlside", "dinrevh", "dincaparea")
+NWELL_SUB_DIODES  = ("douter", "douteredge0", "doutcapcorner", "doutcaparea")
 
 
 class HandCheckError(RuntimeError):
@@ -88,6 +133,12 @@ def schematic_netlist(cell: str, root: Path = ROOT) -> Path:
 def bench_figure(bench: str, figure: str, out: str | Path, root: Path = ROOT, corner: str = "tt",
                  timeout_s: float = 600.0) -> float:
     """A figure of a signoff bench on the extracted netlist, from `signoff sim CONFIG BENCH --corner C`."""
+    return bench_figures(bench, (figure,), out, root, corner, timeout_s)[figure]
+
+
+def bench_figures(bench: str, figures: tuple[str, ...], out: str | Path, root: Path = ROOT, corner: str = "tt",
+                  timeout_s: float = 600.0) -> dict[str, float]:
+    """Several figures of one `signoff sim` run of a bench, so that they share its netlist and corner."""
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner]
 
     # Each check gets its own --out folder, since without one every run shares build/signoff/*.sim.* and
@@ -108,7 +159,7 @@ def bench_figure(bench: str, figure: str, out: str | Path, root: Path = ROOT, co
         raise HandCheckError(f"`{' '.join(command)}` failed (exit {result.returncode}), "
                              f"{(result.stdout + result.stderr).strip()}")
     try:
-        return sim_figure(result.stdout, bench, corner, figure)
+        return {figure: sim_figure(result.stdout, bench, corner, figure) for figure in figures}
     except HandCheckError as error:
         if result.returncode == 0:
             raise
@@ -154,6 +205,32 @@ def subckt_ports(netlist: Path, cell: str) -> tuple[str, ...]:
     raise HandCheckError(f"{netlist} has no .subckt {cell}")
 
 
+def subckt_instances(netlist: Path, cell: str) -> list[tuple[str, tuple[str, ...], str]]:
+    """(name, nodes, model) of each X instance inside `.subckt cell`, continuation lines joined."""
+    text = re.sub(r"\n\+", " ", Path(netlist).read_text())
+    instances, inside, closed = [], False, False
+    for line in text.splitlines():
+        tokens = line.split()
+        if not tokens:
+            continue
+        keyword = tokens[0].lower()
+        if keyword == ".subckt":
+            inside = len(tokens) >= 2 and tokens[1] == cell
+        elif keyword == ".ends":
+            closed = closed or inside
+            inside = False
+        elif inside and keyword.startswith("x"):
+            words = [token for token in tokens[1:] if "=" not in token]
+            if not words:
+                raise HandCheckError(f"{netlist}: instance {tokens[0]} has neither nodes nor model")
+            instances.append((tokens[0], tuple(words[:-1]), words[-1]))
+
+    # A netlist cut short loses devices without a word, so the .ends must be there.
+    if not closed:
+        raise HandCheckError(f"{netlist}: .subckt {cell} has no .ends, so the netlist is cut short")
+    return instances
+
+
 def _require_ports(netlist: Path, cell: str, ports: tuple[str, ...]) -> None:
     found = subckt_ports(netlist, cell)
     if tuple(port.upper() for port in found) != ports:
@@ -176,6 +253,55 @@ def kit_rsh_rppd(section: str = "res_typ") -> float:
             if match:
                 return float(match.group(1))
     raise HandCheckError(f"{library} has no rsh_rppd in section {section}")
+
+
+def spice_number(text: str) -> float:
+    """A SPICE value with its scale suffix, 0.0012573f or 4.5e-15."""
+    match = re.fullmatch(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?[a-z]*", text.strip(),
+                         re.IGNORECASE)
+    if not match:
+        raise HandCheckError(f"{text!r} is not a SPICE number")
+    scale = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
+             "a": 1e-18, None: 1.0}[match.group(2) and match.group(2).lower()]
+    value = float(match.group(1)) * scale
+    if not math.isfinite(value):
+        raise HandCheckError(f"{text!r} is not a finite number")
+    return value
+
+
+def wiring_f(extracted: Path, cell: str, net_a: str, net_b: str) -> float:
+    """Sum (F) of the extracted capacitors between nets net_a and net_b, nodes named NET or NET.suffix."""
+    if not Path(extracted).is_file():
+        raise HandCheckError(f"{extracted}: no such file")
+    if cell not in _subckt_names(extracted):
+        raise HandCheckError(f"{extracted} has no .subckt {cell}")
+
+    # capacitor lines, each node cut to its net
+    total, found, pair = 0.0, 0, {net_a, net_b}
+    for n, line in enumerate(Path(extracted).read_text().splitlines(), 1):
+        tokens = line.split()
+        if not tokens or not tokens[0].upper().startswith("C"):
+            continue
+        if len(tokens) < 4:
+            raise HandCheckError(f"{extracted} line {n}: capacitor {line.strip()!r} has no value")
+        if {tokens[1].split(".")[0], tokens[2].split(".")[0]} != pair:
+            continue
+        try:
+            value = spice_number(tokens[3])
+        except HandCheckError as error:
+            raise HandCheckError(f"{extracted} line {n}: {error}") from None
+        if value < 0:
+            raise HandCheckError(f"{extracted} line {n}: capacitor {tokens[0]} is negative ({tokens[3]})")
+        total += value
+        found += 1
+    if not found:
+        raise HandCheckError(f"{extracted} has no capacitor between {net_a} and {net_b}")
+    return total
+
+
+def _subckt_names(netlist: Path) -> list[str]:
+    return [line.split()[1] for line in Path(netlist).read_text().splitlines()
+            if len(line.split()) >= 2 and line.split()[0].lower() == ".subckt"]
 
 
 def drawn_bodies(gds: Path, cell: str) -> list[tuple[float, float]]:
@@ -217,10 +343,10 @@ def ron_figure(netlist: Path, workdir: Path, kind: str, corner: str = "tt") -> f
 
 
 def ron_extracted_vs_schematic(workdir: str | Path, root: Path = ROOT) -> tuple[float, float, float]:
-    """Ron*W (Ohm um) of sw_unit_12x2, the unit bench on the extracted netlist against own deck on the schematic."""
+    """Ron*W (Ohm um) of sw_unit_12x2, the lone bench on the extracted netlist against own deck on the schematic."""
     reference = ron_figure(schematic_netlist(UNIT_CELL, root), Path(workdir) / "ron_schematic", "schematic")
     _need(root / "build" / "gds" / f"{UNIT_CELL}.gds", "the layout")
-    figure = bench_figure("unit", "ron_ohm_um", Path(workdir) / "signoff", root)
+    figure = bench_figure("lone", "ron_ohm_um", Path(workdir) / "signoff", root)
     return figure, reference, error_pct(figure, reference)
 
 
@@ -238,10 +364,233 @@ def rppd_vs_sheet(workdir: str | Path, root: Path = ROOT) -> tuple[float, float,
     return figure, reference, error_pct(figure, reference)
 
 
+# -- Gate rise against 2.2 RC --------------------------------------------------
+
+def gate_string_ohm(corner: str = CORNER) -> float:
+    """R (Ohm) of one cell's gate string in swfet_4, its drawn segments at the kit's rsh_rppd for the corner."""
+    if corner not in ngspice.CORNERS:
+        raise HandCheckError(f"corner {corner!r} is not one of {', '.join(ngspice.CORNERS)}")
+    rsh = kit_rsh_rppd(ngspice.CORNERS[corner]["cornerRES.lib"])
+    return swfet.GATE_NSEG * rppd.segment_ohm(swfet.RES_W, swfet.Floor(SWFET).gate_l, rsh)
+
+
+def rise_reference_ps(r_ohm: float, cg_ff_per_um: float, cell_w_um: float) -> float:
+    """2.2 R C in ps, C the gate charge per um over 0 -> vdd times one cell's width."""
+    for what, value in (("R", r_ohm), ("Cg", cg_ff_per_um), ("cell width", cell_w_um)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise HandCheckError(f"{what} = {value!r} is not a positive number")
+    return RISE_FACTOR * r_ohm * cg_ff_per_um * cell_w_um * 1e-3
+
+
+def rise_vs_rc(workdir: str | Path, root: Path = ROOT) -> tuple[float, float, float]:
+    """Gate rise (ps) of swfet_4, the unit bench's slowest gate against 2.2 R C of one cell.
+
+    Cg and the rise come from one unit run at tt. R is the gate string as drawn, GATE_NSEG segments of
+    RES_W x Floor.gate_l at the res_typ sheet resistance, the kit section that run loads, so that R, C and the
+    rise share a corner. The res bench's r_ohm is a separate run on another cell's extraction, and is not used.
+    At tt, 2 x 2501 Ohm and 1.96 fF/um x 24 um give 516 ps against a rise of 544 ps (+5 %). The single RC
+    with the average Cg leaves out the string's own capacitance and the larger Cg once the channel forms, and
+    both make the edge slower.
+    """
+    _need(root / "build" / "gds" / f"{SWFET_CELL}.gds", "the layout")
+    _need(root / "build" / "pex" / f"{SWFET_CELL}.spice", "the extracted netlist")
+    r_ohm = gate_string_ohm(CORNER)
+    figures = bench_figures("unit", ("cg_ff_per_um", "rise_ps"), Path(workdir) / "signoff", root, CORNER)
+    reference = rise_reference_ps(r_ohm, figures["cg_ff_per_um"], SWFET.w / SWFET.cells)
+    figure = figures["rise_ps"]
+    return figure, reference, error_pct(figure, reference)
+
+
+# -- Coff against the operating point ------------------------------------------
+
+@dataclass(frozen=True)
+class OffCaps:
+    """Capacitances (fF) of the whole switch off, summed over its devices."""
+    cgd:        float   # gate to net D, intrinsic and overlap
+    cgs:        float   # gate to net S
+    cgb:        float
+    cdb:        float   # junctions on net D
+    csb:        float   # junctions on net S
+    cds:        float   # the model's direct D-S term
+    body_nwell: float   # isolation box, body to NWell
+    nwell_sub:  float   # isolation box, NWell to substrate
+
+
+@dataclass(frozen=True)
+class SwitchFet:
+    """One sg13_lv_nmos between the switch's D and S."""
+    name:  str   # instance, as the netlist spells it
+    first: str   # net of the first terminal, D or S
+    third: str   # net of the third terminal, the other one
+
+
+def switch_fets(netlist: Path, instances: list[tuple[str, tuple[str, ...], str]]) -> list[SwitchFet]:
+    """Every sg13_lv_nmos of instances, each from net D to net S (nodes named NET or NET.suffix)."""
+    fets = []
+    for name, nodes, model in instances:
+        if model != "sg13_lv_nmos":
+            continue
+        if len(nodes) != 4:
+            raise HandCheckError(f"{netlist}: {name} has {len(nodes)} nodes, not the 4 of sg13_lv_nmos")
+        if not re.fullmatch(r"[Xx][A-Za-z0-9_$]+", name):
+            raise HandCheckError(f"{netlist}: instance name {name!r} has characters the OP read cannot name")
+        first, third = nodes[0].split(".")[0].upper(), nodes[2].split(".")[0].upper()
+        if sorted((first, third)) != sorted(SWITCH_NETS):
+            raise HandCheckError(f"{netlist}: {name} runs from {nodes[0]} to {nodes[2]}, not from net D to net S")
+        fets.append(SwitchFet(name, first, third))
+
+    # devices and their names
+    if not fets:
+        raise HandCheckError(f"{netlist}: .subckt {SWFET_CELL} has no sg13_lv_nmos")
+    names = [device.name.lower() for device in fets]
+    if len(set(names)) != len(names):
+        raise HandCheckError(f"{netlist}: .subckt {SWFET_CELL} names an sg13_lv_nmos twice")
+    return fets
+
+
+def op_path(instance: str) -> str:
+    """The instance's name inside an ngspice vector of the control language."""
+    # The control language reads $1 as a variable. ${} passes the $ through, and the empty braces drop out
+    # after the variable step (ngspice 45).
+    return instance.lower().replace("$", "${}")
+
+
+def off_capacitances(netlist: Path, workdir: str | Path, corner: str = CORNER,
+                     kind: str = "extracted") -> OffCaps:
+    """Device capacitances of swfet_4 in the off state, from an ngspice OP on netlist."""
+    if corner not in UNIT_KIT:
+        raise HandCheckError(f"corner {corner!r} has no unit run to follow, only {', '.join(UNIT_KIT)}")
+    _require_ports(netlist, SWFET_CELL, SWFET_PORTS)
+    instances = subckt_instances(netlist, SWFET_CELL)
+    fets = switch_fets(netlist, instances)
+    boxes = [name for name, _, model in instances if model == "isolbox"]
+    if len(boxes) != 1:
+        raise HandCheckError(f"{netlist}: .subckt {SWFET_CELL} has {len(boxes)} isolbox instances, not one")
+
+    # one echo per device and value
+    # The kit's sg13_lv_nmos is a subcircuit around one PSP element, Nsg13_lv_nmos.
+    box = op_path(boxes[0])
+    vectors = [(f"fet{k}_{value}", f"@n.xdut.{op_path(device.name)}.nsg13_lv_nmos[{value}]")
+               for k, device in enumerate(fets) for value in OP_VALUES + (ORIENTATION,)]
+    vectors += [(f"box_{diode}", f"@d.xdut.{box}.xdpwdnw.{diode}[cd]") for diode in BODY_NWELL_DIODES]
+    vectors += [(f"box_{diode}", f"@d.xdut.{box}.xdnwpsub.{diode}[cd]") for diode in NWELL_SUB_DIODES]
+    reads = []
+    for name, vector in vectors:
+        reads += [f"let {name} = {vector}", f'echo "{name} = $&{name}"']
+
+    # operating point
+    deck = OFF_DECK.format(cell=SWFET_CELL, netlist=Path(netlist).resolve(), netlist_kind=kind, vdd=VDD,
+                           kit="\n".join(UNIT_KIT[corner]), reads="\n".join(reads))
+    expect = tuple(name for name, _ in vectors) + ("body_v",)
+    got = ngspice.run_deck(deck, workdir, corner=corner, expect=expect)
+    require_off(got["body_v"])
+    return sum_off(fets, got)
+
+
+def sum_off(fets: list[SwitchFet], got: dict[str, float]) -> OffCaps:
+    """OffCaps (fF) from the OP's fet{k}_{value} and box_{diode} (F), each device's sides put on their nets."""
+    gate     = dict.fromkeys(SWITCH_NETS, 0.0)
+    junction = dict.fromkeys(SWITCH_NETS, 0.0)
+    cgb = cds = 0.0
+    for k, device in enumerate(fets):
+        value = {name: got[f"fet{k}_{name}"] for name in OP_VALUES + (ORIENTATION,)}
+
+        # the model's drain and source
+        if value[ORIENTATION] not in (1.0, -1.0):
+            raise HandCheckError(f"{device.name}: {ORIENTATION} = {value[ORIENTATION]:g}, not 1 or -1")
+        drain, source = (device.first, device.third) if value[ORIENTATION] > 0 else (device.third, device.first)
+
+        # sums by net
+        gate[drain]      += value["cgd"] + value["cgdol"]
+        gate[source]     += value["cgs"] + value["cgsol"]
+        junction[drain]  += value["cjd"]
+        junction[source] += value["cjs"]
+        cgb += value["cgb"]
+        cds += value["cds"]
+
+    # isolation box
+    body_nwell = sum(got[f"box_{diode}"] for diode in BODY_NWELL_DIODES)
+    nwell_sub  = sum(got[f"box_{diode}"] for diode in NWELL_SUB_DIODES)
+    return OffCaps(cgd=gate["D"] * 1e15, cgs=gate["S"] * 1e15, cgb=cgb * 1e15,
+                   cdb=junction["D"] * 1e15, csb=junction["S"] * 1e15, cds=cds * 1e15,
+                   body_nwell=body_nwell * 1e15, nwell_sub=nwell_sub * 1e15)
+
+
+def require_off(body_v: float) -> None:
+    """Refuses an OP whose body left 0 V, as the isolation box's diodes allow at a wrong start."""
+    if not abs(body_v) <= OFF_BODY_V:
+        raise HandCheckError(f"the OP has the body at {body_v:g} V, not within {OFF_BODY_V:g} V of the off "
+                             f"state's 0 V")
+
+
+def _series(a: float, b: float) -> float:
+    return a * b / (a + b) if a + b > 0 else 0.0
+
+
+def coff_parts(caps: OffCaps, wiring_ff: float) -> dict[str, float]:
+    """Coff's parts (fF): the gate path, the body path, the model's Cds and the D-S wiring."""
+    values = [(name, getattr(caps, name)) for name in caps.__dataclass_fields__] + [("wiring", wiring_ff)]
+    for name, value in values:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise HandCheckError(f"{name} = {value!r} is not a finite number")
+        if value < 0 and name != "cds":
+            raise HandCheckError(f"{name} = {value:g} is negative")
+    if caps.cgd + caps.cgs <= 0 or caps.cdb + caps.csb <= 0:
+        raise HandCheckError("the gate's or the body's capacitances are zero")
+
+    # paths through the gate and the body
+    # Each takes the other's node as AC ground. The body's other capacitance is Cgb and the isolation box,
+    # whose NWell floats at RF behind its 100 kOhm string.
+    body_other = caps.cgb + _series(caps.body_nwell, caps.nwell_sub)
+    return {"gate":   caps.cgd * caps.cgs / (caps.cgd + caps.cgs + caps.cgb),
+            "body":   caps.cdb * caps.csb / (caps.cdb + caps.csb + body_other),
+            "cds":    caps.cds,
+            "wiring": wiring_ff}
+
+
+def coff_reference(caps: OffCaps, wiring_ff: float, w_um: float) -> float:
+    """Coff (fF/um): the sum of coff_parts over the width."""
+    if isinstance(w_um, bool) or not isinstance(w_um, (int, float)) or not math.isfinite(w_um) or w_um <= 0:
+        raise HandCheckError(f"width = {w_um!r} is not a positive number")
+    return sum(coff_parts(caps, wiring_ff).values()) / w_um
+
+
+def coff_vs_op(workdir: str | Path, root: Path = ROOT) -> tuple[float, float, float, str]:
+    """Coff (fF/um) of swfet_4, the unit bench at tt against its devices' off-state capacitances plus D-S wiring.
+
+    The reference reads the 48 one-finger devices of the extracted netlist, the one the unit run simulates, in
+    an OP with that run's kit sections and nodesets. The kit's model counts the gate's outer fringe once per
+    device, so the schematic's one ng = 12 device per cell has less overlap capacitance than its 12 extracted
+    fingers. The reference of the schematic's devices is printed beside, and not judged. At tt the extracted
+    devices give 0.4337 fF/um (gate path 26.95, body path 5.07 and D-S wiring 9.62 fF over 96 um), and the
+    schematic's 0.3432 fF/um. The bench's 0.4770 fF/um lies 10 % above the first, the rest being the extracted
+    wiring from D and S to gate and body that the sum leaves out.
+    """
+    schematic = schematic_netlist(SWFET_CELL, root)
+    extracted = _need(root / "build" / "pex" / f"{SWFET_CELL}.spice", "the extracted netlist")
+    wiring_ff = wiring_f(extracted, SWFET_CELL, "D", "S") * 1e15
+
+    # reference, and the schematic's beside it
+    caps = off_capacitances(extracted, Path(workdir) / "op_extracted", CORNER, "extracted")
+    reference = coff_reference(caps, wiring_ff, SWFET.w)
+    schematic_caps = off_capacitances(schematic, Path(workdir) / "op_schematic", CORNER, "schematic")
+    schematic_reference = coff_reference(schematic_caps, wiring_ff, SWFET.w)
+
+    # bench
+    figure = bench_figure("unit", "coff_ff_per_um", Path(workdir) / "signoff", root, CORNER)
+    beside = error_pct(figure, schematic_reference)
+    note = (f"schematic reference {schematic_reference:.6g} fF/um, error {beside:+.2f} % "
+            f"(one {SWFET.nf}-finger device per cell, not judged)")
+    return figure, reference, error_pct(figure, reference), note
+
+
+# -- Check list ----------------------------------------------------------------
+
+# A check's run gives figure, reference and error, and may add a note that is printed and not judged.
 @dataclass(frozen=True)
 class Check:
     name: str
-    run: Callable[[Path, Path], tuple[float, float, float]]
+    run: Callable[[Path, Path], tuple[float, float, float] | tuple[float, float, float, str]]
     tolerance_pct: float
     unit: str
 
@@ -250,6 +599,8 @@ CHECKS = [
     #     name                          figure and reference        tolerance     unit
     Check("ron_extracted_vs_schematic", ron_extracted_vs_schematic, RON_TOL_PCT,  "Ohm um"),
     Check("rppd_vs_sheet",              rppd_vs_sheet,              RPPD_TOL_PCT, "Ohm"),
+    Check("rise_vs_rc",                 rise_vs_rc,                 RISE_TOL_PCT, "ps"),
+    Check("coff_vs_op",                 coff_vs_op,                 COFF_TOL_PCT, "fF/um"),
 ]
 
 
@@ -272,7 +623,7 @@ def main(argv: list[str] | None = None) -> int:
     status = 0
     for check in CHECKS:
         try:
-            figure, reference, error = check.run(Path(args.workdir) / check.name, ROOT)
+            figure, reference, error, *notes = check.run(Path(args.workdir) / check.name, ROOT)
         except (HandCheckError, ngspice.NgspiceError) as failure:
             print(f"{check.name}: cannot run: {one_line(str(failure))}")
             status = 2
@@ -285,8 +636,9 @@ def main(argv: list[str] | None = None) -> int:
             continue
 
         passed = abs(error) <= check.tolerance_pct
+        beside = "".join(f", {note}" for note in notes)
         print(f"{check.name}: figure {figure:.6g} {check.unit}, reference {reference:.6g} {check.unit}, "
-              f"error {error:+.2f} % (tolerance {check.tolerance_pct:g} %) {'pass' if passed else 'FAIL'}")
+              f"error {error:+.2f} % (tolerance {check.tolerance_pct:g} %){beside} {'pass' if passed else 'FAIL'}")
         if not passed and status == 0:
             status = 1
     return status

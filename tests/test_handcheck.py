@@ -5,13 +5,14 @@
 from __future__ import annotations
 
 import math
+import os
 import random
 from pathlib import Path
 
 import pytest
 
-from arnside import build, handcheck
-from arnside.handcheck import HandCheckError, error_pct, within
+from arnside import build, handcheck, ngspice
+from arnside.handcheck import HandCheckError, OffCaps, error_pct, within
 
 
 # -- Comparison ----------------------------------------------------------------
@@ -164,9 +165,11 @@ def test_cli_garbled_gds(tmp_path, monkeypatch, capsys, rppd_gds, how):
     monkeypatch.setattr(handcheck, "ROOT", root)
     assert handcheck.main(["--workdir", str(tmp_path / "work")]) == 2
     lines = capsys.readouterr().out.splitlines()
-    assert len(lines) == 2
+    assert len(lines) == 4
     assert lines[0].startswith("ron_extracted_vs_schematic: cannot run: ") and "make views" in lines[0]
     assert lines[1].startswith(f"rppd_vs_sheet: cannot run: {gds}: cannot read the GDS, garbled or truncated (")
+    assert lines[2].startswith("rise_vs_rc: cannot run: ") and "make views" in lines[2]
+    assert lines[3].startswith("coff_vs_op: cannot run: ") and "make views" in lines[3]
 
 
 # -- Command line --------------------------------------------------------------
@@ -214,6 +217,8 @@ def test_cli_workdir_under_a_file(tmp_path, capsys):
     assert capsys.readouterr().out.splitlines() == [
         f"ron_extracted_vs_schematic: cannot run: {work}/ron_extracted_vs_schematic/ron_schematic (Not a directory)",
         f"rppd_vs_sheet: cannot run: {work}/rppd_vs_sheet/signoff (Not a directory)",
+        f"rise_vs_rc: cannot run: {work}/rise_vs_rc/signoff (Not a directory)",
+        f"coff_vs_op: cannot run: {work}/coff_vs_op/op_extracted (Not a directory)",
     ]
     assert blocker.read_text() == "a file\n"
 
@@ -230,6 +235,364 @@ def test_cli_os_error_line(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(handcheck, "CHECKS", [handcheck.Check("a", unwritable, 15.0, "Ohm")])
     assert handcheck.main(["--workdir", str(tmp_path)]) == 2
     assert capsys.readouterr().out == f"a: cannot run: {tmp_path / 'a'} (Not a directory)\n"
+
+
+# -- Gate rise against 2.2 RC --------------------------------------------------
+
+CG_TT   = 1.9552    # fF/um, the unit bench at tt
+RISE_TT = 544.06    # ps
+
+
+def test_gate_string_resistance():
+    # 2 x (140 + rsh x 4.595 / 0.506) Ohm, the drawn string at each sheet resistance
+    assert handcheck.gate_string_ohm("tt") == pytest.approx(5002.13, abs=0.01)
+    assert handcheck.gate_string_ohm("ss") == pytest.approx(5474.35, abs=0.01)
+    assert handcheck.gate_string_ohm("ff") == pytest.approx(4529.92, abs=0.01)
+    with pytest.raises(HandCheckError, match="nokit"):
+        handcheck.gate_string_ohm("nokit")
+
+
+def test_rise_reference():
+    # 2.2 x 5002.13 Ohm x 1.9552 fF/um x 24 um
+    assert handcheck.rise_reference_ps(5002.13, CG_TT, 24.0) == pytest.approx(516.39, abs=0.01)
+    assert error_pct(RISE_TT, handcheck.rise_reference_ps(5002.13, CG_TT, 24.0)) == pytest.approx(5.36, abs=0.01)
+    # round figures, 2.0 fF/um and 540 ps
+    assert error_pct(540.0, handcheck.rise_reference_ps(5002.13, 2.0, 24.0)) == pytest.approx(2.23, abs=0.01)
+
+
+@pytest.mark.parametrize("r, cg, w", [(0.0, CG_TT, 24.0), (5002.13, -CG_TT, 24.0), (5002.13, math.nan, 24.0),
+                                      (5002.13, CG_TT, 0.0), (None, CG_TT, 24.0), (5002.13, True, 24.0)])
+def test_rise_reference_refuses(r, cg, w):
+    with pytest.raises(HandCheckError, match="not a positive number"):
+        handcheck.rise_reference_ps(r, cg, w)
+
+
+def unit_run(monkeypatch, values: dict[str, float]) -> list[tuple]:
+    """bench_figures answering from values, and the calls it was given."""
+    calls = []
+
+    def answer(bench, figures, out, root=handcheck.ROOT, corner="tt", timeout_s=600.0):
+        calls.append((bench, tuple(figures), corner))
+        return {figure: values[figure] for figure in figures}
+
+    monkeypatch.setattr(handcheck, "bench_figures", answer)
+    return calls
+
+
+@pytest.mark.parametrize("past", [15.1, -15.1, 14.9, -14.9])
+def test_rise_vs_rc_at_its_tolerance(tmp_path, monkeypatch, past):
+    reference = handcheck.rise_reference_ps(handcheck.gate_string_ohm("tt"), CG_TT, 24.0)
+    calls = unit_run(monkeypatch, {"cg_ff_per_um": CG_TT, "rise_ps": reference * (1 + past / 100)})
+    figure, got, error = handcheck.rise_vs_rc(tmp_path)
+    assert calls == [("unit", ("cg_ff_per_um", "rise_ps"), "tt")]   # one run gives both
+    assert got == pytest.approx(reference) and error == pytest.approx(past)
+    assert within(figure, got, handcheck.RISE_TOL_PCT) == (abs(past) < handcheck.RISE_TOL_PCT)
+
+
+def fake_signoff(tmp_path: Path, monkeypatch, line: str) -> None:
+    """A signoff on PATH that prints one bench line and exits 0."""
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    script = folder / "signoff"
+    script.write_text(f"#!/bin/sh\necho '{line}'\nexit 0\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+
+
+def test_rise_vs_rc_without_the_rise(tmp_path, monkeypatch):
+    fake_signoff(tmp_path, monkeypatch, "unit tt: ron_ohm_um=774.25, coff_ff_per_um=0.47703, cg_ff_per_um=1.9552")
+    with pytest.raises(HandCheckError, match="no figure rise_ps"):
+        handcheck.rise_vs_rc(tmp_path / "work")
+
+
+def test_rise_vs_rc_with_a_garbled_cg(tmp_path, monkeypatch):
+    fake_signoff(tmp_path, monkeypatch, "unit tt: cg_ff_per_um=1.9.5, rise_ps=544.06")
+    with pytest.raises(HandCheckError, match="not a number"):
+        handcheck.rise_vs_rc(tmp_path / "work")
+
+
+# -- Coff against the operating point ------------------------------------------
+
+# swfet_4 off at tt, as the OP gives them (fF) on each netlist
+CAPS_PEX_TT = OffCaps(cgd=58.1411, cgs=58.1411, cgb=9.1430, cdb=21.6290, csb=24.5040, cds=-0.0000495,
+                      body_nwell=338.167, nwell_sub=57.659)
+CAPS_SCH_TT = OffCaps(cgd=40.6291, cgs=40.6291, cgb=9.1430, cdb=21.6290, csb=24.5040, cds=-0.0000495,
+                      body_nwell=338.167, nwell_sub=57.659)
+WIRING_TT   = 9.6201    # fF, D to S in build/pex/swfet_4.spice
+COFF_TT     = 0.47703   # fF/um, the unit bench
+
+
+def test_coff_parts():
+    # gate 58.14^2 / 125.43, body 21.63 x 24.50 / (46.13 + 9.14 + 49.26)
+    parts = handcheck.coff_parts(CAPS_PEX_TT, WIRING_TT)
+    assert parts["gate"] == pytest.approx(26.951, abs=1e-3)
+    assert parts["body"] == pytest.approx(5.070, abs=1e-3)
+    assert parts["wiring"] == WIRING_TT and parts["cds"] == CAPS_PEX_TT.cds
+    assert handcheck.coff_parts(CAPS_SCH_TT, WIRING_TT)["gate"] == pytest.approx(18.260, abs=1e-3)
+
+
+def test_coff_reference():
+    extracted = handcheck.coff_reference(CAPS_PEX_TT, WIRING_TT, 96.0)
+    schematic = handcheck.coff_reference(CAPS_SCH_TT, WIRING_TT, 96.0)
+    assert extracted == pytest.approx(0.43377, abs=1e-5) and schematic == pytest.approx(0.34323, abs=1e-5)
+    assert error_pct(COFF_TT, extracted) == pytest.approx(9.97, abs=0.01)
+    assert error_pct(COFF_TT, schematic) == pytest.approx(38.98, abs=0.01)
+
+
+def test_coff_tolerance_refuses_a_factor_two():
+    reference = handcheck.coff_reference(CAPS_PEX_TT, WIRING_TT, 96.0)
+    assert not within(2 * reference, reference, handcheck.COFF_TOL_PCT)
+    assert not within(reference / 2, reference, handcheck.COFF_TOL_PCT)
+
+
+@pytest.mark.parametrize("field, value", [("cgd", math.nan), ("cdb", -1.0), ("body_nwell", None),
+                                          ("cgb", True), ("wiring", -0.1), ("width", 0.0)])
+def test_coff_reference_refuses(field, value):
+    caps, wiring, width = CAPS_PEX_TT, WIRING_TT, 96.0
+    if field == "wiring":
+        wiring = value
+    elif field == "width":
+        width = value
+    else:
+        caps = OffCaps(**{**CAPS_PEX_TT.__dict__, field: value})
+    with pytest.raises(HandCheckError):
+        handcheck.coff_reference(caps, wiring, width)
+
+
+def fake_off(netlist, work, corner="tt", kind="extracted"):
+    """off_capacitances answering by the netlist's folder, build/pex or build/netlist."""
+    return {"pex": CAPS_PEX_TT, "netlist": CAPS_SCH_TT}[Path(netlist).parent.name]
+
+
+@pytest.mark.parametrize("past", [20.1, -20.1, 19.9, -19.9])
+def test_coff_vs_op_at_its_tolerance(tmp_path, monkeypatch, past):
+    monkeypatch.setattr(handcheck, "off_capacitances", fake_off)
+    reference = handcheck.coff_reference(CAPS_PEX_TT, WIRING_TT, 96.0)
+    schematic = handcheck.coff_reference(CAPS_SCH_TT, WIRING_TT, 96.0)
+    calls = unit_run(monkeypatch, {"coff_ff_per_um": reference * (1 + past / 100)})
+    figure, got, error, note = handcheck.coff_vs_op(tmp_path)
+    assert calls == [("unit", ("coff_ff_per_um",), "tt")]
+    assert got == pytest.approx(reference, rel=1e-4) and error == pytest.approx(past, abs=0.01)
+    assert within(figure, got, handcheck.COFF_TOL_PCT) == (abs(past) < handcheck.COFF_TOL_PCT)
+    words = note.split()
+    assert words[:2] == ["schematic", "reference"] and float(words[2]) == pytest.approx(schematic, rel=1e-4)
+    assert note.endswith("(one 12-finger device per cell, not judged)")
+
+
+def test_cli_prints_the_note_before_the_verdict(tmp_path, monkeypatch, capsys):
+    checks = [handcheck.Check("a", lambda work, root: (119.9, 100.0, 19.9, "beside 80 fF/um, error +49.88 %"),
+                              20.0, "fF/um")]
+    monkeypatch.setattr(handcheck, "CHECKS", checks)
+    assert handcheck.main(["--workdir", str(tmp_path)]) == 0
+    assert capsys.readouterr().out == ("a: figure 119.9 fF/um, reference 100 fF/um, error +19.90 % (tolerance 20 %), "
+                                       "beside 80 fF/um, error +49.88 % pass\n")
+
+
+PEX = """\
+.subckt swfet_4 D S G VDD VSS
+C1 D S 1f
+C2 D.P0.nSD S.$805.Metal3 2f
+C3 S.P1.nSD D 0.5e-15
+C4 D body 9f
+C5 DX S 9f
+C6 D D.P2.nSD 9f
+C7 S VSS 9f
+.ends swfet_4
+"""
+
+
+def test_wiring_sums_d_to_s_only(tmp_path):
+    pex = tmp_path / "swfet_4.spice"
+    pex.write_text(PEX)
+    assert handcheck.wiring_f(pex, "swfet_4", "D", "S") == pytest.approx(3.5e-15)
+
+
+def test_wiring_of_the_extracted_swfet_4():
+    pex = handcheck.ROOT / "build" / "pex" / "swfet_4.spice"
+    assert handcheck.wiring_f(pex, "swfet_4", "D", "S") * 1e15 == pytest.approx(WIRING_TT, abs=1e-3)
+
+
+@pytest.mark.parametrize("text, match", [
+    (None,                                   "no such file"),                    # missing
+    (PEX.replace("swfet_4 D", "other D"),    "no .subckt swfet_4"),              # another cell
+    (PEX.replace("C1 D S 1f", "C1 D S"),     "has no value"),                    # value cut off
+    (PEX.replace("2f", "2.0.1f"),            "not a SPICE number"),              # garbled value
+    (PEX.replace("0.5e-15", "-0.5e-15"),     "negative"),                        # negative
+    (".subckt swfet_4 D S G VDD VSS\nC4 D body 9f\n.ends\n", "no capacitor between D and S"),
+])
+def test_wiring_refuses(tmp_path, text, match):
+    pex = tmp_path / "swfet_4.spice"
+    if text is not None:
+        pex.write_text(text)
+    with pytest.raises(HandCheckError, match=match):
+        handcheck.wiring_f(pex, "swfet_4", "D", "S")
+
+
+@pytest.mark.parametrize("body_v, ok", [(0.0099, True), (-0.0099, True), (0.0101, False), (-0.0101, False),
+                                        (math.nan, False)])
+def test_off_state_body_limit(body_v, ok):
+    if ok:
+        handcheck.require_off(body_v)
+    else:
+        with pytest.raises(HandCheckError, match="not within 0.01 V"):
+            handcheck.require_off(body_v)
+
+
+# -- Devices of the OP ---------------------------------------------------------
+
+DEVICES = """\
+.subckt swfet_4 D S G VDD VSS
+X$1 D.P0.nSD gate0.P0.GatPoly S.P0.nSD body sg13_lv_nmos w=2e-06 l=1.3e-07 as=6.8e-13 ad=3.8e-13
+X$2 S.P1.nSD gate0.P1.GatPoly D.P0.nSD body sg13_lv_nmos w=2e-06 l=1.3e-07
++ as=3.8e-13 ad=6.8e-13
+X$49 body nwell VSS isolbox w=2.438e-05 l=2.233e-05
+X$50 G.P0.GatPoly \\$10 VSS rppd w=5e-07 l=4.595e-06 ps=0 b=0 m=1
+.ENDS swfet_4
+"""
+
+
+def test_switch_fets_of_the_extracted_form(tmp_path):
+    netlist = tmp_path / "swfet_4.spice"
+    netlist.write_text(DEVICES)
+    instances = handcheck.subckt_instances(netlist, "swfet_4")
+    assert [(name, model) for name, _, model in instances] == [("X$1", "sg13_lv_nmos"), ("X$2", "sg13_lv_nmos"),
+                                                               ("X$49", "isolbox"), ("X$50", "rppd")]
+    assert handcheck.switch_fets(netlist, instances) == [handcheck.SwitchFet("X$1", "D", "S"),
+                                                         handcheck.SwitchFet("X$2", "S", "D")]
+    assert handcheck.op_path("X$12") == "x${}12" and handcheck.op_path("XM0") == "xm0"
+
+
+@pytest.mark.parametrize("text, match", [
+    (DEVICES.replace(".ENDS swfet_4\n", ""),                  "no .ends, so the netlist is cut short"),
+    (DEVICES.replace("X$1 D.P0.nSD ", "X$1 "),                "X\\$1 has 3 nodes"),
+    (DEVICES.replace("S.P0.nSD body", "body.P3 body"),        "X\\$1 runs from D.P0.nSD to body.P3"),
+    (DEVICES.replace("S.P1.nSD gate0", "D.P1.nSD gate0"),     "X\\$2 runs from D.P1.nSD to D.P0.nSD"),
+    (DEVICES.replace("X$2 ", "X{2} "),                        "'X\\{2\\}' has characters"),
+    (DEVICES.replace("X$2 ", "x$1 "),                         "names an sg13_lv_nmos twice"),
+    (DEVICES.replace("sg13_lv_nmos", "sg13_hv_nmos"),         "no sg13_lv_nmos"),
+    (DEVICES.replace("X$49 body nwell VSS isolbox", "X$49 body nwell VSS rppd"), "0 isolbox instances"),
+    (DEVICES.replace("swfet_4 D S G", "swfet_4 D G S"),       "ports D G S VDD VSS"),
+    (DEVICES.replace("swfet_4 D", "other D"),                 "no .subckt swfet_4"),
+])
+def test_garbled_netlist_is_refused_before_the_op(tmp_path, text, match):
+    netlist = tmp_path / "swfet_4.spice"
+    netlist.write_text(text)
+    with pytest.raises(HandCheckError, match=match):
+        handcheck.off_capacitances(netlist, tmp_path / "run")
+    assert not (tmp_path / "run").exists()
+
+
+def test_corner_without_a_unit_run(tmp_path):
+    netlist = tmp_path / "swfet_4.spice"
+    netlist.write_text(DEVICES)
+    with pytest.raises(HandCheckError, match="nokit"):
+        handcheck.off_capacitances(netlist, tmp_path / "run", corner="nokit")
+
+
+def op_values(k: int, sdint: float, cjd: float, cjs: float, cgdol: float, cgsol: float) -> dict[str, float]:
+    values = dict(cgd=0.0, cgs=0.0, cgb=0.1e-15, cgdol=cgdol, cgsol=cgsol, cjd=cjd, cjs=cjs, cds=0.0, sdint=sdint)
+    return {f"fet{k}_{name}": value for name, value in values.items()}
+
+
+BOX = {f"box_{diode}": 1e-15 for diode in handcheck.BODY_NWELL_DIODES + handcheck.NWELL_SUB_DIODES}
+
+
+@pytest.mark.parametrize("first, sdint, on_d", [
+    ("D", 1.0, "drain"), ("D", -1.0, "source"),   # drain terminal on D, as is and swapped
+    ("S", 1.0, "source"), ("S", -1.0, "drain"),   # drain terminal on S, as is and swapped
+])
+def test_sum_off_puts_each_side_on_its_net(first, sdint, on_d):
+    third = "S" if first == "D" else "D"
+    fets = [handcheck.SwitchFet("X$1", first, third)]
+    got = {**op_values(0, sdint, cjd=1e-15, cjs=2e-15, cgdol=3e-15, cgsol=4e-15), **BOX}
+    caps = handcheck.sum_off(fets, got)
+    drain_side, source_side = (1.0, 3.0), (2.0, 4.0)
+    d, s = (drain_side, source_side) if on_d == "drain" else (source_side, drain_side)
+    assert (caps.cdb, caps.cgd) == pytest.approx(d) and (caps.csb, caps.cgs) == pytest.approx(s)
+    assert caps.cgb == pytest.approx(0.1) and caps.body_nwell == pytest.approx(6.0)
+    assert caps.nwell_sub == pytest.approx(4.0)
+
+
+def test_sum_off_adds_the_devices():
+    fets = [handcheck.SwitchFet("X$1", "D", "S"), handcheck.SwitchFet("X$2", "S", "D")]
+    got = {**op_values(0, 1.0, cjd=1e-15, cjs=2e-15, cgdol=0.0, cgsol=0.0),
+           **op_values(1, 1.0, cjd=5e-15, cjs=7e-15, cgdol=0.0, cgsol=0.0), **BOX}
+    caps = handcheck.sum_off(fets, got)
+    assert (caps.cdb, caps.csb, caps.cgb) == pytest.approx((1.0 + 7.0, 2.0 + 5.0, 0.2))
+
+
+@pytest.mark.parametrize("sdint", [0.0, 0.5, 2.0, math.nan])
+def test_sum_off_refuses_an_odd_orientation(sdint):
+    got = {**op_values(0, sdint, cjd=1e-15, cjs=2e-15, cgdol=0.0, cgsol=0.0), **BOX}
+    with pytest.raises(HandCheckError, match="not 1 or -1"):
+        handcheck.sum_off([handcheck.SwitchFet("X$1", "D", "S")], got)
+
+
+# -- Real OP runs --------------------------------------------------------------
+
+def extracted_netlist() -> Path:
+    return handcheck.ROOT / "build" / "pex" / "swfet_4.spice"
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("values, diodes", [
+    (handcheck.OP_VALUES + ("cgdx",), handcheck.NWELL_SUB_DIODES),                 # a value PSP does not give
+    (handcheck.OP_VALUES, ("douteredgexds",) + handcheck.NWELL_SUB_DIODES),        # a diode the kit leaves out
+])
+def test_op_that_prints_no_capacitance(tmp_path, monkeypatch, values, diodes):
+    monkeypatch.setattr(handcheck, "OP_VALUES", values)
+    monkeypatch.setattr(handcheck, "NWELL_SUB_DIODES", diodes)
+    with pytest.raises(ngspice.NgspiceError, match="has no value"):
+        handcheck.off_capacitances(extracted_netlist(), tmp_path / "run")
+
+
+@pytest.mark.slow
+def test_op_without_one_device(tmp_path, monkeypatch):
+    """A device the netlist names and the OP does not have, X$99 beside the 48."""
+    switch_fets = handcheck.switch_fets
+    monkeypatch.setattr(handcheck, "switch_fets", lambda netlist, instances: switch_fets(netlist, instances)
+                        + [handcheck.SwitchFet("X$99", "D", "S")])
+    with pytest.raises(ngspice.NgspiceError, match="fet48_cgd has no value"):
+        handcheck.off_capacitances(extracted_netlist(), tmp_path / "run")
+    assert "no such device or model name n.xdut.x$99.nsg13_lv_nmos" in (tmp_path / "run" / "run.log").read_text()
+
+
+@pytest.mark.slow
+def test_coff_vs_op_without_the_coff(tmp_path, monkeypatch):
+    fake_signoff(tmp_path, monkeypatch, "unit tt: ron_ohm_um=774.25, cg_ff_per_um=1.9552, rise_ps=544.06")
+    with pytest.raises(HandCheckError, match="no figure coff_ff_per_um"):
+        handcheck.coff_vs_op(tmp_path / "work")
+
+
+@pytest.mark.slow
+def test_op_with_the_body_at_vdd(tmp_path):
+    netlist = tmp_path / "swfet_4.spice"
+    text = extracted_netlist().read_text()
+    assert text.count("X$61 VSS.P0.GatPoly ") == 1      # the body string's last segment
+    netlist.write_text(text.replace("X$61 VSS.P0.GatPoly ", "X$61 VDD "))
+    with pytest.raises(HandCheckError, match="not within"):
+        handcheck.off_capacitances(netlist, tmp_path / "run")
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("kind, caps", [("extracted", CAPS_PEX_TT), ("schematic", CAPS_SCH_TT)])
+def test_off_capacitances_of_swfet_4(tmp_path, kind, caps):
+    netlist = extracted_netlist() if kind == "extracted" else handcheck.schematic_netlist("swfet_4")
+    got = handcheck.off_capacitances(netlist, tmp_path, kind=kind)
+    for field, value in caps.__dict__.items():
+        assert getattr(got, field) == pytest.approx(value, rel=1e-3, abs=1e-6), field
+    assert f"* off: swfet_4 ({kind})" in (tmp_path / "run.sp").read_text()
+
+
+@pytest.mark.slow
+def test_extracted_op_reads_all_48_devices(tmp_path):
+    handcheck.off_capacitances(extracted_netlist(), tmp_path)
+    deck = (tmp_path / "run.sp").read_text()
+    for line in handcheck.UNIT_KIT["tt"] + (".nodeset v(xdut.nwell)=1.2 v(xdut.body)=0",):
+        assert line in deck
+    for n in range(1, 49):
+        assert f"@n.xdut.x${{}}{n}.nsg13_lv_nmos[cjd]" in deck
+    assert "fet47_sdint = " in (tmp_path / "run.log").read_text()
 
 
 # -- Real checks ---------------------------------------------------------------
@@ -253,7 +616,32 @@ def test_rppd_vs_sheet(tmp_path):
 
 
 @pytest.mark.slow
+def test_rise_vs_rc(tmp_path):
+    figure, reference, error = handcheck.rise_vs_rc(tmp_path)
+    assert error == pytest.approx(error_pct(figure, reference))
+    assert abs(error) <= handcheck.RISE_TOL_PCT, (figure, reference, error)
+    assert 100 < reference < 2000 and 100 < figure < 2000   # ps, not a unit slip
+
+
+@pytest.mark.slow
+def test_coff_vs_op(tmp_path):
+    figure, reference, error, note = handcheck.coff_vs_op(tmp_path)
+    assert error == pytest.approx(error_pct(figure, reference))
+    assert 0.1 < reference < 2 and 0.1 < figure < 2         # fF/um, not a unit slip
+    assert abs(error) <= handcheck.COFF_TOL_PCT, (figure, reference, error)
+    assert reference == pytest.approx(handcheck.coff_reference(CAPS_PEX_TT, WIRING_TT, 96.0), rel=1e-3)
+
+    # the schematic's reference, printed and not judged
+    schematic = handcheck.coff_reference(CAPS_SCH_TT, WIRING_TT, 96.0)
+    words = note.split()
+    assert words[:2] == ["schematic", "reference"] and float(words[2]) == pytest.approx(schematic, rel=1e-3)
+    assert float(words[5]) == pytest.approx(error_pct(figure, schematic), abs=0.1)
+    assert (tmp_path / "op_extracted" / "run.log").is_file() and (tmp_path / "op_schematic" / "run.log").is_file()
+
+
+@pytest.mark.slow
 def test_cli_on_the_real_views(tmp_path, capsys):
     assert handcheck.main(["--workdir", str(tmp_path)]) == 0
     lines = capsys.readouterr().out.splitlines()
-    assert len(lines) == 2 and all(line.endswith(" pass") for line in lines), lines
+    assert [line.split(":")[0] for line in lines] == [check.name for check in handcheck.CHECKS]
+    assert all(line.endswith(" pass") for line in lines), lines
