@@ -15,7 +15,7 @@ from typing import Callable
 
 import klayout.db as kdb
 
-from arnside import ngspice, tech
+from arnside import ngspice, pex, tech
 from arnside.draw import fet, rppd, swfet
 from arnside.draw.common import ReadError, read_gds
 
@@ -130,15 +130,9 @@ def schematic_netlist(cell: str, root: Path = ROOT) -> Path:
     return _need(root / "build" / "netlist" / f"{cell}.spice", "the schematic netlist")
 
 
-def bench_figure(bench: str, figure: str, out: str | Path, root: Path = ROOT, corner: str = "tt",
-                 timeout_s: float = 600.0) -> float:
-    """A figure of a signoff bench on the extracted netlist, from `signoff sim CONFIG BENCH --corner C`."""
-    return bench_figures(bench, (figure,), out, root, corner, timeout_s)[figure]
-
-
-def bench_figures(bench: str, figures: tuple[str, ...], out: str | Path, root: Path = ROOT, corner: str = "tt",
-                  timeout_s: float = 600.0) -> dict[str, float]:
-    """Several figures of one `signoff sim` run of a bench, so that they share its netlist and corner."""
+def bench_figures(bench: str, figures: tuple[str, ...] | list[str], out: str | Path, root: Path = ROOT,
+                  corner: str = "tt", timeout_s: float = 600.0) -> dict[str, float]:
+    """Figures of a signoff bench on the extracted netlist, from `signoff sim CONFIG BENCH --corner C`."""
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner]
 
     # Each check gets its own --out folder, since without one every run shares build/signoff/*.sim.* and
@@ -159,7 +153,11 @@ def bench_figures(bench: str, figures: tuple[str, ...], out: str | Path, root: P
         raise HandCheckError(f"`{' '.join(command)}` failed (exit {result.returncode}), "
                              f"{(result.stdout + result.stderr).strip()}")
     try:
-        return {figure: sim_figure(result.stdout, bench, corner, figure) for figure in figures}
+        values = sim_figures(result.stdout, bench, corner)
+        missing = [figure for figure in figures if figure not in values]
+        if missing:
+            raise HandCheckError(f"signoff sim's {bench} {corner} line has no figure {', '.join(missing)}")
+        return {figure: values[figure] for figure in figures}
     except HandCheckError as error:
         if result.returncode == 0:
             raise
@@ -168,41 +166,53 @@ def bench_figures(bench: str, figures: tuple[str, ...], out: str | Path, root: P
                              f"{last.strip()!r}") from None
 
 
-def sim_figure(text: str, bench: str, corner: str, figure: str) -> float:
-    """The value of `figure` on the line `BENCH CORNER: a=1, b=2` of signoff sim's output."""
+def bench_figure(bench: str, figure: str, out: str | Path, root: Path = ROOT, corner: str = "tt",
+                 timeout_s: float = 600.0) -> float:
+    """One figure of a signoff bench on the extracted netlist."""
+    return bench_figures(bench, (figure,), out, root, corner, timeout_s)[figure]
+
+
+def sim_figures(text: str, bench: str, corner: str) -> dict[str, float]:
+    """The figures on the line `BENCH CORNER: a=1, b=2` of signoff sim's output."""
     head = f"{bench} {corner}:"
     lines = [line for line in text.splitlines() if line.startswith(head)]
     if len(lines) != 1:
         raise HandCheckError(f"signoff sim printed {len(lines)} lines starting {head!r}, not one")
 
     # name=value pairs
-    values: dict[str, str] = {}
+    values: dict[str, float] = {}
     for part in lines[0][len(head):].split(","):
         name, equals, value = part.strip().partition("=")
         if not equals or not name:
             raise HandCheckError(f"signoff sim line {lines[0]!r}: {part.strip()!r} is not name=value")
-        values[name] = value
+        if name in values:
+            raise HandCheckError(f"signoff sim line {lines[0]!r} prints {name} twice")
+        try:
+            number = float(value)
+        except ValueError:
+            raise HandCheckError(f"signoff sim gave {name} = {value!r}, not a number") from None
+        if not math.isfinite(number):
+            raise HandCheckError(f"signoff sim gave {name} = {value}")
+        values[name] = number
+    return values
 
-    # the figure
+
+def sim_figure(text: str, bench: str, corner: str, figure: str) -> float:
+    """The value of `figure` on the line `BENCH CORNER: a=1, b=2` of signoff sim's output."""
+    values = sim_figures(text, bench, corner)
     if figure not in values:
-        raise HandCheckError(f"signoff sim line {lines[0]!r} has no figure {figure}")
-    try:
-        number = float(values[figure])
-    except ValueError:
-        raise HandCheckError(f"signoff sim gave {figure} = {values[figure]!r}, not a number") from None
-    if not math.isfinite(number):
-        raise HandCheckError(f"signoff sim gave {figure} = {values[figure]}")
-    return number
+        head = f"{bench} {corner}:"
+        line = next(line for line in text.splitlines() if line.startswith(head))
+        raise HandCheckError(f"signoff sim line {line!r} has no figure {figure}")
+    return values[figure]
 
 
 def subckt_ports(netlist: Path, cell: str) -> tuple[str, ...]:
     """The port list of `.subckt cell ...` in netlist, continuation lines joined."""
-    text = re.sub(r"\n\+", " ", Path(netlist).read_text())
-    for line in text.splitlines():
-        tokens = line.split()
-        if len(tokens) >= 2 and tokens[0].lower() == ".subckt" and tokens[1] == cell:
-            return tuple(token for token in tokens[2:] if "=" not in token)
-    raise HandCheckError(f"{netlist} has no .subckt {cell}")
+    try:
+        return tuple(pex.subckt_ports(Path(netlist).read_text(), cell))
+    except pex.PexError:
+        raise HandCheckError(f"{netlist} has no .subckt {cell}") from None
 
 
 def subckt_instances(netlist: Path, cell: str) -> list[tuple[str, tuple[str, ...], str]]:

@@ -12,7 +12,7 @@ import sys
 from dataclasses import dataclass
 
 from arnside import tech
-from arnside.draw.common import ReadError, read_gds
+from arnside.draw.common import OutputPathError, ReadError, read_gds, write_text
 
 # kpex makes a port of every label in the top cell. The labels that name inner nets (gate0, body, nwell)
 # are therefore added to the schematic that kpex reads, and taken off the port list of the netlist it
@@ -173,18 +173,6 @@ def wiring_ratio(extracted: str, reference: str) -> float:
 
 # -- Run -----------------------------------------------------------------------
 
-def write_text(path: str, text: str) -> None:
-    temporary = os.path.join(os.path.dirname(path) or ".", f".{os.path.basename(path)}.{os.getpid()}.tmp")
-    try:
-        with open(temporary, "w", encoding="ascii") as stream:
-            stream.write(text)
-        os.replace(temporary, path)
-    except BaseException:
-        if os.path.exists(temporary):
-            os.unlink(temporary)
-        raise
-
-
 def extract(kpex: str, gds: str, schematic: str, cell: str, work: str, out: str) -> Summary:
     tech.require_name("cell", cell)
     for path in (gds, schematic):
@@ -239,7 +227,7 @@ def main(argv: list[str] | None = None) -> int:
     work = args.work or os.path.join("build", "pex", args.cell)
     try:
         summary = extract(args.kpex, args.gds, args.schematic, args.cell, work, args.out)
-    except (PexError, tech.RuleError) as error:
+    except (PexError, tech.RuleError, OutputPathError) as error:
         print(f"arnside.pex: {args.cell}: {error}", file=sys.stderr)
         return 1
     kinds = ", ".join(f"{n} {k}" for k, n in sorted(summary.devices.items()))

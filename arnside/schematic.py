@@ -10,7 +10,7 @@ import sys
 
 from arnside import tech
 from arnside.draw import swfet
-from arnside.draw.common import OutputPathError, check_output
+from arnside.draw.common import OutputPathError, check_output, write_text
 
 # Every device of the layout stands here with the layout's own values, read from the same floor plan, so
 # the netlist and the GDS come from one set of parameters.
@@ -116,20 +116,6 @@ def swfet_symbol(name: str) -> str:
 
 # -- Command line --------------------------------------------------------------
 
-def write(path: str, text: str) -> None:
-    """Writes text whole, through a temporary beside the target."""
-    target = check_output(path)
-    temporary = os.path.join(os.path.dirname(target) or ".", f".{os.path.basename(target)}.{os.getpid()}.tmp")
-    try:
-        with open(temporary, "w", encoding="ascii") as stream:
-            stream.write(text)
-        os.replace(temporary, target)
-    except BaseException:
-        if os.path.exists(temporary):
-            os.unlink(temporary)
-        raise
-
-
 def main(argv: list[str] | None = None) -> int:
     command = argparse.ArgumentParser(prog="python -m arnside.schematic",
                                       description="Writes CELL.sch and CELL.sym of a named switch FET into a folder.")
@@ -145,8 +131,8 @@ def main(argv: list[str] | None = None) -> int:
         sym = os.path.join(args.folder, f"{args.cell}.sym")
         check_output(sch)
         check_output(sym)
-        write(sym, swfet_symbol(args.cell))
-        write(sch, text)
+        write_text(sym, swfet_symbol(args.cell))
+        write_text(sch, text)
     except (tech.RuleError, OutputPathError) as error:
         print(f"arnside.schematic: {args.cell}: {error}", file=sys.stderr)
         return 2

@@ -7,12 +7,13 @@ from __future__ import annotations
 import argparse
 import csv
 import io
-import math
-import os
 import subprocess
 import sys
 import tomllib
 from pathlib import Path
+
+from arnside import handcheck
+from arnside.draw.common import OutputPathError, write_text
 
 ROOT    = Path(__file__).resolve().parents[1]
 CONFIG  = "signoff/primitives.toml"
@@ -42,25 +43,15 @@ def corners(config: Path) -> list[dict]:
 
 
 def parse(text: str, corner: str) -> dict[str, float]:
-    """The figures on the line `unit CORNER: a=1, b=2` that signoff sim prints."""
-    head = f"{BENCH} {corner}:"
-    lines = [line for line in text.splitlines() if line.startswith(head)]
-    if len(lines) != 1:
-        raise TableError(f"signoff sim printed {len(lines)} lines starting {head!r}, not one")
-    values: dict[str, float] = {}
-    for part in lines[0][len(head):].split(","):
-        name, equals, value = part.strip().partition("=")
-        if not equals or not name:
-            raise TableError(f"{corner}: {part.strip()!r} is not name=value")
-        if name in values:
-            raise TableError(f"{corner}: {name} is printed twice")
-        try:
-            number = float(value)
-        except ValueError:
-            raise TableError(f"{corner}: {name} = {value!r} is not a number") from None
-        if not math.isfinite(number):
-            raise TableError(f"{corner}: {name} = {value}")
-        values[name] = number
+    """The table's figures on the line `unit CORNER: a=1, b=2` that signoff sim prints."""
+    try:
+        values = handcheck.sim_figures(text, BENCH, corner)
+    except handcheck.HandCheckError as error:
+        raise TableError(f"{corner}: {error}") from None
+    return pick(values, corner)
+
+
+def pick(values: dict[str, float], corner: str) -> dict[str, float]:
     missing = [f for f in FIGURES if f not in values]
     if missing:
         raise TableError(f"{corner}: the bench printed no {', '.join(missing)}")
@@ -69,20 +60,10 @@ def parse(text: str, corner: str) -> dict[str, float]:
 
 def run(corner: str, out: Path, root: Path = ROOT) -> dict[str, float]:
     """One corner of the unit bench on the extracted cell, in its own run folder."""
-    out.mkdir(parents=True, exist_ok=True)
-    command = ["signoff", "sim", CONFIG, BENCH, "--corner", corner, "--out", str(out.resolve())]
     try:
-        result = subprocess.run(command, cwd=root, capture_output=True, text=True, timeout=TIMEOUT,
-                                stdin=subprocess.DEVNULL)
-    except FileNotFoundError:
-        raise TableError("signoff is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise TableError(f"`{' '.join(command)}` did not finish in {TIMEOUT:g} s") from None
-
-    # Exit 1 means a row on the bench is unmet; the figure line still decides.
-    if result.returncode not in (0, 1):
-        raise TableError(f"`{' '.join(command)}` failed (exit {result.returncode})")
-    return parse(result.stdout, corner)
+        return handcheck.bench_figures(BENCH, FIGURES, out, root, corner, TIMEOUT)
+    except handcheck.HandCheckError as error:
+        raise TableError(f"{corner}: {error}") from None
 
 
 # -- Table ---------------------------------------------------------------------
@@ -112,18 +93,6 @@ def table(rows: list[tuple[dict, dict[str, float]]], made_at: str) -> str:
     return text.getvalue()
 
 
-def write(path: Path, text: str) -> None:
-    """Writes text whole, through a temporary beside the target."""
-    temporary = path.with_name(f".{path.name}.{os.getpid()}.tmp")
-    try:
-        temporary.write_text(text, encoding="ascii")
-        os.replace(temporary, path)
-    except BaseException:
-        if temporary.exists():
-            temporary.unlink()
-        raise
-
-
 def main(argv: list[str] | None = None) -> int:
     command = argparse.ArgumentParser(prog="python -m arnside.unitcell",
                                       description="Runs bench unit at every corner into a table.")
@@ -134,11 +103,8 @@ def main(argv: list[str] | None = None) -> int:
         rows = []
         for corner in corners(ROOT / CONFIG):
             rows.append((corner, run(corner["name"], Path(args.work) / corner["name"])))
-        out = Path(args.out)
-        if not out.parent.is_dir():
-            raise TableError(f"cannot write {out} because its folder {out.parent} does not exist")
-        write(out, table(rows, commit()))
-    except TableError as error:
+        write_text(args.out, table(rows, commit()))
+    except (TableError, OutputPathError) as error:
         print(f"arnside.unitcell: {error}", file=sys.stderr)
         return 1
     print(f"arnside.unitcell: wrote {args.out}")

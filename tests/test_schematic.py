@@ -168,7 +168,7 @@ def test_failed_write_leaves_no_temporary_and_keeps_the_old_file(tmp_path):
     target = tmp_path / "swfet_1.sch"
     target.write_text("old\n")
     with pytest.raises(UnicodeEncodeError):
-        schematic.write(str(target), "v {xschem}\nT {\u00b5m} 0 0 0 0 0.2 0.2 {}\n")
+        schematic.write_text(str(target), "v {xschem}\nT {\u00b5m} 0 0 0 0 0.2 0.2 {}\n")
     assert [p.name for p in tmp_path.iterdir()] == ["swfet_1.sch"]
     assert target.read_text() == "old\n"
 
@@ -176,6 +176,6 @@ def test_failed_write_leaves_no_temporary_and_keeps_the_old_file(tmp_path):
 def test_write_replaces_whole(tmp_path):
     target = tmp_path / "swfet_1.sch"
     target.write_text("old and longer\n")
-    schematic.write(str(target), "new\n")
+    schematic.write_text(str(target), "new\n")
     assert [p.name for p in tmp_path.iterdir()] == ["swfet_1.sch"]
     assert target.read_text() == "new\n"

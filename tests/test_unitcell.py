@@ -27,9 +27,10 @@ def test_parse_takes_the_four_figures():
     (f"{LINE}\n{LINE}", "2 lines"),
     (LINE.replace("rise_ps=549.8", "rise_ps=5x9"), "not a number"),
     (LINE.replace("rise_ps=549.8", "rise_ps=nan"), "rise_ps = nan"),
+    (LINE.replace("unit tt", "unit tt").replace("rise_ps=549.8", "rise_ps=549.8, rise_ps=1"), "twice"),
     (LINE.replace("rise_ps=549.8", "rise_ps"), "not name=value"),
     (LINE.replace(", rise_ps=549.8", ""), "no rise_ps"),
-    (LINE + ", ron_ohm_um=1", "printed twice"),
+    (LINE + ", ron_ohm_um=1", "twice"),
 ])
 def test_parse_refuses(text, says):
     with pytest.raises(unitcell.TableError, match=says):
@@ -70,7 +71,7 @@ def test_write_leaves_no_temporary_when_it_fails(tmp_path, monkeypatch):
     def broken(*args, **kwargs):
         raise OSError(28, "No space left on device")
 
-    monkeypatch.setattr(unitcell.os, "replace", broken)
+    monkeypatch.setattr(unitcell.write_text.__globals__["os"], "replace", broken)
     with pytest.raises(OSError):
-        unitcell.write(target, "x\n")
+        unitcell.write_text(target, "x\n")
     assert list(tmp_path.iterdir()) == []

@@ -1,6 +1,6 @@
 # ==============================================================================
 # common.py
-# Drawing helpers and the GDS writer shared by generators.
+# Drawing helpers and the writers shared by generators.
 # ==============================================================================
 from __future__ import annotations
 
@@ -191,6 +191,19 @@ def write_gds(ly: kdb.Layout, top: kdb.Cell, path: str | os.PathLike) -> None:
         kept = _remove(text)
         outcome = f"and its old file could not be removed ({kept})" if kept else "so no file is left there"
         raise WriteError(f"could not write {text} ({reason}), {outcome}") from error
+
+
+def write_text(path: str | os.PathLike, text: str) -> None:
+    """Writes ASCII text whole, through a temporary beside the target, or leaves the old file."""
+    target = check_output(path)
+    temporary = os.path.join(os.path.dirname(target) or ".", f".{os.path.basename(target)}.{os.getpid()}.tmp")
+    try:
+        with open(temporary, "w", encoding="ascii") as stream:
+            stream.write(text)
+        os.replace(temporary, target)
+    except BaseException:
+        _remove(temporary)
+        raise
 
 
 def _remove(path: str) -> str:
