@@ -129,7 +129,9 @@ signoff: views | tools
 pytest: views | tools
 	$(PYTHON) -m pytest -q
 
-test: pytest lvs-kpex signoff
+# signoff runs first, since a test compares kpex's netlist with the Magic
+# extraction that signoff leaves in build/signoff.
+test: signoff pytest lvs-kpex
 
 # -- Characterisation ----------------------------------------------------------
 

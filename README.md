@@ -22,7 +22,7 @@ The plan is the project's architecture document. What is not built yet stands on
 Two commands build and check the project on a fresh machine.
 
     make          # set-up, every view (GDS, schematic and kpex netlists), then the sign-off
-    make test     # set-up, views, the tests (pytest), then the sign-off
+    make test     # set-up, views, the sign-off, then the tests (pytest and make lvs-kpex)
 
 `make` makes a Python venv in build/venv and installs the package with its dependencies (klayout, numpy, scikit-rf,
 pytest). It makes a second venv, build/venv312, with klayout-pex 0.11.1, which needs Python 3.12 (from PATH, or the

@@ -12,26 +12,36 @@ are the `seconds` of build/signoff/primitives/report.json.
 
 ## 2 Stage times
 
-The table gives the time of each stage. The times are from R1 unless the notes name another source.
+Run R4 timed each stage from the lines of its log (section 4), on a clean clone at commit a5fec49. The table gives
+the time of each stage. The signoff groups run side by side, and their times are the `seconds` of
+build/signoff/primitives/report.json.
 
 | stage | command | time | notes |
 |---|---|---|---|
-| set-up | `make setup` (venv, pip install of klayout, numpy, scikit-rf, pytest) | 28.0 s | once per clean clone |
-| GDS | `make gds` (4 cells) | 0.8 s | klayout.db generators |
-| schematic netlists | `make netlists` (4 cells, xschem batch) | 0.2 s | |
-| tests | `pytest -q` (124 tests in R1, 132 after the mend of arnside.handcheck, its two checks among them) | 11.2 s | the checks of arnside.handcheck run ngspice on Magic-extracted netlists |
-| sign-off, whole | `signoff run signoff/primitives.toml` | 8.4 s | |
-| sign-off, drc | the kit's KLayout deck, 4 cells | 6.1 s | |
-| sign-off, lvs | Magic and netgen, 4 cells | 0.5 s | |
-| sign-off, extraction | Magic, "rc" for the FETs, "c" for rppd | 0.9 s | |
-| sign-off, spec | benches unit and res, 4 corners each | 1.3 s | |
-| sign-off, faults | 2 listed faults, both not built yet | 1.6 s | |
-| sign-off of the SPDT | `signoff run signoff/spdt.toml` (nothing built, so every item is open) | 5 s | measured in R2 (section 4) |
+| set-up | `make setup` (venv, pip install of klayout, numpy, scikit-rf, pytest) | 18 s | once per clean clone |
+| kpex set-up | `make setup-kpex` (Python 3.12 venv, pip install of klayout-pex 0.11.1) | 20 s | once per clean clone |
+| GDS | `make gds` (8 cells) | 1 s | klayout.db generators |
+| schematic netlists | `make netlists` (8 cells, xschem batch) | 1 s | |
+| kpex extraction | `make pex`, one thread each | 62 s | swfet_4 17 s, swfet_8 30 s, swfet_1 8 s, swfet_2_3x2 7 s |
+| tests | `pytest -q` (481 passed, 3 skipped) | 222 s | 13 slow hand-check tests run `signoff sim` and ngspice on the extracted swfet_4 |
+| LVS stand-in | `make lvs-kpex`, 4 cells | 1 s | |
+| sign-off, whole | `signoff run signoff/primitives.toml` | 53 s | |
+| sign-off, drc | the kit's KLayout deck, 8 cells | 6.9 s | |
+| sign-off, lvs | Magic and netgen, and the kit's KLayout deck for the isolation boxes | 1.2 s | |
+| sign-off, extraction | Magic, "rc" for the FETs, "c" for rppd, and the check of kpex's netlists | 2.1 s | |
+| sign-off, spec | benches unit (swfet_4) and res, 4 corners each | 50.6 s | one unit run takes about 50 s of one core |
+| sign-off, faults | 2 listed faults, both not built yet | 1.9 s | |
+| sign-off of the SPDT | `signoff run signoff/spdt.toml` (nothing built) | 4 s | |
+| characterisation | `make data`, bench unit at 4 corners one after another (not in CI) | 3 min 45 s | the first `make data`, at commit ea79a19 |
 | issue 7 study | `make -C studies/review2` (not in CI) | about 3 min | one core, from doc/study-review2.md |
+
+In R4 pytest ran before the sign-off, so the test that compares kpex's netlist with Magic's extraction found no
+Magic netlist and was skipped with its reason. `make test` now runs the sign-off first, and R5 (section 4) is the run
+of that order.
 
 ## 3 Not measured yet
 
-The kpex extraction (issue 10) and the SPDT's benches have no measured time yet.
+The SPDT's benches have no measured time yet.
 
 ## 4 CI runs
 
@@ -43,6 +53,7 @@ as a row at the end of this table, under its own run name.
 |---|---|---|---|---|
 | R2 | 2026-12-23 | `bash .ci/run`, with signoff/spdt.toml, whose items all stand open | not recorded | 54 s |
 | R3 | 2026-12-23, commit 8769489 (issue 9) | `bash .ci/run`, both configurations ending in `SIGNOFF OPEN` | 221 passed, 2 skipped | 60 s |
+| R4 | 2026-12-23, commit a5fec49 (issue 10) | `bash .ci/run`, both configurations ending in `SIGNOFF OPEN` | 481 passed, 3 skipped | 384 s |
 
 In R3 pytest took 16.4 s. The two skipped tests check an output folder without write permission, which does not stop
 a process running as root, as CI does.
