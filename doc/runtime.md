@@ -54,6 +54,8 @@ as a row at the end of this table, under its own run name.
 | R2 | 2026-12-23 | `bash .ci/run`, with signoff/spdt.toml, whose items all stand open | not recorded | 54 s |
 | R3 | 2026-12-23, commit 8769489 (issue 9) | `bash .ci/run`, both configurations ending in `SIGNOFF OPEN` | 221 passed, 2 skipped | 60 s |
 | R4 | 2026-12-23, commit a5fec49 (issue 10) | `bash .ci/run`, both configurations ending in `SIGNOFF OPEN` | 481 passed, 3 skipped | 384 s |
+| R5 | 2026-12-23, commit 1780019 (issue 10) | `bash .ci/run`, the sign-off before pytest, both configurations ending in `SIGNOFF OPEN` | 481 passed, 2 skipped, 1 expected failure | 364 s |
 
-In R3 pytest took 16.4 s. The two skipped tests check an output folder without write permission, which does not stop
+In R3 pytest took 16.4 s and in R5 205 s. The expected failure in R5 is the listed miss of doc/swfet.md section 5,
+kpex's wiring capacitance against Magic's. The two skipped tests check an output folder without write permission, which does not stop
 a process running as root, as CI does.
