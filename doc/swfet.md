@@ -115,6 +115,13 @@ of the recognition region, 544.4 um2 and 93.42 um for swfet_4. The simulator the
 p-well to nBuLay junction and the nBuLay to substrate junction. Wiring capacitance above the isolated p-well goes to
 the body net, and capacitance to the substrate goes to VSS.
 
+kpex's netlist of swfet_4 holds 67.97 fF of wiring capacitance, and Magic's extraction of the same GDS, which
+signoff leaves in build/signoff, holds 97.87 fF. The ratio, 0.695, is below the 1.0 that the issue asks for, and the
+test that asks it (tests/test_pex.py) stands as a listed miss. Magic extracts each rppd body as a net of its own and
+counts its 29.1 fF to the substrate and to the other bodies as wiring. Without those nets the ratio is 0.988, and
+the rest of the gap lies between D and S, the body and VSS, and the body and the gates. signoff's own check, half of
+Magic's, is met.
+
 kpex leaves these out. The resistance of the NWell and of the isolated p-well is not extracted, so the MOS bodies sit
 ideally on the body net and the isolbox's NWell terminal on the nwell net. The contacts on the resistor heads and on
 the recognised part of the n+ ring are outside its resistance network. The kit's isolbox model covers reverse bias
