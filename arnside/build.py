@@ -1,18 +1,21 @@
 # ==============================================================================
 # build.py
-# Builds named cells into GDS files.
+# Builds named cells, and generated sizes with their netlists.
 # ==============================================================================
 from __future__ import annotations
 
 import argparse
+import math
+import os
+import re
 import sys
 from typing import Callable, NamedTuple
 
 import klayout.db as kdb
 
-from arnside import tech
+from arnside import netlist, tech
 from arnside.draw import fet, rppd, swfet
-from arnside.draw.common import OutputPathError, WriteError, write_gds
+from arnside.draw.common import OutputPathError, WriteError, check_output, write_gds, write_text
 
 
 # -- Cells ---------------------------------------------------------------------
@@ -53,6 +56,251 @@ def build(cell: str, out: str) -> None:
     write_gds(ly, top, out)
 
 
+# -- Generators ----------------------------------------------------------------
+
+class Key(NamedTuple):
+    kind: type                                       # int or float
+    default: Callable[[dict], float] | None          # None for a key that must be given
+
+
+class Generator(NamedTuple):
+    about: str
+    keys: dict[str, Key]
+    name: Callable[[dict], str]
+    make: Callable[[dict, str], tuple[kdb.Layout, kdb.Cell]]
+    netlist: Callable[[dict, str], str]
+
+
+def size_number(value: float) -> str:
+    """A number as it stands in a size's name, 0.45 as 0p45, to 12 digits."""
+    return f"{value:.12g}".replace(".", "p").replace("-", "m").replace("+", "")
+
+
+def _swfet_name(values: dict) -> str:
+    rows = "" if values["rows"] == values["cells"] else f"_rows{values['rows']}"
+    return f"swfet_{values['cells']}_{values['nf']}x{size_number(values['wf'])}{rows}"
+
+
+def _sw_unit_name(values: dict) -> str:
+    return f"sw_unit_{values['nf']}x{size_number(values['wf'])}"
+
+
+def _rppd_name(values: dict) -> str:
+    w = "" if values["w"] == 0.5 else f"_w{size_number(values['w'])}"
+    nseg = "" if values["nseg"] == 2 else f"_nseg{values['nseg']}"
+    return f"rppd_{size_number(values['r'])}{w}{nseg}"
+
+
+def _swfet_make(values: dict, name: str) -> tuple[kdb.Layout, kdb.Cell]:
+    return swfet.swfet(values["cells"], values["nf"], values["wf"], values["rows"], name=name)
+
+
+def _sw_unit_make(values: dict, name: str) -> tuple[kdb.Layout, kdb.Cell]:
+    return fet.sw_unit(values["nf"], values["wf"], name=name)
+
+
+def _rppd_make(values: dict, name: str) -> tuple[kdb.Layout, kdb.Cell]:
+    # rppd_string refuses the body length that r gives, so the message is told which r it came from.
+    r, w, nseg = values["r"], values["w"], values["nseg"]
+    try:
+        return rppd.rppd_string(r, w, nseg, name=name)
+    except tech.RuleError as error:
+        if not str(error).startswith("l = "):
+            raise
+        raise tech.RuleError(f"r = {r:g} Ohm in {nseg} segments of w = {w:g} um gives a body length that breaks "
+                             f"the rule ({error})") from None
+
+
+def _swfet_netlist(values: dict, name: str) -> str:
+    p = swfet.check_params(values["cells"], values["nf"], values["wf"], values["rows"])
+    about = f"Switch FET, {p.cells} cells of {p.nf} x {p.wf:g} um."
+    return netlist.subckt(name, about, netlist.SWFET_PORTS, netlist.swfet_devices(p))
+
+
+def _sw_unit_netlist(values: dict, name: str) -> str:
+    nf, wf = values["nf"], values["wf"]
+    about = f"Switch unit cell, {nf} fingers of {wf:g} um."
+    return netlist.subckt(name, about, netlist.SW_UNIT_PORTS, netlist.sw_unit_devices(nf, wf))
+
+
+def _rppd_netlist(values: dict, name: str) -> str:
+    r, w, nseg = values["r"], values["w"], values["nseg"]
+    about = f"rppd string, {r:g} Ohm in {nseg} segments."
+    return netlist.subckt(name, about, netlist.RPPD_PORTS, netlist.rppd_devices(r, w, nseg))
+
+
+# Defaults follow the named cells: rows equal to cells, l = 0.13 um (no key), w = 0.5 um and 2 segments.
+GENERATORS: dict[str, Generator] = {
+    "swfet": Generator(
+        "switch FET, CELLS unit cells of NF x WF um in ROWS rows",
+        {"cells": Key(int,   None),
+         "nf":    Key(int,   None),
+         "wf":    Key(float, None),
+         "rows":  Key(int,   lambda values: values["cells"])},
+        _swfet_name, _swfet_make, _swfet_netlist),
+    "sw_unit": Generator(
+        "switch unit cell, NF fingers of WF um",
+        {"nf":    Key(int,   None),
+         "wf":    Key(float, None)},
+        _sw_unit_name, _sw_unit_make, _sw_unit_netlist),
+    "rppd_string": Generator(
+        "rppd string, R Ohm in NSEG segments of W um",
+        {"r":     Key(float, None),
+         "w":     Key(float, lambda values: 0.5),
+         "nseg":  Key(int,   lambda values: 2)},
+        _rppd_name, _rppd_make, _rppd_netlist),
+}
+
+
+# -- Size route ----------------------------------------------------------------
+
+SIZE_FOLDER = os.path.join("build", "size")
+WHOLE       = re.compile(r"[+-]?[0-9]+")
+REAL        = re.compile(r"[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?")
+
+
+class Size(NamedTuple):
+    generator: str
+    values: dict
+    name: str
+    folder: str
+    make_folder: bool                                # the default folder, made if missing
+
+
+def clashes() -> list[str]:
+    """Names that are both a cell and a generator, which the command line could not tell apart."""
+    return sorted(set(CELLS) & set(GENERATORS))
+
+
+def _number(key: str, kind: type, text: str) -> float:
+    # Python's own float() takes nan, inf and 1_0, which are refused here, and 1e400 gives inf.
+    if kind is int:
+        if not WHOLE.fullmatch(text):
+            raise tech.RuleError(f"{key} = {text!r} is not a whole number")
+        return int(text)
+    if not REAL.fullmatch(text) or not math.isfinite(float(text)):
+        raise tech.RuleError(f"{key} = {text!r} is not a finite number")
+    return float(text)
+
+
+def size(argv: list[str]) -> Size:
+    """The generator, its values, the cell name and the folder, from GENERATOR KEY=VALUE ... [--out FOLDER]."""
+    generator, words = argv[0], argv[1:]
+    if generator not in GENERATORS:
+        raise tech.RuleError(f"unknown generator {generator!r}, known generators are {', '.join(GENERATORS)}")
+    keys = GENERATORS[generator].keys
+    given: dict[str, str] = {}
+    folder = None
+
+    # words
+    i = 0
+    while i < len(words):
+        word = words[i]
+        i += 1
+        if word == "--out" or word.startswith("--out="):
+            if folder is not None:
+                raise tech.RuleError("--out is given twice")
+            if word == "--out":
+                if i == len(words):
+                    raise tech.RuleError("--out needs a folder")
+                word, i = "--out=" + words[i], i + 1
+            folder = word[len("--out="):]
+            if not folder:
+                raise tech.RuleError("--out names an empty folder")
+            continue
+        key, equals, text = word.partition("=")
+        if not equals or not key:
+            raise tech.RuleError(f"{word!r} is not KEY=VALUE")
+        if key not in keys and key != "name":
+            raise tech.RuleError(f"there is no key {key!r}, the keys are {', '.join(keys)} and name")
+        if key in given:
+            raise tech.RuleError(f"key {key!r} is given twice")
+        given[key] = text
+
+    # values, defaults after the keys they follow
+    missing = [key for key, spec in keys.items() if spec.default is None and key not in given]
+    if missing:
+        raise tech.RuleError(f"the key {missing[0]} is missing, the keys are {', '.join(keys)} and name"
+                             if len(missing) == 1 else
+                             f"the keys {', '.join(missing[:-1])} and {missing[-1]} are missing, the keys are "
+                             f"{', '.join(keys)} and name")
+    values: dict = {}
+    for key, spec in keys.items():
+        values[key] = _number(key, spec.kind, given[key]) if key in given else spec.default(values)
+
+    name = tech.require_name("name", given["name"]) if "name" in given else GENERATORS[generator].name(values)
+    if folder is None:
+        return Size(generator, values, name, SIZE_FOLDER, True)
+    return Size(generator, values, name, folder, False)
+
+
+def build_size(plan: Size) -> tuple[str, str]:
+    """Writes FOLDER/NAME.gds and FOLDER/NAME.spice; returns their paths."""
+    generator = GENERATORS[plan.generator]
+
+    # layout and netlist in memory, so a refused value writes nothing
+    ly, top = generator.make(plan.values, plan.name)
+    text = generator.netlist(plan.values, plan.name)
+
+    # both paths checked before either is written
+    if plan.make_folder:
+        try:
+            os.makedirs(plan.folder, exist_ok=True)
+        except OSError as error:
+            raise OutputPathError(f"cannot make the folder {plan.folder} ({error.strerror or error})") from None
+    gds = check_output(os.path.join(plan.folder, f"{plan.name}.gds"))
+    spice = check_output(os.path.join(plan.folder, f"{plan.name}.spice"))
+    write_gds(ly, top, gds)
+    try:
+        write_text(spice, text)
+    except OSError as error:
+        try:
+            os.unlink(gds)
+            outcome = f"so {gds} was removed"
+        except OSError as kept:
+            outcome = f"and {gds} could not be removed ({kept.strerror or kept})"
+        raise WriteError(f"could not write {spice} ({error.strerror or error}), {outcome}") from error
+    return gds, spice
+
+
+def size_main(argv: list[str]) -> int:
+    label = argv[0]
+    try:
+        if any(word in ("-h", "--help") for word in argv[1:]):
+            print(size_help())
+            return 0
+        plan = size(argv)
+        gds, spice = build_size(plan)
+    except tech.RuleError as error:
+        print(f"arnside.build: {label}: {error}", file=sys.stderr)
+        return EXIT_REFUSED
+    except OutputPathError as error:
+        print(f"arnside.build: {label}: {error}", file=sys.stderr)
+        return EXIT_REFUSED
+    except WriteError as error:
+        print(f"arnside.build: {label}: {error}", file=sys.stderr)
+        return EXIT_FAILED
+    print(f"arnside.build: {plan.name}: wrote {gds} and {spice}")
+    return 0
+
+
+def size_help() -> str:
+    usages = {name: " ".join(_key_usage(key, spec) for key, spec in generator.keys.items()) + " [name=NAME]"
+              for name, generator in GENERATORS.items()}
+    width = max(map(len, GENERATORS))
+    room = max(map(len, usages.values()))
+    lines = [f"  {name:<{width}}  {usages[name]:<{room}}  {generator.about}"
+             for name, generator in GENERATORS.items()]
+    return ("usage: python -m arnside.build GENERATOR KEY=VALUE ... [--out FOLDER]\n\n"
+            f"Writes FOLDER/NAME.gds and FOLDER/NAME.spice. FOLDER is {SIZE_FOLDER}, made if missing, unless --out\n"
+            "names a folder that exists. NAME follows from the values unless name= gives it.\n\n"
+            "generators:\n" + "\n".join(lines))
+
+
+def _key_usage(key: str, spec: Key) -> str:
+    return f"{key}={key.upper()}" if spec.default is None else f"[{key}={key.upper()}]"
+
+
 # -- Command line --------------------------------------------------------------
 
 def parser() -> argparse.ArgumentParser:
@@ -60,13 +308,24 @@ def parser() -> argparse.ArgumentParser:
     cells = "\n".join(f"  {name:<{width}}  {CELLS[name].about}" for name in CELLS)
     return argparse.ArgumentParser(
         prog="python -m arnside.build",
-        description="Builds a named cell into a GDS file.",
-        epilog=f"cells:\n{cells}\n\nExit status is 0 when written, {EXIT_REFUSED} for a refused input (cell name, "
-               f"parameter or output path) and {EXIT_FAILED} for a failed write.",
+        description="Builds a named cell into a GDS file, or a generator's size into a GDS file and its netlist.",
+        epilog=f"cells:\n{cells}\n\n{size_help()}\n\nExit status is 0 when written, {EXIT_REFUSED} for a refused "
+               f"input (cell name, parameter or output path) and {EXIT_FAILED} for a failed write.",
         formatter_class=argparse.RawDescriptionHelpFormatter)
 
 
 def main(argv: list[str] | None = None) -> int:
+    argv = sys.argv[1:] if argv is None else list(argv)
+    if clashes():
+        print(f"arnside.build: {', '.join(clashes())} would name both a cell and a generator; "
+              f"rename one in arnside/build.py", file=sys.stderr)
+        return EXIT_REFUSED
+
+    # A generator's name, or a word that no cell has before KEY=VALUE words, takes the size route.
+    if argv and (argv[0] in GENERATORS or
+                 (argv[0] not in CELLS and not argv[0].startswith("-") and any("=" in w for w in argv[1:]))):
+        return size_main(argv)
+
     command = parser()
     command.add_argument("cell", metavar="CELL", help="a cell named below")
     command.add_argument("out", metavar="OUT", help="the GDS file to write, in a folder that exists")

@@ -8,16 +8,16 @@ import argparse
 import os
 import sys
 
-from arnside import tech
+from arnside import netlist, tech
 from arnside.draw import swfet
 from arnside.draw.common import OutputPathError, check_output, write_text
 
-# Every device of the layout stands here with the layout's own values, read from the same floor plan, so
-# the netlist and the GDS come from one set of parameters.
+# Every device of the layout stands here with the layout's own values, from the device list that
+# arnside.netlist reads off the floor plan, so the netlist and the GDS come from one set of parameters.
 
-HEADER = "v {xschem version=3.4.6 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
-PORTS  = ("D", "S", "G", "VDD", "VSS")
-STEP   = 200                                         # xschem units between devices
+HEADER   = "v {xschem version=3.4.6 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
+STEP     = 200                                       # xschem units between devices
+MOS_PINS = ((20, -30), (-20, 0), (20, 30), (20, 0))  # D G S B ends of the kit's sg13_lv_nmos symbol
 
 
 # -- Parameters of the named cells ---------------------------------------------
@@ -42,55 +42,42 @@ def _label(net: str, x: float, y: float, k: int, flip: bool = False) -> str:
     return f"C {{lab_pin.sym}} {x:g} {y:g} 0 {1 if flip else 0} {{name=l{k} sig_type=std_logic lab={net}}}\n"
 
 
-def _string(lines: list[str], labels: list[int], name: str, a: str, b: str, nseg: int, l_um: float,
-            x: int, y: int) -> None:
-    """nseg rppd segments in series from net a to net b, in a column at x."""
-    nodes = [a] + [f"{name}_{i}" for i in range(1, nseg)] + [b]
-    for i in range(nseg):
-        yi = y + i * 80
-        lines.append(f"C {{sg13g2_pr/rppd.sym}} {x} {yi} 0 0 {{name=X{name}{i}\nw=0.5e-6\nl={l_um:g}e-6\n"
-                     f"model=rppd\nbody=VSS\nspiceprefix=X\nb=0\nm=1\n}}\n")
-        for net, dy in ((nodes[i], -30), (nodes[i + 1], 30)):
-            labels[0] += 1
-            lines.append(_label(net, x, yi + dy, labels[0]))
-
-
 def swfet_schematic(name: str, cells: int, nf: int, wf: float, rows: int) -> str:
     p = swfet.check_params(cells, nf, wf, rows)
-    f = swfet.Floor(p)
     lines = [HEADER, _banner(f"{name}.sch", f"Switch FET, {cells} cells of {nf} x {wf:g} um, generated.", -200, -400)]
     lines.append("T {Written by python -m arnside.schematic from the floor plan that draws the layout.} "
                  "-200 -250 0 0 0.2 0.2 {}\n")
-    labels = [0]
+    labels = 0
 
     # ports
-    for i, port in enumerate(PORTS):
-        symbol = "ipin.sym" if port == "G" else "iopin.sym"
+    for i, (port, way) in enumerate(netlist.SWFET_PORTS):
+        symbol = "ipin.sym" if way == "I" else "iopin.sym"
         lines.append(f"C {{{symbol}}} {-200} {i * 40} 0 0 {{name=p{i + 1} lab={port}}}\n")
 
-    # unit cells, each through its gate resistor
-    for k in range(p.cells):
-        x = k * STEP
-        lines.append(f"C {{sg13g2_pr/sg13_lv_nmos.sym}} {x} 0 0 0 {{name=M{k}\nl={p.l:g}u\nw={p.nf * p.wf:g}u\n"
-                     f"ng={p.nf}\nm=1\nmodel=sg13_lv_nmos\nspiceprefix=X\n}}\n")
-        for net, dx, dy in (("D", 20, -30), (swfet.gate_net(k), -20, 0), ("S", 20, 30), ("body", 20, 0)):
-            labels[0] += 1
-            lines.append(_label(net, x + dx, dy, labels[0], flip=dx < 0))
-        _string(lines, labels, f"Rg{k}", swfet.gate_net(k), "G", swfet.GATE_NSEG, f.gate_l, x, 200)
-
-    # body and NWell resistors
-    x = p.cells * STEP
-    _string(lines, labels, "Rb", "body", "VSS", swfet.BODY_NSEG, f.body_l, x, 200)
-    _string(lines, labels, "Rn", "nwell", "VDD", swfet.NWELL_NSEG, f.nwell_l, x + STEP, 200)
-
-    # isolation box: isolated p-well, NWell, substrate
-    l_um, w_um = f.isolbox
-    x = p.cells * STEP + 2 * STEP
-    lines.append(f"C {{sg13g2_pr/isolbox.sym}} {x} 0 0 0 {{name=D1\nmodel=isolbox\nl={l_um:g}u\nw={w_um:g}u\n"
-                 f"spiceprefix=X\n}}\n")
-    for net, dy in (("body", -60), ("nwell", 0), ("VSS", 60)):
-        labels[0] += 1
-        lines.append(_label(net, x, dy, labels[0]))
+    # One column per group, the FET or isolation box at the top, string segments below.
+    columns: dict[str, int] = {}
+    segments: dict[str, int] = {}
+    for device in netlist.swfet_devices(p):
+        x = columns.setdefault(device.group, len(columns)) * STEP
+        value = dict(device.values)
+        if device.model == netlist.MOS:
+            lines.append(f"C {{sg13g2_pr/sg13_lv_nmos.sym}} {x} 0 0 0 {{name={device.name}\nl={value['l']}\n"
+                         f"w={value['w']}\nng={value['ng']}\nm={value['m']}\nmodel={device.model}\nspiceprefix=X\n}}\n")
+            places = [(x + dx, dy, dx < 0) for dx, dy in MOS_PINS]
+        elif device.model == netlist.RPPD:
+            y = 200 + segments.setdefault(device.group, 0) * 80
+            segments[device.group] += 1
+            lines.append(f"C {{sg13g2_pr/rppd.sym}} {x} {y} 0 0 {{name={device.name}\nw={value['w']}\n"
+                         f"l={value['l']}\nmodel={device.model}\nbody={device.nets[2]}\nspiceprefix=X\n"
+                         f"b={value['b']}\nm={value['m']}\n}}\n")
+            places = [(x, y - 30, False), (x, y + 30, False)]
+        else:
+            lines.append(f"C {{sg13g2_pr/isolbox.sym}} {x} 0 0 0 {{name={device.name}\nmodel={device.model}\n"
+                         f"l={value['l']}\nw={value['w']}\nspiceprefix=X\n}}\n")
+            places = [(x, -60, False), (x, 0, False), (x, 60, False)]
+        for net, (x_pin, y_pin, flip) in zip(device.nets, places):
+            labels += 1
+            lines.append(_label(net, x_pin, y_pin, labels, flip))
     return "".join(lines)
 
 
