@@ -9,7 +9,7 @@ import os
 import re
 import subprocess
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 from arnside import tech
 from arnside.draw.common import OutputPathError, ReadError, read_gds, write_text
@@ -80,6 +80,7 @@ class Summary:
     devices: dict[str, int]
     wiring_ff: float
     resistors: int
+    joined: list[str] = field(default_factory=list)
 
 
 VALUE = re.compile(r"^([-+0-9.eE]+)([a-zA-Z]*)$")
@@ -105,6 +106,31 @@ def capacitor_ff(words: list[str]) -> float:
     return spice_number(words[3]) * 1e15
 
 
+def joined_nets(have: list[str], ports: list[str]) -> dict[str, str]:
+    """kpex's names of nets that join a port to inner labels (VSS|body), each to its port's name."""
+    renames = {}
+    for name in have:
+        parts = name.split("|")
+        if len(parts) < 2:
+            continue
+        held = [p for p in parts if p in ports]
+        if len(held) > 1:
+            raise PexError(f"the layout joins the ports {' and '.join(held)} in one net ({name})")
+        if held:
+            renames[name] = held[0]
+    return renames
+
+
+def _rename(line: str, renames: dict[str, str]) -> str:
+    """A line with each joined net, and each node kpex derived from it (VSS|body.P0.Metal1), renamed."""
+    words = line.split(" ")
+    for i, word in enumerate(words):
+        for old, new in renames.items():
+            if word == old or word.startswith(old + "."):
+                words[i] = new + word[len(old):]
+    return " ".join(words)
+
+
 def restrict_ports(netlist: str, cell: str, ports: list[str]) -> tuple[str, Summary]:
     """kpex's netlist with exactly the schematic's ports, in its order, and what it holds."""
     text = re.sub(r"\n\+", " ", netlist)
@@ -113,10 +139,17 @@ def restrict_ports(netlist: str, cell: str, ports: list[str]) -> tuple[str, Summ
     wiring = 0.0
     resistors = 0
     found = False
+    renames: dict[str, str] = {}
     for line in text.splitlines():
+        if renames:
+            line = _rename(line, renames)
         words = line.split()
         if words and words[0].lower() == ".subckt" and len(words) >= 2 and words[1] == cell:
-            have = words[2:]
+
+            # A short in the layout joins a port to an inner net. The netlist keeps it under the port's
+            # name, as an extractor does, and LVS then finds the short.
+            renames = joined_nets(words[2:], ports)
+            have = [renames.get(w, w) for w in words[2:]]
             missing = [p for p in ports if p not in have]
             if missing:
                 raise PexError(f"kpex's netlist of {cell} lacks the ports {', '.join(missing)}; "
@@ -136,7 +169,7 @@ def restrict_ports(netlist: str, cell: str, ports: list[str]) -> tuple[str, Summ
         out.append(line)
     if not found:
         raise PexError(f"kpex's netlist has no .subckt {cell}")
-    return "\n".join(out) + "\n", Summary(ports, devices, wiring, resistors)
+    return "\n".join(out) + "\n", Summary(ports, devices, wiring, resistors, sorted(renames))
 
 
 KNOWN = ("sg13_lv_nmos", "rppd", "isolbox")
@@ -230,6 +263,9 @@ def main(argv: list[str] | None = None) -> int:
     except (PexError, tech.RuleError, OutputPathError) as error:
         print(f"arnside.pex: {args.cell}: {error}", file=sys.stderr)
         return 1
+    for name in summary.joined:
+        print(f"arnside.pex: {args.cell}: note: the layout joins the nets {name.replace('|', ' and ')}",
+              file=sys.stderr)
     kinds = ", ".join(f"{n} {k}" for k, n in sorted(summary.devices.items()))
     print(f"arnside.pex: {args.cell}: {kinds}; wiring {summary.wiring_ff:.2f} fF in "
           f"{summary.resistors} resistors' network -> {args.out}")

@@ -122,6 +122,29 @@ def test_restrict_ports_fails_on_a_garbled_capacitor(line):
     assert "cannot read the" in str(e.value)
 
 
+@pytest.mark.parametrize("joined", ["VSS|body", "body|VSS"])
+def test_restrict_ports_keeps_a_port_joined_to_an_inner_net_under_the_ports_name(joined):
+    shorted = KPEX_NETLIST.replace(".subckt swfet_4 VSS gate0 D body", f".subckt swfet_4 gate0 D {joined}")
+    shorted = shorted.replace(" body ", f" {joined} ").replace("D.1 VSS", f"D.1 {joined}.P0.Metal1")
+    text, summary = pex.restrict_ports(shorted, "swfet_4", PORTS)
+    assert "|" not in text
+    assert "X$1 D gate0 S VSS sg13_lv_nmos" in text
+    assert "C2 D.1 VSS.P0.Metal1 0.25f" in text
+    assert summary.joined == [joined]
+
+
+@pytest.mark.parametrize("joined", ["D|S", "S|body|D"])
+def test_restrict_ports_fails_on_two_ports_in_one_net(joined):
+    shorted = KPEX_NETLIST.replace(" D body\n+ S ", f" {joined} body\n+ ")
+    with pytest.raises(pex.PexError) as e:
+        pex.restrict_ports(shorted, "swfet_4", PORTS)
+    assert "joins the ports" in str(e.value) and joined in str(e.value)
+
+
+def test_restrict_ports_of_a_clean_netlist_joins_nothing():
+    assert pex.restrict_ports(KPEX_NETLIST, "swfet_4", PORTS)[1].joined == []
+
+
 def test_restrict_ports_fails_without_the_cell():
     with pytest.raises(pex.PexError) as e:
         pex.restrict_ports(KPEX_NETLIST, "swfet_8", PORTS)
