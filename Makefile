@@ -34,11 +34,11 @@ XHOME    := $(CURDIR)/build/xhome
 XSCHEM   := HOME=$(XHOME) xschem -n -s -q -x --rcfile xschem/xschemrc \
             --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all tools setup setup-kpex views gds netlists pex lvs-kpex schematics signoff test pytest pictures \
-        data clean
+.PHONY: all tools setup setup-kpex views gds netlists pex lvs-kpex schematics signoff test pytest check-rings \
+        pictures data crossings clean
 .DELETE_ON_ERROR:
 
-all: views lvs-kpex signoff
+all: views lvs-kpex check-rings signoff
 
 # -- Tools and set-up ----------------------------------------------------------
 
@@ -131,14 +131,28 @@ pytest: views | tools
 
 # signoff runs first, since a test compares kpex's netlist with the Magic
 # extraction that signoff leaves in build/signoff.
-test: signoff pytest lvs-kpex
+test: signoff pytest lvs-kpex check-rings
+
+# -- Layout checks -------------------------------------------------------------
+
+# Each isolated well's body and n+ rings are closed loops around its devices.
+check-rings: $(GDS) | $(STAMP)
+	$(PYTHON) -m arnside.checks.rings $(GDS)
 
 # -- Characterisation ----------------------------------------------------------
 
-# data/unit_cell.csv: bench unit on the extracted swfet_4 at each corner.
-data: views | tools
+# Neither runs in CI. data/unit_cell.csv: bench unit on extracted swfets of
+# 4 cells over NF and WF at each corner, and its plot. data/crossings.csv: bench
+# unit on swfet_4 at the plan's corner crossings.
+data: views | $(STAMP312) tools
 	@mkdir -p data
+	$(PYTHON) -m pip install --quiet -e '.[test,plots]'
 	$(PYTHON) -m arnside.unitcell data/unit_cell.csv
+	$(PYTHON) -m arnside.plot data/unit_cell.csv doc/img/unit_sizes.png
+
+crossings: views | tools
+	@mkdir -p data
+	$(PYTHON) -m arnside.unitcell --crossings data/crossings.csv --work build/crossings
 
 # -- Pictures and cleaning -----------------------------------------------------
 

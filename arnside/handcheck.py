@@ -131,9 +131,9 @@ def schematic_netlist(cell: str, root: Path = ROOT) -> Path:
 
 
 def bench_figures(bench: str, figures: tuple[str, ...] | list[str], out: str | Path, root: Path = ROOT,
-                  corner: str = "tt", timeout_s: float = 600.0) -> dict[str, float]:
+                  corner: str = "tt", timeout_s: float = 600.0, config: str = CONFIG) -> dict[str, float]:
     """Figures of a signoff bench on the extracted netlist, from `signoff sim CONFIG BENCH --corner C`."""
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner]
+    command = ["signoff", "sim", config, bench, "--corner", corner]
 
     # Each check gets its own --out folder, since without one every run shares build/signoff/*.sim.* and
     # signoff refuses a second run there at the same time.

@@ -2,8 +2,12 @@
 * unit.sp
 * Ron, Coff, gate charge and gate rise of swfet_4.
 * ==============================================================================
-* swfet_4 is 4 cells of 12 fingers of 2 um, so 96 um wide, the 96 below.
+* swfet_4 is 4 cells of 12 fingers of 2 um, so 96 um wide. The characterisation
+* (python -m arnside.unitcell) runs this deck on other sizes, and replaces these
+* three lines: the cell, its total width, and the transient's length.
 Xdut d s g vdd 0 swfet_4
+.csparam width_um = 96
+.csparam tstop    = 3n
 Vd d 0 dc 10m ac 0
 Vs s 0 dc 0
 Vg g 0 dc {vdd} pwl(0 0 100p 0 110p {vdd} 3n {vdd})
@@ -19,7 +23,7 @@ Vdd vdd 0 dc {vdd}
 op
 let vsupply = v(vdd)
 let ron = 0.01 / abs(i(vd))
-let ron_um = ron * 96
+let ron_um = ron * width_um
 echo "ron_ohm_um = $&ron_um"
 
 * off capacitance at 5 GHz, gate at 0 V through its resistors
@@ -28,16 +32,16 @@ alter vd dc = 0
 alter vd acmag = 1
 alter vg dc = 0
 ac lin 1 5g 5g
-let coff = imag(i(vs)) / (2 * pi * 5e9) * 1e15 / 96
+let coff = imag(i(vs)) / (2 * pi * 5e9) * 1e15 / width_um
 echo "coff_ff_per_um = $&coff"
 alter vd acmag = 0
 
 * gate charge and rise after a 10 ps step at 100 ps
 * The supply is read from the op plot, since each analysis makes a plot of its own.
 * Cg is Qg / vdd over the full swing, the charge the driver moves.
-tran 5p 3n
-meas tran qg integ i(vg) from=0 to=3n
-let cg = abs(qg) / op1.vsupply * 1e15 / 96
+tran 5p $&tstop
+meas tran qg integ i(vg) from=0 to=$&tstop
+let cg = abs(qg) / op1.vsupply * 1e15 / width_um
 echo "cg_ff_per_um = $&cg"
 let v10 = 0.1 * op1.vsupply
 let v90 = 0.9 * op1.vsupply

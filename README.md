@@ -21,14 +21,18 @@ The plan is the project's architecture document. What is not built yet stands on
 
 Two commands build and check the project on a fresh machine.
 
-    make          # set-up, every view (GDS, schematic and kpex netlists), then the sign-off
-    make test     # set-up, views, the sign-off, then the tests (pytest and make lvs-kpex)
+    make          # set-up, every view (GDS, schematic and kpex netlists), the own checks, then the sign-off
+    make test     # set-up, views, the sign-off, then the tests (pytest, make lvs-kpex and make check-rings)
 
 `make` makes a Python venv in build/venv and installs the package with its dependencies (klayout, numpy, scikit-rf,
 pytest). It makes a second venv, build/venv312, with klayout-pex 0.11.1, which needs Python 3.12 (from PATH, or the
 newest 3.12 that pyenv holds). Everything built goes to build/, which is never committed. `make pictures` draws the
-layout pictures of the datasheets into doc/img, and `make data` runs the unit bench at every corner into
-data/unit_cell.csv.
+layout pictures of the datasheets into doc/img. Two characterisations run apart from CI. `make data` runs the unit
+bench on switch FETs of every NF and WF that the sizing chooses from, at every corner, into data/unit_cell.csv and
+its plot, and `make crossings` runs it on swfet_4 at the plan's corner crossings into data/crossings.csv.
+
+`make check-rings` checks, in every built GDS, that each isolated well's p+ body ring and n+ NWell ring is one closed
+loop around the well's devices. A break prints `guard ring open: CELL RING at (x, y)` and fails.
 
 The switch FETs' xschem views are written by `python -m arnside.schematic CELL xschem` (`make schematics`) from the
 floor plan that draws their layout, and are committed. Their extraction is klayout-pex's (`make pex`), and
@@ -64,6 +68,23 @@ A generator parameter outside the kit's rules raises `arnside.tech.RuleError`, w
 rule. For wf = 0.4 um, for example, the message begins `wf = 0.4 um is below 0.45 um: its 0.21 um Metal1 drain column
 would break rule M1.d`.
 
+## Building a cell of another size
+
+`python -m arnside.build GENERATOR KEY=VALUE ...` draws a cell of any size that a generator's rules allow, and writes
+its layout and its schematic netlist from the same values. The generators are swfet (keys cells, nf, wf and rows,
+where rows defaults to cells), sw_unit (nf and wf) and rppd_string (r, w and nseg), and `--help` lists them. The example
+builds a switch FET of 2 cells of 4 x 1 um.
+
+    python -m arnside.build swfet cells=2 nf=4 wf=1 rows=2
+
+It writes build/size/swfet_2_4x1.gds and build/size/swfet_2_4x1.spice. The netlist's subcircuit swfet_2_4x1 has the
+ports D S G VDD VSS and the devices that xschem would write for a view of that size. `--out FOLDER` writes into a
+folder that exists, and `name=NAME` names the cell. A refused value exits with status 2 and writes neither file.
+
+The designer signs off such a cell by listing it in a signoff configuration, in a `[[cell]]` table that gives its
+layout, its schematic (the .spice file) and its ports. A switch FET also needs its `extracted` netlist, which
+`python -m arnside.pex` writes from the same two files, as `make pex` does for the named cells.
+
 ## Layout of the repository
 
 The table gives what each folder holds.
@@ -72,8 +93,11 @@ The table gives what each folder holds.
 |---|---|
 | arnside/tech.py | layers and rule values, each cited from the kit's layout rules by section |
 | arnside/draw/ | the generators, fet.py (sw_unit), swfet.py (the switch FET) and rppd.py (rppd strings) |
-| arnside/build.py | the command that builds named cells into GDS files |
+| arnside/build.py | the command that builds named cells into GDS files, and sizes into GDS files and netlists |
+| arnside/netlist.py | the generators' device lists, which the netlists and the switch FETs' views read |
 | arnside/schematic.py, pex.py, lvs.py | the switch FETs' xschem views, their kpex extraction, and the LVS stand-in |
+| arnside/checks/rings.py | the guard-ring closure check of `make check-rings` |
+| arnside/unitcell.py, plot.py | the characterisation over sizes and crossings, and its plot |
 | data/ | characterisation tables, each naming its generator and run |
 | xschem/ | schematics and symbols of each cell, and the xschemrc that reads the kit's and then this folder |
 | benches/ | the ngspice decks that signoff runs, each printing `name = value` |
@@ -82,6 +106,7 @@ The table gives what each folder holds.
 | tests/cases/ | the test inputs the project writes, with the fault patches in tests/cases/faults/ |
 | tests/fixtures/ | files taken from elsewhere, each with where it came from |
 | studies/review2/ | the decks of the issue 7 study, run by `make -C studies/review2` |
+| studies/crossings/ | the configuration that adds the plan's corner crossings, for `make crossings` |
 | doc/ | the datasheets, the studies, the pictures in doc/img and the review table doc/design_review.rst |
 
 Each figure in doc/ names the run or deck that made it. The run times are in doc/runtime.md.
