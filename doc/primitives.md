@@ -369,12 +369,12 @@ The checks of the switch FET are described in doc/swfet.md, in its section on ha
 ## 6 Not built yet
 
 The switch FETs and their isolated p-well, with gate, body and NWell resistors, are built now and have their own
-datasheet, doc/swfet.md. The parts of the plan that are not built yet are listed below with the open issue that builds
+datasheet, doc/swfet.md, which also gives the guard-ring check, the two layout faults and the characterisation over
+sizes and corner crossings. The parts of the plan that are not built yet are listed below with the open issue that builds
 each. Their items stand on signoff/pending.
 
 | part | what | issue | state |
 |---|---|---|---|
-| ring faults | the body-resistor-short and guard-ring-break faults on swfet_4, and `make check-rings` | 11 | The body resistor and the rings are drawn, but there is no fault patch and no ring check. |
 | cmim (cmim_200f) | cap_cmim coupling capacitor, top plate first | 12 | There is no generator, schematic or layout. |
 | esd (esd_ant) | two anti-parallel stacks of n+/p-well diodes at ANT, each in its own isolated well | 12 | There is no generator, layout or esd bench (rows esd_onset and esd_leak). |
 | ind (ind_1n) | octagonal TopMetal2 spiral with a TopMetal1 underpass, lumped model computed in code | none filed yet | There is no generator, schematic, kpex extraction or model. |

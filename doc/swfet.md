@@ -102,6 +102,11 @@ gives the ranges.
 | cells / rows | 1 or 2 | a cell's gate leaves on the matrix's outer side |
 | nf, wf, l | as sw_unit (nf 1 to 64, wf 0.45 to 10 um, l 0.13 to 1 um on the 5 nm grid) | fet.check_params |
 
+A switch FET of any size within these ranges is built with its schematic netlist by
+`python -m arnside.build swfet cells=N nf=N wf=X rows=N`, as the README shows. The netlist comes from the same device
+list as the committed xschem views (arnside/netlist.py), and tests/test_size.py holds a built size equal to its
+netlist in LVS.
+
 ## 5 Extraction
 
 Magic's IHP extraction has no well junction capacitance, so the four cells are signed off on klayout-pex's netlist
@@ -144,7 +149,8 @@ S2's figures against the rows.
 | cg_w (fF/um) | at most 2.1 | 1.955 | 1.849 | 2.071 | 1.859 | 2.071 at ff_cold, met |
 | rise (ps) | below 720 | 544.1 | 565.0 | 520.9 | 563.2 | 565.0 at ss_hot, met |
 
-data/unit_cell.csv holds the same bench's figures, from `make data`.
+data/unit_cell.csv holds the same bench's figures for swfet_4 under the name swfet_4_12x2 (section 6.5), equal to
+S2's in every digit.
 
 ### 6.2 The lone cell against the old wiring
 
@@ -190,6 +196,67 @@ calculation, and pytest runs the same checks (tests/test_handcheck.py). The tabl
 The Coff tolerance still fails a factor of 2. The second calculation leaves out the wiring of the gate and body nets
 to the other nets, about a tenth of the figure.
 
+### 6.5 Sizes
+
+The sizing chooses each FET's cell from NF of 4, 8, 12 and 16 fingers and WF of 1, 2 and 4 um, with NF a multiple of
+4 so that a width fault can quarter it (design review R3-6). `make data` builds a swfet of 4 cells in one column for
+each of these twelve sizes through the size route, extracts it with kpex, and runs bench unit on it at the four
+corners (run C1). The bench is the signed-off deck with the cell, its total width and the transient's length set for
+the size. data/unit_cell.csv holds the figures and `arnside.unitcell.read` reads them back. The plot below gives the
+four figures against the cell width NF x WF, with the rows' limits, which bind swfet_4 only.
+
+![bench unit against cell width](img/unit_sizes.png)
+
+The table gives each size's worst corner for each figure.
+
+| size (NF x WF) | cell width | Ron x W (Ohm um) | Coff / W (fF/um) | Cg / W (fF/um) | rise (ps) |
+|---|---|---|---|---|---|
+| 4 x 1 um | 4 um | 1051 ss_hot | 0.418 ss_cold | 2.998 ff_cold | 124 ss_hot |
+| 8 x 1 um | 8 um | 1060 ss_hot | 0.460 ss_cold | 2.471 ff_cold | 215 ss_hot |
+| 4 x 2 um | 8 um | 1011 ss_hot | 0.441 ss_cold | 2.457 ff_cold | 213 ss_hot |
+| 12 x 1 um | 12 um | 1067 ss_hot | 0.481 ss_cold | 2.294 ff_cold | 306 ss_hot |
+| 16 x 1 um | 16 um | 1075 ss_hot | 0.492 ss_cold | 2.206 ff_cold | 397 ss_hot |
+| 8 x 2 um | 16 um | 1027 ss_hot | 0.469 ss_hot | 2.168 ff_cold | 389 ss_hot |
+| 4 x 4 um | 16 um | 1025 ss_hot | 0.466 ss_hot | 2.172 ff_cold | 388 ss_hot |
+| 12 x 2 um | 24 um | 1042 ss_hot | 0.481 ss_hot | 2.071 ff_cold | 565 ss_hot |
+| 16 x 2 um | 32 um | 1058 ss_hot | 0.487 ss_hot | 2.024 ff_cold | 742 ss_hot |
+| 8 x 4 um | 32 um | 1059 ss_hot | 0.479 ss_hot | 2.012 ff_cold | 734 ss_hot |
+| 12 x 4 um | 48 um | 1090 ss_hot | 0.485 ss_hot | 1.958 ff_cold | 1082 ss_hot |
+| 16 x 4 um | 64 um | 1123 ss_hot | 0.488 ss_hot | 1.931 ff_cold | 1431 ss_hot |
+
+The gate rise grows with the cell width alone, since each cell charges through its own 5 kOhm. The largest cell
+that rises within 648 ps, the rise row's 720 ps less 10 %, at its slowest corner is 24 um wide (12 x 2 um, 565 ps at
+ss_hot). Both 32 um cells miss it, at 734 and 742 ps. At the crossing of section 6.6 that slows the gate most, the
+24 um cell rises in 626 ps, still inside the margin. `python -m arnside.unitcell` prints this width, taken from the
+table by `arnside.unitcell.largest_width`.
+
+At equal width, fewer and wider fingers give lower Ron x W and Coff / W. At 16 um, 4 x 4 um has 1025 Ohm um and
+0.466 fF/um where 16 x 1 um has 1075 Ohm um and 0.492 fF/um, since each finger adds its own fringe and contact
+resistance. Cg / W rises steeply for small cells, to 3.0 fF/um at 4 um, because each cell's gate string, gate exit
+and pads carry a fixed charge. Ron x W of the 4 um fingers rises with NF, to 1123 Ohm um at 64 um, from the
+resistance along the longer straps. Only swfet_4 is held to the rows, and the sizing reads each size's own figures.
+
+### 6.6 Corner crossings
+
+The plan asks that the shortest bench run once at the crossings that the corners' ranges allow, outside CI. The
+crossings are ff MOS hot at the low supply, ss MOS cold at the high supply, and the MOS against the passives, ff with
+res and cap wcs and ss with bcs. studies/crossings/crossings.toml adds them as corners to signoff/primitives.toml, and
+`make crossings` runs bench unit on the extracted swfet_4 at each (run X1, into data/crossings.csv). The table gives
+the figures against the rows.
+
+| crossing | process, vdd, temp, res and cap | ron_w (Ohm um) | coff_w (fF/um) | cg_w (fF/um) | rise (ps) |
+|---|---|---|---|---|---|
+| ff_hot_lv | ff, 1.08 V, 85 C, typical | 943.4 | 0.4773 | 1.997 | 558.1 |
+| ss_cold_hv | ss, 1.32 V, -40 C, typical | 649.0 | 0.4806 | 1.926 | 534.5 |
+| ff_cold_wcs | ff, 1.32 V, -40 C, wcs | 637.9 | 0.4818 | 2.071 | 625.9 |
+| ss_hot_bcs | ss, 1.08 V, 85 C, bcs | 1042.4 | 0.4774 | 1.850 | 469.5 |
+| limit | | at most 1100 | at most 0.50 | at most 2.1 | below 720 |
+
+Every row holds at every crossing, so no crossing becomes a corner of signoff/primitives.toml and none is listed on
+signoff/pending. As the plan expected, ff MOS behind wcs rppd is the slowest gate of all, 626 ps against 565 ps at
+ss_hot, the slowest of the four corners. It also holds the largest Cg, 2.071 fF/um, as at ff_cold, with 1.4 % margin.
+The SPDT's gate_rise row is to be run at this crossing too.
+
 ## 7 Special cases
 
 ### 7.1 Operating point at the ss corners
@@ -208,6 +275,28 @@ signoff/pending with a 'tool:' reason. `make lvs-kpex` stands in. It compares th
 extracted with the schematic, using KLayout's comparer with 1 % on W, L, rppd length and the isolbox's area and
 perimeter, after joining fingers and series segments. All four cells match.
 
+### 7.3 Guard rings and the layout faults
+
+`make check-rings` (arnside/checks/rings.py) checks each isolated well of every built GDS. A well is a merged nBuLay
+piece, and its devices are the gates over Activ inside it. Guard ring 1 is the p+ Activ inside the NWell ring, and
+guard ring 2 the n+ Activ on it. Each must be one closed loop around every device of the well. A break prints
+`guard ring open: CELL RING at (x, y)`, at the gap, and fails. A missing or garbled GDS, a missing layer or a well
+without a ring fails too, and a cell with no isolated well is reported as such. All four switch FETs pass, each with
+one well.
+
+signoff plants the specification's two layout faults in a copy of the project and rebuilds its views (run F1). The
+patches in tests/cases/faults/ change swfet's generator. The table gives each fault and its result.
+
+| fault | patch | check | result |
+|---|---|---|---|
+| guard_ring_break | a 0.5 um gap cut through guard ring 1 | `make check-rings` says "guard ring open" | caught |
+| body_resistor_short | a Metal1 strap across the body resistor's lower heads | signoff's lvs | not caught, a tool: row on signoff/pending |
+| body_resistor_short_kpex | the same patch | `make lvs-kpex` says "mismatch" | caught |
+
+signoff's LVS already fails every swfet on its isolbox (section 7.2), so the short turns no passing item into a
+failing one. The stand-in finds the body joined to VSS and one rppd segment left over. kpex's netlist of the faulted
+cell keeps the joined net under the port's name VSS, as an extractor does, and `arnside.pex` notes the join.
+
 ## 8 Runs
 
 The figures above come from the runs in the table, all on the views that `make views` built from commit 2818170,
@@ -221,5 +310,9 @@ whose generators are those of this document.
 | P1 | `signoff sim signoff/primitives.toml unit --corner tt --schematic` |
 | N1 | ngspice on S2's unit deck at ss_cold with its `.nodeset` line taken out |
 | H2 | `python -m arnside.handcheck --workdir build/handcheck` |
+| C1 | `python -m arnside.unitcell data/unit_cell.csv`, the recipe of `make data`, at commit 19ff5b9 |
+| X1 | `python -m arnside.unitcell --crossings data/crossings.csv`, the recipe of `make crossings`, at commit 19ff5b9 |
+| F1 | `signoff run signoff/primitives.toml`, its faults section |
 
-data/unit_cell.csv repeats S2's figures from `make data`, which names its commit in its header.
+C1 and X1 ran at commit 19ff5b9, whose generators draw the same cells as commit 2818170's, and each table names
+its commit in its header.
