@@ -30,7 +30,10 @@ build/signoff/primitives/report.json.
 | sign-off, lvs | Magic and netgen, and the kit's KLayout deck for the isolation boxes | 1.2 s | |
 | sign-off, extraction | Magic, "rc" for the FETs, "c" for rppd, and the check of kpex's netlists | 2.1 s | |
 | sign-off, spec | benches unit (swfet_4) and res, 4 corners each | 50.6 s | one unit run takes about 50 s of one core |
-| sign-off, faults | 2 listed faults, both not built yet | 1.9 s | |
+| sign-off, faults | 3 faults, each a copy of the project whose views `make views` rebuilds (R6) | 83 s | the SPDT's configuration plants 2 more, 85 s |
+| ring check | `make check-rings`, 8 cells (R6) | under 1 s | |
+| characterisation over sizes | `make data`, 12 sizes at 4 corners, 4 runs at once (run C1, not in CI) | about 22 min | |
+| crossings | `make crossings`, 4 corners at once (run X1, not in CI) | 50 s | |
 | sign-off of the SPDT | `signoff run signoff/spdt.toml` (nothing built) | 4 s | |
 | characterisation | `make data`, bench unit at 4 corners one after another (not in CI) | 3 min 45 s | the first `make data`, at commit ea79a19 |
 | issue 7 study | `make -C studies/review2` (not in CI) | about 3 min | one core, from doc/study-review2.md |
@@ -55,7 +58,9 @@ as a row at the end of this table, under its own run name.
 | R3 | 2026-12-23, commit 8769489 (issue 9) | `bash .ci/run`, both configurations ending in `SIGNOFF OPEN` | 221 passed, 2 skipped | 60 s |
 | R4 | 2026-12-23, commit a5fec49 (issue 10) | `bash .ci/run`, both configurations ending in `SIGNOFF OPEN` | 481 passed, 3 skipped | 384 s |
 | R5 | 2026-12-23, commit 1780019 (issue 10) | `bash .ci/run`, the sign-off before pytest, both configurations ending in `SIGNOFF OPEN` | 481 passed, 2 skipped, 1 expected failure | 364 s |
+| R6 | 2026-12-23, commit 164f26d (issue 11) | `bash .ci/run`, with the layout faults and `make check-rings`, both configurations ending in `SIGNOFF OPEN` | 609 passed, 2 skipped, 1 expected failure | 574 s |
 
-In R3 pytest took 16.4 s and in R5 205 s. The expected failure in R5 is the listed miss of doc/swfet.md section 5,
+In R3 pytest took 16.4 s, in R5 205 s and in R6 243 s. In R6 the faults took 83 s in signoff/primitives.toml (three
+copies, each rebuilding the views with kpex) and 85 s in signoff/spdt.toml. The expected failure in R5 is the listed miss of doc/swfet.md section 5,
 kpex's wiring capacitance against Magic's. The two skipped tests check an output folder without write permission, which does not stop
 a process running as root, as CI does.
