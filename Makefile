@@ -17,14 +17,18 @@ STAMP    := build/.setup
 TOOLS    := xschem ngspice magic netgen klayout signoff
 
 # Cells with an isolated well are extracted by klayout-pex, which needs Python 3.12.
-WELLS    := swfet_4 swfet_8 swfet_1 swfet_2_3x2
-CELLS    := sw_unit_12x2 sw_unit_3x2 sw_unit_1x2 rppd_5k $(WELLS)
+WELLS    := swfet_4 swfet_8 swfet_1 swfet_2_3x2 esd_ant esd_test
+CELLS    := sw_unit_12x2 sw_unit_3x2 sw_unit_1x2 rppd_5k cmim_200f $(WELLS)
 GDS      := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SRC      := arnside/tech.py arnside/build.py $(wildcard arnside/draw/*.py)
 
 PEX      := $(WELLS:%=build/pex/%.spice)
 KPEX_VER := 0.11.1
+
+# Cells whose VSS is drawn in two labelled pieces, the string's return and the
+# substrate, which the level above joins (signoff's joined).
+JOINED   := esd_ant esd_test
 VENV312  := build/venv312
 KPEX     := $(VENV312)/bin/kpex
 STAMP312 := build/.setup-kpex
@@ -100,20 +104,24 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc | $(STAMP) tools
 	@! grep -q 'IS MISSING' $@ \
 	  || { echo "netlist $@ has missing symbols; xschem's log:"; cat $(@D)/$*.xschem.txt; exit 1; }
 
-# The switch FETs' xschem views are written by arnside.schematic from the floor
-# plan that draws their layout, and committed; a test holds them equal.
+# The switch FETs' and the ESD string's xschem views are written by
+# arnside.schematic from the floor plan that draws their layout, and committed;
+# a test holds them equal.
 schematics: | $(STAMP)
 	for c in $(WELLS); do $(PYTHON) -m arnside.schematic $$c xschem || exit 1; done
 
 build/pex/%.spice: build/gds/%.gds build/netlist/%.spice arnside/pex.py | $(STAMP) $(STAMP312)
 	@mkdir -p $(@D)
-	$(PYTHON) -m arnside.pex --kpex $(KPEX) $* build/gds/$*.gds build/netlist/$*.spice $@
+	$(PYTHON) -m arnside.pex --kpex $(KPEX) $(if $(filter $*,$(JOINED)),--joined VSS) \
+	  $* build/gds/$*.gds build/netlist/$*.spice $@
 
 # signoff's LVS refuses the isolbox (signoff/pending, tool: row), so the netlist
 # of kpex's LVS stage is compared with the schematic here.
 lvs-kpex: $(PEX) | $(STAMP)
 	@status=0; for c in $(WELLS); do \
-	  $(PYTHON) -m arnside.lvs $$c build/pex/$$c/$${c}__$$c/$${c}_extracted.cir build/netlist/$$c.spice || status=1; \
+	  j=; case " $(JOINED) " in *" $$c "*) j="--joined VSS";; esac; \
+	  $(PYTHON) -m arnside.lvs $$c build/pex/$$c/$${c}__$$c/$${c}_extracted.cir build/netlist/$$c.spice $$j \
+	    || status=1; \
 	done; exit $$status
 
 # -- Tests and sign-off --------------------------------------------------------

@@ -14,7 +14,7 @@ from typing import Callable, NamedTuple
 import klayout.db as kdb
 
 from arnside import netlist, tech
-from arnside.draw import fet, rppd, swfet
+from arnside.draw import cmim, esd, fet, rppd, swfet
 from arnside.draw.common import OutputPathError, WriteError, check_output, write_gds, write_text
 
 
@@ -38,6 +38,19 @@ CELLS: dict[str, Recipe] = {
     "swfet_4_straps": Recipe("swfet_4's Activ, metals and vias, a picture's view",
                              lambda name: swfet.strap_plan(4, 12, 2.0, 4, name=name)),
 }
+
+# the MIM capacitor (issue 12)
+CELLS.update({
+    "cmim_200f":    Recipe("200 fF cap_cmim, a square MIM",         lambda name: cmim.cmim(c=200.0, name=name)),
+})
+
+# the ESD string at ANT (issue 12); K and the perimeter are the lead's to change
+CELLS.update({
+    "esd_ant":      Recipe("ESD string, two stacks of 4 diodes of 58.3 um",
+                           lambda name: esd.esd(4, 58.3, name=name)),
+    "esd_test":     Recipe("esd_ant's string and a 12 x 2 um series cell, TopMetal2 pads",
+                           lambda name: esd.esd_test(4, 58.3, name=name)),
+})
 
 EXIT_REFUSED = 2
 EXIT_FAILED  = 1
@@ -129,6 +142,28 @@ def _rppd_netlist(values: dict, name: str) -> str:
     return netlist.subckt(name, about, netlist.RPPD_PORTS, netlist.rppd_devices(r, w, nseg))
 
 
+# -- Generator of the MIM capacitor --------------------------------------------
+
+def _cmim_name(values: dict) -> str:
+    c, w, l = values["c"], values["w"], values["l"]
+    if c is not None:
+        return f"cmim_{size_number(c)}f"
+    if w is not None and l is not None:
+        return f"cmim_{size_number(w)}x{size_number(l)}"
+    return "cmim"                                    # cmim.plate refuses it before anything is written
+
+
+def _cmim_make(values: dict, name: str) -> tuple[kdb.Layout, kdb.Cell]:
+    return cmim.cmim(values["c"], values["w"], values["l"], name=name)
+
+
+def _cmim_netlist(values: dict, name: str) -> str:
+    c, w, l = values["c"], values["w"], values["l"]
+    side_w, side_l = cmim.plate(c, w, l)
+    about = f"cap_cmim, {side_w:g} x {side_l:g} um, {cmim.capacitance(side_w, side_l):.4g} fF typical."
+    return netlist.subckt(name, about, netlist.CMIM_PORTS, netlist.cmim_devices(c, w, l))
+
+
 # Defaults follow the named cells: rows equal to cells, l = 0.13 um (no key), w = 0.5 um and 2 segments.
 GENERATORS: dict[str, Generator] = {
     "swfet": Generator(
@@ -150,6 +185,41 @@ GENERATORS: dict[str, Generator] = {
          "nseg":  Key(int,   lambda values: 2)},
         _rppd_name, _rppd_make, _rppd_netlist),
 }
+
+# cmim takes c, or w and l. A key not given stays None, and cmim.plate refuses every other mix.
+GENERATORS.update({
+    "cmim": Generator(
+        "cap_cmim, a square of C fF, or W x L um",
+        {"c":     Key(float, lambda values: None),
+         "w":     Key(float, lambda values: None),
+         "l":     Key(float, lambda values: None)},
+        _cmim_name, _cmim_make, _cmim_netlist),
+})
+
+
+# -- Generator of the ESD string -----------------------------------------------
+
+def _esd_name(values: dict) -> str:
+    return f"esd_{values['k']}_{size_number(values['perimeter'])}"
+
+
+def _esd_make(values: dict, name: str) -> tuple[kdb.Layout, kdb.Cell]:
+    return esd.esd(values["k"], values["perimeter"], name=name)
+
+
+def _esd_netlist(values: dict, name: str) -> str:
+    p = esd.check_params(values["k"], values["perimeter"])
+    about = f"ESD string, two stacks of {p.k} diodes of {p.drawn_perimeter:g} um junction perimeter."
+    return netlist.subckt(name, about, netlist.ESD_PORTS, netlist.esd_devices(p))
+
+
+GENERATORS.update({
+    "esd": Generator(
+        "ESD string, two stacks of K diodes of at least PERIMETER um",
+        {"k":         Key(int,   None),
+         "perimeter": Key(float, None)},
+        _esd_name, _esd_make, _esd_netlist),
+})
 
 
 # -- Size route ----------------------------------------------------------------

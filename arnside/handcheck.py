@@ -594,6 +594,101 @@ def coff_vs_op(workdir: str | Path, root: Path = ROOT) -> tuple[float, float, fl
     return figure, reference, error_pct(figure, reference), note
 
 
+# -- C of the MIM capacitor against its area -----------------------------------
+
+CMIM_CELL    = "cmim_200f"
+CMIM_TOL_PCT = 10.0
+CMIM_CORNER  = "cap_typ"                           # the cornerCAP.lib section of the tt corner
+NUMBER       = r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?"
+
+
+def cap_carea(text: str, section: str = CMIM_CORNER) -> float:
+    """cap_carea (fF/um2) of a section of cornerCAP.lib's text, a number or a product of numbers."""
+    current, values = None, []
+    for n, line in enumerate(text.splitlines(), 1):
+        tokens = line.split()
+        keyword = tokens[0].lower() if tokens else ""
+
+        # sections, each closed before the next opens
+        if keyword == ".lib" and len(tokens) >= 2:
+            if current is not None:
+                raise HandCheckError(f"cornerCAP.lib line {n}: section {tokens[1]} opens inside {current}")
+            current = tokens[1]
+        elif keyword == ".endl":
+            current = None
+        elif current == section:
+            match = re.match(r"\s*\.param\s+cap_carea\s*=\s*(\S+)\s*$", line)
+            if match:
+                values.append(match.group(1))
+    if current is not None:
+        raise HandCheckError(f"cornerCAP.lib ends inside section {current}, so it is cut short")
+
+    # one value, a product of numbers
+    if len(values) != 1:
+        raise HandCheckError(f"cornerCAP.lib has {len(values)} cap_carea lines in section {section}, not one")
+    factors = values[0].split("*")
+    if not all(re.fullmatch(NUMBER, factor) for factor in factors):
+        raise HandCheckError(f"cornerCAP.lib section {section}: cap_carea = {values[0]!r} is not a number or a "
+                             f"product of numbers")
+    return math.prod(float(factor) for factor in factors) * 1e15
+
+
+def cmim_cjsw(text: str) -> float:
+    """CJSW (fF/um) of the cmim_core model in capacitors_mod.lib's text."""
+    match = re.search(r"^\s*\.model\s+cmim_core\s+C\s*\((.*)\)", text, re.IGNORECASE | re.MULTILINE)
+    if not match:
+        raise HandCheckError("capacitors_mod.lib has no .model cmim_core C (...) line")
+    value = re.search(rf"\bCJSW\s*=\s*({NUMBER})(?=[\s)]|$)", match.group(1), re.IGNORECASE)
+    if not value:
+        raise HandCheckError(f"the cmim_core model {match.group(0).strip()!r} has no numeric CJSW")
+    return float(value.group(1)) * 1e15
+
+
+def drawn_mims(gds: Path, cell: str) -> list[tuple[float, float]]:
+    """(w, l) in um of each MIM rectangle of cell in gds."""
+    if not Path(gds).is_file():
+        raise HandCheckError(f"{gds}: no such file")
+    try:
+        layout = read_gds(gds)
+    except ReadError as error:
+        raise HandCheckError(f"{gds}: cannot read the GDS, garbled or truncated ({error})") from None
+
+    # cell and layer
+    top = layout.cell(cell)
+    if top is None:
+        raise HandCheckError(f"{gds} has no cell {cell}")
+    layer = layout.find_layer(*tech.LAYERS["MIM"])
+    if layer is None:
+        raise HandCheckError(f"{gds} has no MIM layer")
+
+    # merged rectangles
+    mims = []
+    for polygon in kdb.Region(top.begin_shapes_rec(layer)).merged().each():
+        if not polygon.is_box():
+            raise HandCheckError(f"{gds}: a MIM of {cell} is not a rectangle")
+        box = polygon.bbox()
+        mims.append((box.width() * layout.dbu, box.height() * layout.dbu))
+    if not mims:
+        raise HandCheckError(f"{gds}: cell {cell} has no MIM")
+    return mims
+
+
+def cmim_reference(gds: Path, cell: str = CMIM_CELL) -> float:
+    """C (fF) of the drawn MIMs, area x the kit's typical cap_carea plus perimeter x CJSW."""
+    models = ngspice.models_folder()
+    carea = cap_carea((models / "cornerCAP.lib").read_text(), CMIM_CORNER)
+    cjsw = cmim_cjsw((models / "capacitors_mod.lib").read_text())
+    return sum(carea * w * l + cjsw * 2 * (w + l) for w, l in drawn_mims(gds, cell))
+
+
+def cmim_vs_area(workdir: str | Path, root: Path = ROOT) -> tuple[float, float, float]:
+    """C (fF) of cmim_200f, the cmim bench at tt on its extracted netlist against the drawn MIM."""
+    gds = _need(root / "build" / "gds" / f"{CMIM_CELL}.gds", "the layout")
+    reference = cmim_reference(gds)
+    figure = bench_figure("cmim", "c_ff", Path(workdir) / "signoff", root)
+    return figure, reference, error_pct(figure, reference)
+
+
 # -- Check list ----------------------------------------------------------------
 
 # A check's run gives figure, reference and error, and may add a note that is printed and not judged.
@@ -611,6 +706,7 @@ CHECKS = [
     Check("rppd_vs_sheet",              rppd_vs_sheet,              RPPD_TOL_PCT, "Ohm"),
     Check("rise_vs_rc",                 rise_vs_rc,                 RISE_TOL_PCT, "ps"),
     Check("coff_vs_op",                 coff_vs_op,                 COFF_TOL_PCT, "fF/um"),
+    Check("cmim_vs_area",               cmim_vs_area,               CMIM_TOL_PCT, "fF"),
 ]
 
 

@@ -21,9 +21,10 @@ UM2       = 1e12                                     # square metres to um2
 MOS       = "sg13_lv_nmos"
 RPPD      = "rppd"
 ISOLBOX   = "isolbox"
-KINDS     = (MOS, RPPD, ISOLBOX)
-TERMINALS = {MOS: 4, RPPD: 3, ISOLBOX: 3}
-COMPARED  = {MOS: ("W", "L"), RPPD: ("L", "W"), ISOLBOX: ("A", "P")}
+ESD       = "idiodevss_2kv"                          # the kit deck's isolated ESD diode, C B E
+KINDS     = (MOS, RPPD, ISOLBOX, ESD)
+TERMINALS = {MOS: 4, RPPD: 3, ISOLBOX: 3, ESD: 3}
+COMPARED  = {MOS: ("W", "L"), RPPD: ("L", "W"), ISOLBOX: ("A", "P"), ESD: ()}
 UNITS     = {"W": "um", "L": "um", "A": "um2", "P": "um"}
 
 
@@ -90,6 +91,11 @@ def device_class(netlist: kdb.Netlist, kind: str) -> kdb.DeviceClass:
         cls.combiner = SeriesRppd()
         cls.supports_parallel_combination = False
         cls.supports_serial_combination = True
+    elif kind == ESD:
+        # The deck gives the ESD diode no size, only m, so its terminals alone are compared.
+        cls = kdb.DeviceClass()
+        for terminal in ("C", "B", "E"):
+            cls.add_terminal(kdb.DeviceTerminalDefinition(terminal, f"ESD diode terminal {terminal}"))
     else:
         cls = kdb.DeviceClass()
         for terminal in ("S", "I", "Bn"):
@@ -168,6 +174,8 @@ class Reader(kdb.NetlistSpiceReaderDelegate):
             device.set_parameter(cls.PARAM_W, width)
             device.set_parameter(cls.PARAM_R, length / width)        # squares, not ohms
             terminals = (cls.TERMINAL_A, cls.TERMINAL_B, cls.TERMINAL_W)
+        elif kind == ESD:
+            terminals = (0, 1, 2)
         else:
             # the layout gives a and p, the kit's symbol the outer l and w
             if "L" in parameters or "W" in parameters:
@@ -328,10 +336,31 @@ def compare(path: str, layout: kdb.Netlist, schematic: kdb.Netlist, values: bool
     return same, logger
 
 
-def check(cell: str, layout_path: str, schematic_path: str) -> tuple[bool, list[str], int, int]:
+def join_pieces(circuit: kdb.Circuit, joined: list[str]) -> None:
+    """Each further piece of a joined port (VSS$1, VSS$2) joined to the port's net, as the level above joins it."""
+    for port in joined:
+        net = circuit.net_by_name(port)
+        if net is None:
+            raise LvsError(f"circuit {circuit.name}: the joined port {port} is no net of the layout")
+        pieces = re.compile(re.escape(port) + r"\$\d+")
+        for other in [n for n in circuit.each_net() if pieces.fullmatch(n.name or "")]:
+            circuit.join_nets(net, other)
+
+        # KLayout names the joined net and its pin VSS,VSS$1; the port keeps one pin under its own name.
+        net.name = port
+        pins = sorted({p.pin_id() for p in net.each_pin()})
+        for pin in pins[1:]:
+            circuit.remove_pin(pin)
+        if pins:
+            circuit.rename_pin(pins[0], port)
+
+
+def check(cell: str, layout_path: str, schematic_path: str, joined: list[str] | None = None
+          ) -> tuple[bool, list[str], int, int]:
     """Whether the layout netlist matches the schematic, the mismatch lines, devices and nets."""
     layout, top = read(layout_path, cell)
     schematic, reference = read(schematic_path, cell)
+    join_pieces(top, joined or [])
 
     # labelled inner nets are pins in the layout, kept as nets
     wanted = {p.name().lower() for p in reference.each_pin()}
@@ -367,10 +396,12 @@ def main(argv: list[str] | None = None) -> int:
     command.add_argument("cell", metavar="CELL")
     command.add_argument("layout", metavar="LAYOUT_CIR", help="the netlist kpex's LVS deck extracted")
     command.add_argument("schematic", metavar="SCHEMATIC", help="the cell's xschem netlist")
+    command.add_argument("--joined", metavar="PORT", action="append", default=[],
+                         help="a port drawn in labelled pieces that the level above joins (signoff's joined)")
     args = command.parse_args(argv)
 
     try:
-        same, lines, devices, nets = check(args.cell, args.layout, args.schematic)
+        same, lines, devices, nets = check(args.cell, args.layout, args.schematic, args.joined)
     except LvsError as error:
         print(f"lvs {args.cell}: {error}", file=sys.stderr)
         return 2

@@ -6,7 +6,7 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
-from arnside.draw import fet, rppd, swfet
+from arnside.draw import cmim, esd, fet, rppd, swfet
 
 # Each device stands as xschem writes it from the project's views: the instance name without the spice
 # prefix X, the nets in the kit symbol's pin order, and the values as spelled in the netlist. The swfet
@@ -88,6 +88,58 @@ def rppd_devices(r: float, w: float = 0.5, nseg: int = 2) -> list[Device]:
     # one inner net is mid, as in rppd_5k.sch; more are mid1, mid2 and so on
     inner = ["mid"] if nseg == 2 else [f"mid{i}" for i in range(1, nseg)]
     return _string("R", "A", "B", RPPD_BULK, w, l, inner, first=1)
+
+
+# -- Devices of the MIM capacitor ----------------------------------------------
+
+CMIM       = "cap_cmim"
+CMIM_PORTS = (("T", "B"), ("B", "B"))                # top plate first, as the kit's symbol and LVS take it
+
+
+def cmim_devices(c: float | None = None, w: float | None = None, l: float | None = None) -> list[Device]:
+    """The one cap_cmim of the size that cmim.cmim draws."""
+    w, l = cmim.plate(c, w, l)
+    return [Device("C1", CMIM, ("T", "B"), (("w", f"{w:g}e-6"), ("l", f"{l:g}e-6"), ("m", "1")))]
+
+
+# -- Devices of the ESD string --------------------------------------------------
+
+ESD       = "idiodevss_2kv"
+ESD_PORTS = (("ANT", "B"), ("VSS", "B"), ("VDD", "B"))
+
+
+def esd_devices(p: esd.Esd) -> list[Device]:
+    """Each diode with its isolation box and NWell string, from the floor plan that draws the layout."""
+    p = esd.check_params(p.k, p.perimeter)
+    f = esd.Floor(p)
+    l_um, w_um = f.isolbox
+    devices = []
+    for d in f.diodes:
+        anode, cathode, nwell = esd.anode_net(d), esd.cathode_net(d, p.k), esd.nwell_net(d)
+
+        # diode, terminals as the kit's deck extracts them: NWell tie, p-well anode, n+ cathode
+        devices.append(Device(f"D{d.name}", ESD, (nwell, anode, cathode), (("m", "1"),), d.name))
+
+        # isolation box: isolated p-well, NWell, substrate
+        devices.append(Device(f"I{d.name}", ISOLBOX, (anode, nwell, "VSS"),
+                              (("l", f"{l_um:g}u"), ("w", f"{w_um:g}u")), d.name))
+
+        # NWell string
+        inner = [f"R{d.name}_{i}" for i in range(1, esd.NWELL_NSEG)]
+        devices += _string(f"XR{d.name}_", nwell, "VDD", "VSS", esd.RES_W, f.nwell_l, inner, d.name)
+    return devices
+
+
+ESD_TEST_PORTS = (("ANT", "B"), ("RF2", "B"), ("G", "I"), ("VSS", "B"), ("VDD", "B"))
+
+
+def esd_test_devices(p: esd.Esd) -> list[Device]:
+    """The string, and the series cell from ANT to RF2 behind its gate string, its body the substrate."""
+    devices = esd_devices(p)
+    devices.append(_mos("M1", ("ANT", "gate", "RF2", "VSS"), esd.TEST_NF, esd.TEST_WF, 0.13, "cell"))
+    inner = [f"Rg_{i}" for i in range(1, esd.GATE_NSEG)]
+    devices += _string("XRg", "G", "gate", "VSS", esd.RES_W, esd.gate_length(), inner, "cell")
+    return devices
 
 
 # -- SPICE ---------------------------------------------------------------------

@@ -18,7 +18,9 @@ from arnside.draw.common import OutputPathError, ReadError, read_gds, write_text
 # are therefore added to the schematic that kpex reads, and taken off the port list of the netlist it
 # writes, which keeps their names for probes.
 
-KPEX_ARGS = ["--pdk", "ihp-sg13g2", "--2.5D", "--mode", "RC", "--threads", "1"]
+# kpex has no model mapping for the kit's ESD diodes and by default stops. Kept, they come out as KLayout
+# writes them, a Q element named by the device class, and are called as subcircuits below.
+KPEX_ARGS = ["--pdk", "ihp-sg13g2", "--2.5D", "--mode", "RC", "--threads", "1", "--unmapped-devices", "keep"]
 TEXT_TYPE = 25                                       # datatype of the metals' text layers
 TIMEOUT   = 900                                      # seconds for one cell
 
@@ -81,6 +83,7 @@ class Summary:
     wiring_ff: float
     resistors: int
     joined: list[str] = field(default_factory=list)
+    pieces: list[str] = field(default_factory=list)
 
 
 VALUE = re.compile(r"^([-+0-9.eE]+)([a-zA-Z]*)$")
@@ -131,7 +134,7 @@ def _rename(line: str, renames: dict[str, str]) -> str:
     return " ".join(words)
 
 
-def restrict_ports(netlist: str, cell: str, ports: list[str]) -> tuple[str, Summary]:
+def restrict_ports(netlist: str, cell: str, ports: list[str], joined: tuple[str, ...] = ()) -> tuple[str, Summary]:
     """kpex's netlist with exactly the schematic's ports, in its order, and what it holds."""
     text = re.sub(r"\n\+", " ", netlist)
     out: list[str] = []
@@ -140,15 +143,19 @@ def restrict_ports(netlist: str, cell: str, ports: list[str]) -> tuple[str, Summ
     resistors = 0
     found = False
     renames: dict[str, str] = {}
+    pieces: list[str] = []
     for line in text.splitlines():
         if renames:
             line = _rename(line, renames)
+        line = call_unmapped(line)
         words = line.split()
         if words and words[0].lower() == ".subckt" and len(words) >= 2 and words[1] == cell:
 
             # A short in the layout joins a port to an inner net. The netlist keeps it under the port's
             # name, as an extractor does, and LVS then finds the short.
             renames = joined_nets(words[2:], ports)
+            pieces = further_pieces(words[2:], joined)
+            renames.update({piece: piece.split("$")[0] for piece in pieces})
             have = [renames.get(w, w) for w in words[2:]]
             missing = [p for p in ports if p not in have]
             if missing:
@@ -169,10 +176,38 @@ def restrict_ports(netlist: str, cell: str, ports: list[str]) -> tuple[str, Summ
         out.append(line)
     if not found:
         raise PexError(f"kpex's netlist has no .subckt {cell}")
-    return "\n".join(out) + "\n", Summary(ports, devices, wiring, resistors, sorted(renames))
+    joins = sorted(name for name in renames if name not in pieces)
+    return "\n".join(out) + "\n", Summary(ports, devices, wiring, resistors, joins, pieces)
 
 
-KNOWN = ("sg13_lv_nmos", "rppd", "isolbox")
+KNOWN = ("sg13_lv_nmos", "rppd", "isolbox", "idiodevss_2kv")
+
+
+# -- Pieces and unmapped devices -----------------------------------------------
+
+# A port drawn in labelled pieces (signoff's joined) comes out of kpex as VSS, VSS$1 and so on. The
+# pieces are joined in the netlist under the port's name, as the level above joins them.
+UNMAPPED    = re.compile(r"^\* Unmapped LVS device: (\S+)\s*$")
+UNMAPPED_OK = ("idiodevss_2kv",)                     # the kit's isolated ESD diode, C B E
+
+
+def further_pieces(names: list[str], joined: tuple[str, ...]) -> list[str]:
+    """The subcircuit's nets that are further pieces of a joined port, e.g. VSS$1 of VSS."""
+    return [name for name in names for port in joined if re.fullmatch(re.escape(port) + r"\$\d+", name)]
+
+
+def call_unmapped(line: str) -> str:
+    """A kept ESD diode's Q line as a subcircuit call; any other unmapped class is refused."""
+    match = UNMAPPED.match(line)
+    if match and match.group(1) not in UNMAPPED_OK:
+        raise PexError(f"kpex has no model for the device class {match.group(1)}, "
+                       f"and only {', '.join(UNMAPPED_OK)} is called as a subcircuit")
+    words = line.split()
+    if words and words[0][0] in "Qq":
+        model = [w for w in words[1:] if "=" not in w][-1:]
+        if model and model[0] in UNMAPPED_OK:
+            return "X" + line
+    return line
 
 
 # -- Wiring capacitance --------------------------------------------------------
@@ -206,7 +241,8 @@ def wiring_ratio(extracted: str, reference: str) -> float:
 
 # -- Run -----------------------------------------------------------------------
 
-def extract(kpex: str, gds: str, schematic: str, cell: str, work: str, out: str) -> Summary:
+def extract(kpex: str, gds: str, schematic: str, cell: str, work: str, out: str,
+            joined: tuple[str, ...] = ()) -> Summary:
     tech.require_name("cell", cell)
     for path in (gds, schematic):
         if not os.path.isfile(path):
@@ -240,7 +276,7 @@ def extract(kpex: str, gds: str, schematic: str, cell: str, work: str, out: str)
 
     # the netlist with the schematic's ports
     with open(netlist, encoding="utf-8", errors="replace") as stream:
-        text, summary = restrict_ports(stream.read(), cell, ports)
+        text, summary = restrict_ports(stream.read(), cell, ports, joined)
     header = (f"* {cell}: klayout-pex {' '.join(KPEX_ARGS)}, written by python -m arnside.pex\n"
               f"* inner labelled nets: {' '.join(inner) or 'none'}\n")
     write_text(out, header + text)
@@ -256,16 +292,21 @@ def main(argv: list[str] | None = None) -> int:
     command.add_argument("out", metavar="OUT", help="the netlist to write")
     command.add_argument("--kpex", default="build/venv312/bin/kpex")
     command.add_argument("--work", default=None, help="run folder (default build/pex/CELL)")
+    command.add_argument("--joined", metavar="PORT", action="append", default=[],
+                         help="a port drawn in labelled pieces that the level above joins (signoff's joined)")
     args = command.parse_args(argv)
     work = args.work or os.path.join("build", "pex", args.cell)
     try:
-        summary = extract(args.kpex, args.gds, args.schematic, args.cell, work, args.out)
+        summary = extract(args.kpex, args.gds, args.schematic, args.cell, work, args.out, tuple(args.joined))
     except (PexError, tech.RuleError, OutputPathError) as error:
         print(f"arnside.pex: {args.cell}: {error}", file=sys.stderr)
         return 1
     for name in summary.joined:
         print(f"arnside.pex: {args.cell}: note: the layout joins the nets {name.replace('|', ' and ')}",
               file=sys.stderr)
+    for piece in summary.pieces:
+        print(f"arnside.pex: {args.cell}: the further piece {piece} of a joined port is joined to "
+              f"{piece.split('$')[0]}")
     kinds = ", ".join(f"{n} {k}" for k, n in sorted(summary.devices.items()))
     print(f"arnside.pex: {args.cell}: {kinds}; wiring {summary.wiring_ff:.2f} fF in "
           f"{summary.resistors} resistors' network -> {args.out}")

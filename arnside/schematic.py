@@ -1,6 +1,6 @@
 # ==============================================================================
 # schematic.py
-# Writes the xschem schematic and symbol of a switch FET.
+# Writes xschem views of switch FETs and ESD strings.
 # ==============================================================================
 from __future__ import annotations
 
@@ -9,7 +9,7 @@ import os
 import sys
 
 from arnside import netlist, tech
-from arnside.draw import swfet
+from arnside.draw import esd, swfet
 from arnside.draw.common import OutputPathError, check_output, write_text
 
 # Every device of the layout stands here with the layout's own values, from the device list that
@@ -101,24 +101,126 @@ def swfet_symbol(name: str) -> str:
     )
 
 
+# -- ESD string ----------------------------------------------------------------
+
+# cell: the test structure or not, k, perimeter
+ESD_CELLS: dict[str, tuple[bool, int, float]] = {
+    "esd_ant":  (False, 4, 58.3),
+    "esd_test": (True,  4, 58.3),
+}
+
+ESD_SYMBOL   = "idiodevss_2kv.sym"                   # the project's, pins in the kit deck's order
+ESD_PINS     = ((-30, 0), (0, 30), (0, -30))         # nwell, anode, cathode ends of ESD_SYMBOL
+ISOLBOX_PINS = ((0, -60), (0, 0), (0, 60))          # isosub, nwell, sub! ends of the kit's isolbox
+
+
+def _part(device: netlist.Device, x: int, y: int) -> tuple[str, list[tuple[int, int, bool]]]:
+    """One device's xschem line and the ends of its pins, in the device's net order."""
+    value = dict(device.values)
+    if device.model == netlist.MOS:
+        line = (f"C {{sg13g2_pr/sg13_lv_nmos.sym}} {x} {y} 0 0 {{name={device.name}\nl={value['l']}\n"
+                f"w={value['w']}\nng={value['ng']}\nm={value['m']}\nmodel={device.model}\nspiceprefix=X\n}}\n")
+        return line, [(x + dx, y + dy, dx < 0) for dx, dy in MOS_PINS]
+    if device.model == netlist.RPPD:
+        line = (f"C {{sg13g2_pr/rppd.sym}} {x} {y} 0 0 {{name={device.name}\nw={value['w']}\n"
+                f"l={value['l']}\nmodel={device.model}\nbody={device.nets[2]}\nspiceprefix=X\n"
+                f"b={value['b']}\nm={value['m']}\n}}\n")
+        return line, [(x, y - 30, False), (x, y + 30, False)]
+    if device.model == netlist.ISOLBOX:
+        line = (f"C {{sg13g2_pr/isolbox.sym}} {x} {y} 0 0 {{name={device.name}\nmodel={device.model}\n"
+                f"l={value['l']}\nw={value['w']}\nspiceprefix=X\n}}\n")
+        return line, [(x + dx, y + dy, False) for dx, dy in ISOLBOX_PINS]
+    line = (f"C {{{ESD_SYMBOL}}} {x} {y} 0 0 {{name={device.name}\nmodel={device.model}\nspiceprefix=X\n"
+            f"m={value['m']}\n}}\n")
+    return line, [(x + dx, y + dy, dx < 0) for dx, dy in ESD_PINS]
+
+
+def devices_schematic(name: str, about: str, ports: tuple[tuple[str, str], ...],
+                      devices: list[netlist.Device]) -> str:
+    """A schematic of the devices, one column per group: the diode or FET, its box, its string."""
+    lines = [HEADER, _banner(f"{name}.sch", about, -200, -400)]
+    lines.append("T {Written by python -m arnside.schematic from the floor plan that draws the layout.} "
+                 "-200 -250 0 0 0.2 0.2 {}\n")
+    for i, (port, way) in enumerate(ports):
+        symbol = "ipin.sym" if way == "I" else "iopin.sym"
+        lines.append(f"C {{{symbol}}} {-200} {i * 40} 0 0 {{name=p{i + 1} lab={port}}}\n")
+
+    columns: dict[str, int] = {}
+    segments: dict[str, int] = {}
+    labels = 0
+    for device in devices:
+        x = columns.setdefault(device.group, len(columns)) * STEP
+        if device.model == netlist.RPPD:
+            y = 400 + segments.setdefault(device.group, 0) * 80
+            segments[device.group] += 1
+        elif device.model == netlist.ISOLBOX:
+            y = 200
+        else:
+            y = 0
+        line, places = _part(device, x, y)
+        lines.append(line)
+        for net, (x_pin, y_pin, flip) in zip(device.nets, places):
+            labels += 1
+            lines.append(_label(net, x_pin, y_pin, labels, flip))
+    return "".join(lines)
+
+
+def esd_schematic(name: str, test: bool, k: int, perimeter: float) -> str:
+    p = esd.check_params(k, perimeter)
+    if test:
+        about = f"ESD test structure, the string and a {esd.TEST_NF} x {esd.TEST_WF:g} um series cell, generated."
+        return devices_schematic(name, about, netlist.ESD_TEST_PORTS, netlist.esd_test_devices(p))
+    about = f"ESD string, two stacks of {p.k} diodes of {p.drawn_perimeter:g} um, generated."
+    return devices_schematic(name, about, netlist.ESD_PORTS, netlist.esd_devices(p))
+
+
+def esd_views(name: str) -> tuple[str, str]:
+    """The schematic and symbol of a named ESD cell."""
+    test = ESD_CELLS[name][0]
+    ports = netlist.ESD_TEST_PORTS if test else netlist.ESD_PORTS
+    about = "ESD test structure symbol, generated." if test else "ESD string symbol, generated."
+    return esd_schematic(name, *ESD_CELLS[name]), ports_symbol(name, about, ports)
+
+
+def ports_symbol(name: str, about: str, ports: tuple[tuple[str, str], ...]) -> str:
+    """A box with the ports down its left side, in subcircuit order."""
+    height = 40 * len(ports) + 20
+    lines = ["v {xschem version=3.4.6 file_version=1.2}\nG {}\n"
+             "K {type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\n}\nV {}\nS {}\nE {}\n",
+             f"L 4 -60 0 60 0 {{}}\nL 4 60 0 60 {height} {{}}\nL 4 60 {height} -60 {height} {{}}\n"
+             f"L 4 -60 {height} -60 0 {{}}\n"]
+    for i, (port, way) in enumerate(ports):
+        y = 30 + 40 * i
+        direction = "in" if way == "I" else "inout"
+        lines.append(f"L 4 -80 {y} -60 {y} {{}}\nB 5 -82.5 {y - 2.5} -77.5 {y + 2.5} {{name={port} dir={direction}}}\n"
+                     f"T {{{port}}} -55 {y - 7.5} 0 0 0.15 0.15 {{}}\n")
+    lines.append(f"T {{@symname}} -45 {height + 10} 0 0 0.2 0.2 {{}}\nT {{@name}} 65 0 0 0 0.2 0.2 {{}}\n")
+    lines.append(_banner(f"{name}.sym", about, -60, -140, hidden=True))
+    return "".join(lines)
+
+
 # -- Command line --------------------------------------------------------------
 
 def main(argv: list[str] | None = None) -> int:
-    command = argparse.ArgumentParser(prog="python -m arnside.schematic",
-                                      description="Writes CELL.sch and CELL.sym of a named switch FET into a folder.")
-    command.add_argument("cell", metavar="CELL", help=", ".join(CELLS))
+    command = argparse.ArgumentParser(
+        prog="python -m arnside.schematic",
+        description="Writes CELL.sch and CELL.sym of a named switch FET or ESD cell into a folder.")
+    command.add_argument("cell", metavar="CELL", help=", ".join([*CELLS, *ESD_CELLS]))
     command.add_argument("folder", metavar="FOLDER")
     args = command.parse_args(argv)
     try:
         tech.require_name("cell", args.cell)
-        if args.cell not in CELLS:
-            raise tech.RuleError(f"unknown cell {args.cell!r}, known cells are {', '.join(CELLS)}")
-        text = swfet_schematic(args.cell, *CELLS[args.cell])
+        if args.cell in CELLS:
+            text, symbol = swfet_schematic(args.cell, *CELLS[args.cell]), swfet_symbol(args.cell)
+        elif args.cell in ESD_CELLS:
+            text, symbol = esd_views(args.cell)
+        else:
+            raise tech.RuleError(f"unknown cell {args.cell!r}, known cells are {', '.join([*CELLS, *ESD_CELLS])}")
         sch = os.path.join(args.folder, f"{args.cell}.sch")
         sym = os.path.join(args.folder, f"{args.cell}.sym")
         check_output(sch)
         check_output(sym)
-        write_text(sym, swfet_symbol(args.cell))
+        write_text(sym, symbol)
         write_text(sch, text)
     except (tech.RuleError, OutputPathError) as error:
         print(f"arnside.schematic: {args.cell}: {error}", file=sys.stderr)

@@ -56,6 +56,27 @@ LAYERS: dict[str, tuple[int, int]] = {
 }
 
 
+# -- Layers of the MIM capacitor -----------------------------------------------
+
+# GDS layer and datatype (section 2)
+LAYERS.update({
+    "MIM":            (36, 0),
+    "Via3":           (49, 0),
+    "Metal4":         (50, 0),
+    "Metal4.pin":     (50, 2),
+    "Metal4.text":    (50, 25),
+    "Via4":           (66, 0),
+    "Metal5":         (67, 0),
+    "Metal5.pin":     (67, 2),
+    "Metal5.text":    (67, 25),
+    "TopVia1":        (125, 0),
+    "TopMetal1":      (126, 0),
+    "TopMetal1.pin":  (126, 2),
+    "TopMetal1.text": (126, 25),
+    "Vmim":           (129, 0),
+})
+
+
 # -- Rules ---------------------------------------------------------------------
 
 @dataclass(frozen=True)
@@ -146,6 +167,67 @@ RULES: dict[str, Rule] = {r.name: r for r in [
     _r("Rppd.d", 0.18, "6.3",  "min. EXTBlock enclosure of Rppd GatPoly"),
     _r("Rppd.e", 0.50, "6.3",  "min. SalBlock length"),
 ]}
+
+
+# -- Rules of the MIM capacitor ------------------------------------------------
+
+# Vmim takes the place of TopVia1 inside the MIM (section 6.11), so the TopVia1 rules size it.
+RULES.update({r.name: r for r in [
+    # TopVia1 (5.21)
+    _r("TV1.a",  0.42,   "5.21", "min. and max. TopVia1 width"),
+    _r("TV1.b",  0.42,   "5.21", "min. TopVia1 space"),
+    _r("TV1.d",  0.42,   "5.21", "min. TopMetal1 enclosure of TopVia1"),
+
+    # TopMetal1 (5.22)
+    _r("TM1.a",  1.64,   "5.22", "min. TopMetal1 width"),
+
+    # MIM (6.11)
+    _r("MIM.a",  1.14,   "6.11", "min. MIM width"),
+    _r("MIM.c",  0.60,   "6.11", "min. Metal5 enclosure of MIM"),
+    _r("MIM.d",  0.36,   "6.11", "min. MIM enclosure of TopVia1"),
+    _r("MIM.f",  1.30,   "6.11", "min. MIM area per MIM device", "um2"),
+    _r("MIM.g",  5625.0, "6.11", "max. MIM area per MIM device", "um2"),
+]})
+
+
+# -- Layers and rules of the ESD string ----------------------------------------
+
+# GDS layer and datatype (section 2)
+LAYERS.update({
+    "TopVia2":        (133, 0),
+    "TopMetal2":      (134, 0),
+    "TopMetal2.pin":  (134, 2),
+    "TopMetal2.text": (134, 25),
+    "Recog.esd":      (99, 30),
+})
+
+RULES.update({r.name: r for r in [
+    # NWell and nBuLay between wells of different nets (5.1, 5.3)
+    _r("NW.b1",  1.80, "5.1",  "min. PWell width between NWell regions of different nets"),
+    _r("NBL.c",  3.20, "5.3",  "min. PWell width between nBuLay regions of different nets"),
+    _r("NBL.d",  2.20, "5.3",  "min. PWell width between nBuLay and NWell of different nets"),
+
+    # Via1 arrays and wide Metal(n) (5.17, 5.19)
+    _r("V1.b1",  0.29, "5.19", "min. Via1 space in an array of more than 3 rows and 3 columns"),
+    _r("Mn.f",   0.60, "5.17", "min. Metal(n) space where one line is wider than 10 um over a run of 10 um"),
+
+    # Via(n), n = 3 and 4, as Via2 (5.20)
+    _r("Vn.a",   0.19, "5.20", "min. and max. Via(n) width"),
+    _r("Vn.b1",  0.29, "5.20", "min. Via(n) space in an array of more than 3 rows and 3 columns"),
+    _r("Vn.c1",  0.05, "5.20", "min. Metal(n) endcap enclosure of Via(n)"),
+
+    # TopVia1 and TopMetal1 (5.21, 5.22)
+    _r("TV1.c",  0.10, "5.21", "min. Metal5 enclosure of TopVia1"),
+    _r("TM1.b",  1.64, "5.22", "min. TopMetal1 space or notch"),
+
+    # TopVia2 and TopMetal2 (5.24, 5.25)
+    _r("TV2.a",  0.90, "5.24", "min. and max. TopVia2 width"),
+    _r("TV2.b",  1.06, "5.24", "min. TopVia2 space"),
+    _r("TV2.c",  0.50, "5.24", "min. TopMetal1 enclosure of TopVia2"),
+    _r("TV2.d",  0.50, "5.24", "min. TopMetal2 enclosure of TopVia2"),
+    _r("TM2.a",  2.00, "5.25", "min. TopMetal2 width"),
+    _r("TM2.b",  2.00, "5.25", "min. TopMetal2 space or notch"),
+]})
 
 
 # -- Checks --------------------------------------------------------------------

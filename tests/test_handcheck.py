@@ -165,11 +165,12 @@ def test_cli_garbled_gds(tmp_path, monkeypatch, capsys, rppd_gds, how):
     monkeypatch.setattr(handcheck, "ROOT", root)
     assert handcheck.main(["--workdir", str(tmp_path / "work")]) == 2
     lines = capsys.readouterr().out.splitlines()
-    assert len(lines) == 4
+    assert len(lines) == 5
     assert lines[0].startswith("ron_extracted_vs_schematic: cannot run: ") and "make views" in lines[0]
     assert lines[1].startswith(f"rppd_vs_sheet: cannot run: {gds}: cannot read the GDS, garbled or truncated (")
     assert lines[2].startswith("rise_vs_rc: cannot run: ") and "make views" in lines[2]
     assert lines[3].startswith("coff_vs_op: cannot run: ") and "make views" in lines[3]
+    assert lines[4].startswith("cmim_vs_area: cannot run: ") and "make views" in lines[4]
 
 
 # -- Command line --------------------------------------------------------------
@@ -219,6 +220,7 @@ def test_cli_workdir_under_a_file(tmp_path, capsys):
         f"rppd_vs_sheet: cannot run: {work}/rppd_vs_sheet/signoff (Not a directory)",
         f"rise_vs_rc: cannot run: {work}/rise_vs_rc/signoff (Not a directory)",
         f"coff_vs_op: cannot run: {work}/coff_vs_op/op_extracted (Not a directory)",
+        f"cmim_vs_area: cannot run: {work}/cmim_vs_area/signoff (Not a directory)",
     ]
     assert blocker.read_text() == "a file\n"
 
@@ -309,6 +311,114 @@ def test_rise_vs_rc_with_a_garbled_cg(tmp_path, monkeypatch):
     fake_signoff(tmp_path, monkeypatch, "unit tt: cg_ff_per_um=1.9.5, rise_ps=544.06")
     with pytest.raises(HandCheckError, match="not a number"):
         handcheck.rise_vs_rc(tmp_path / "work")
+
+
+# -- C of the MIM capacitor against its area -----------------------------------
+
+CORNER_CAP = """\
+.LIB cap_typ
+.param cap_carea = 1.5E-15
+.ENDL cap_typ
+.LIB cap_wcs
+.param cap_carea = 1.1*1.5E-15
+.ENDL cap_wcs
+"""
+CMIM_MODEL = ".model cmim_core C (TC1=3.6E-6 TC2=2E-9 TNOM=27 CJ=cap_carea CJSW=40E-18)\n"
+C_200F     = 1.5 * 11.495 ** 2 + 0.04 * 4 * 11.495                 # fF, 200.0417, the drawn cmim_200f
+
+
+def test_kit_cap_density_and_perimeter():
+    models = ngspice.models_folder()
+    kit = (models / "cornerCAP.lib").read_text()
+    assert handcheck.cap_carea(kit, "cap_typ") == pytest.approx(1.5)
+    assert handcheck.cap_carea(kit, "cap_wcs") == pytest.approx(1.65)
+    assert handcheck.cap_carea(kit, "cap_bcs") == pytest.approx(1.35)
+    assert handcheck.cmim_cjsw((models / "capacitors_mod.lib").read_text()) == pytest.approx(0.04)
+
+
+@pytest.mark.parametrize("text, section, match", [
+    (CORNER_CAP,                                    "nokit",   "0 cap_carea lines in section nokit"),
+    ("",                                            "cap_typ", "0 cap_carea lines in section cap_typ"),
+    (CORNER_CAP.replace("1.5E-15\n", "1.5E-15f\n"), "cap_typ", "not a number or a product"),
+    (CORNER_CAP.replace("1.1*1.5", "1.1*x"),        "cap_wcs", "not a number or a product"),
+    (CORNER_CAP.replace(".ENDL cap_typ\n", ""),     "cap_wcs", "section cap_wcs opens inside cap_typ"),
+    (CORNER_CAP.replace(".ENDL cap_wcs\n", ""),     "cap_typ", "ends inside section cap_wcs"),
+    (CORNER_CAP.replace(".ENDL cap_typ", ".param cap_carea = 2E-15\n.ENDL cap_typ"), "cap_typ", "2 cap_carea lines"),
+])
+def test_cap_carea_refuses(text, section, match):
+    with pytest.raises(HandCheckError, match=match):
+        handcheck.cap_carea(text, section)
+
+
+def test_cap_carea_of_a_product():
+    assert handcheck.cap_carea(CORNER_CAP, "cap_wcs") == pytest.approx(1.65)
+
+
+@pytest.mark.parametrize("text, match", [
+    ("",                                          "no .model cmim_core"),
+    (CMIM_MODEL.replace("cmim_core", "nokit"),    "no .model cmim_core"),
+    (CMIM_MODEL.replace(" CJSW=40E-18", ""),      "no numeric CJSW"),
+    (CMIM_MODEL.replace("40E-18", "40x"),         "no numeric CJSW"),
+    (CMIM_MODEL.replace("40E-18", "cjsw_par"),    "no numeric CJSW"),
+])
+def test_cmim_cjsw_refuses(text, match):
+    with pytest.raises(HandCheckError, match=match):
+        handcheck.cmim_cjsw(text)
+
+
+@pytest.fixture()
+def cmim_gds(tmp_path: Path) -> Path:
+    """cmim_200f as arnside.build writes it."""
+    path = tmp_path / "cmim_200f.gds"
+    build.build(handcheck.CMIM_CELL, str(path))
+    return path
+
+
+def test_drawn_mim_gives_the_model_capacitance(cmim_gds):
+    assert handcheck.drawn_mims(cmim_gds, handcheck.CMIM_CELL) == [pytest.approx((11.495, 11.495))]
+    assert handcheck.cmim_reference(cmim_gds) == pytest.approx(C_200F, rel=1e-9)
+
+
+@pytest.mark.parametrize("how", GARBLED + ["missing"])
+def test_garbled_cmim_gds_is_refused(cmim_gds, how):
+    bad = garble(cmim_gds, how)
+    words = "no such file" if how == "missing" else "cannot read the GDS, garbled or truncated"
+    with pytest.raises(HandCheckError, match=words) as caught:
+        handcheck.cmim_reference(bad)
+    assert str(bad) in str(caught.value)
+
+
+def test_cmim_gds_without_the_cell_or_a_mim(cmim_gds, tmp_path):
+    with pytest.raises(HandCheckError, match="no cell nokit"):
+        handcheck.drawn_mims(cmim_gds, "nokit")
+    ly, top = build.CELLS["rppd_5k"].make("cmim_200f")
+    other = tmp_path / "no_mim.gds"
+    ly.write(str(other))
+    with pytest.raises(HandCheckError, match="no MIM layer"):
+        handcheck.drawn_mims(other, handcheck.CMIM_CELL)
+
+
+@pytest.mark.parametrize("past", [10.1, -10.1, 9.9, -9.9])
+def test_cmim_vs_area_at_its_tolerance(tmp_path, monkeypatch, past):
+    root = tmp_path / "project"
+    (root / "build" / "gds").mkdir(parents=True)
+    build.build(handcheck.CMIM_CELL, str(root / "build" / "gds" / "cmim_200f.gds"))
+    calls = unit_run(monkeypatch, {"c_ff": C_200F * (1 + past / 100)})
+    figure, reference, error = handcheck.cmim_vs_area(tmp_path / "work", root)
+    assert calls == [("cmim", ("c_ff",), "tt")]
+    assert reference == pytest.approx(C_200F) and error == pytest.approx(past)
+    assert within(figure, reference, handcheck.CMIM_TOL_PCT) == (abs(past) < handcheck.CMIM_TOL_PCT)
+
+
+def test_cmim_vs_area_without_the_layout(tmp_path):
+    with pytest.raises(HandCheckError, match="make views"):
+        handcheck.cmim_vs_area(tmp_path / "work", root=tmp_path)
+
+
+def test_cmim_vs_area_with_a_garbled_figure(tmp_path, monkeypatch):
+    fake_signoff(tmp_path, monkeypatch, "cmim tt: c_ff=200..96")
+    with pytest.raises(HandCheckError, match="not a number"):
+        handcheck.cmim_vs_area(tmp_path / "work")
 
 
 # -- Coff against the operating point ------------------------------------------
@@ -637,6 +747,14 @@ def test_coff_vs_op(tmp_path):
     assert words[:2] == ["schematic", "reference"] and float(words[2]) == pytest.approx(schematic, rel=1e-3)
     assert float(words[5]) == pytest.approx(error_pct(figure, schematic), abs=0.1)
     assert (tmp_path / "op_extracted" / "run.log").is_file() and (tmp_path / "op_schematic" / "run.log").is_file()
+
+
+@pytest.mark.slow
+def test_cmim_vs_area(tmp_path):
+    figure, reference, error = handcheck.cmim_vs_area(tmp_path)
+    assert error == pytest.approx(error_pct(figure, reference))
+    assert abs(error) <= handcheck.CMIM_TOL_PCT, (figure, reference, error)
+    assert reference == pytest.approx(C_200F, rel=1e-9)         # 1.5 x 11.495^2 + 0.04 x 4 x 11.495 fF, as drawn
 
 
 @pytest.mark.slow

@@ -14,7 +14,7 @@ import klayout.db as kdb
 import pytest
 
 from arnside import build, lvs, pex
-from arnside.draw import rppd
+from arnside.draw import cmim, rppd
 from arnside.draw.common import write_gds
 
 ROOT     = Path(__file__).resolve().parent.parent
@@ -83,12 +83,18 @@ def r_for(l_um: float, w_um: float = 0.5, nseg: int = 2) -> str:
     return repr(nseg * rppd.segment_ohm(w_um, l_um))
 
 
+def c_for(side_um: float) -> str:
+    """The c whose square cmim draws side_um wide, as typed on the command line."""
+    return repr(cmim.capacitance(side_um, side_um))
+
+
 # -- The named cells' sizes ----------------------------------------------------
 
 @pytest.mark.parametrize("words, cell", [
     ("swfet cells=4 nf=12 wf=2 rows=4", "swfet_4"),
     ("sw_unit nf=12 wf=2",              "sw_unit_12x2"),
     ("rppd_string r=5000",              "rppd_5k"),
+    ("cmim c=200",                      "cmim_200f"),
 ])
 def test_named_sizes_have_xschems_devices_and_the_named_layout(monkeypatch, capsys, tmp_path, words, cell):
     reference = XSCHEM / f"{cell}.spice"
@@ -122,6 +128,10 @@ def test_named_sizes_have_xschems_devices_and_the_named_layout(monkeypatch, caps
     ("rppd_string r=5e3 w=0.5 nseg=2",           "rppd_5000"),
     ("rppd_string r=2500.5 w=1 nseg=3",          "rppd_2500p5_w1_nseg3"),
     ("sw_unit nf=4 wf=1 name=switch_a",          "switch_a"),
+    ("cmim c=200",                               "cmim_200f"),
+    ("cmim c=2e2",                               "cmim_200f"),
+    ("cmim w=10 l=20.5",                         "cmim_10x20p5"),
+    ("cmim l=20 w=10",                           "cmim_10x20"),
 ])
 def test_default_folder_and_name(monkeypatch, capsys, tmp_path, words, name):
     code, out, err = run(monkeypatch, capsys, tmp_path, words)
@@ -201,6 +211,26 @@ LIMITS = [
      ["nseg = 0 ", "1..64"]),
     ("rppd nseg high",     "rppd_string r=50000 nseg=64",         "rppd_string r=50000 nseg=65",
      ["nseg = 65 ", "1..64"]),
+
+    # cmim: w and l 1.14..1000 on 5 nm, w x l 1.3..5625 um2, c through the square it needs
+    ("cmim w low",         "cmim w=1.14 l=2",                     "cmim w=1.135 l=2",
+     ["w = 1.135 um", "MIM.a"]),
+    ("cmim l low",         "cmim w=2 l=1.14",                     "cmim w=2 l=1.135",
+     ["l = 1.135 um", "MIM.a"]),
+    ("cmim area low",      "cmim w=1.14 l=1.145",                 "cmim w=1.14 l=1.14",
+     ["1.2996 um2", "MIM.f"]),
+    ("cmim area high",     "cmim w=75 l=75",                      "cmim w=75 l=75.005",
+     ["75 x 75.005 um", "MIM.g"]),
+    ("cmim side high",     "cmim w=1.14 l=1000",                  "cmim w=1.14 l=1000.005",
+     ["l = 1000 um", "cmim_maxLW"]),
+    ("cmim w grid",        "cmim w=10.005 l=10",                  "cmim w=10.002 l=10",
+     ["w = 10.002 um", "5 nm drawing grid"]),
+    ("cmim c low",         f"cmim c={c_for(1.145)}",              f"cmim c={c_for(1.14)}",
+     ["square of 1.14 um", "MIM.f"]),
+    ("cmim c high",        f"cmim c={c_for(75.0)}",               f"cmim c={c_for(75.005)}",
+     ["square of 75.005 um", "MIM.g"]),
+    ("cmim c positive",    "cmim c=200",                          "cmim c=0",
+     ["c = 0.0", "not a positive capacitance"]),
 ]
 
 
@@ -241,6 +271,11 @@ def test_value_past_each_rule_is_refused(monkeypatch, capsys, tmp_path, at, past
     ("sw_unit nf=4 wf=",                   ["wf = '' is not a finite number"]),
     ("sw_unit nf=4 wf=1_0",                ["wf = '1_0' is not a finite number"]),
     ("rppd_string r=1e400",                ["r = '1e400' is not a finite number"]),
+    ("cmim c=200 w=10",                    ["c = 200 fF is given with w or l"]),
+    ("cmim",                               ["neither c nor w and l is given"]),
+    ("cmim w=10",                          ["w is given without l"]),
+    ("cmim c=200f",                        ["c = '200f' is not a finite number"]),
+    ("cmim c=200 r=5",                     ["no key 'r'", "c, w, l and name"]),
     ("sw_unit nf=4 wf=1 name=1x",          ["name '1x' is not an identifier"]),
     ("sw_unit nf=4 wf=1 name=../x",        ["name '../x' is not an identifier"]),
     ("sw_unit nf=4 wf=1 --out missing",    ["missing/sw_unit_4x1.gds", "its folder missing does not exist"]),

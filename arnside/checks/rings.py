@@ -137,6 +137,9 @@ def check_layout(ly: kdb.Layout, path: str) -> list[Finding]:
     nwell    = _region(ly, top, "NWell")
     channels = (_region(ly, top, "GatPoly") & activ).merged()
 
+    # An ESD diode's n+ cathode under the kit's ESD recognition is a device too.
+    cathodes = (n_activ & _region(ly, top, "Recog.esd")).merged()
+
     findings = []
     for number, piece in enumerate(wells, 1):
         well  = kdb.Region(piece)
@@ -148,7 +151,7 @@ def check_layout(ly: kdb.Layout, path: str) -> list[Finding]:
             findings.append(Finding(EXIT_REFUSED, f"{where}: no NWell ring on its nBuLay"))
             continue
         inside  = well - nwell_ring
-        devices = channels.overlapping(inside)
+        devices = channels.overlapping(inside) + cathodes.overlapping(inside)
         rings = {"body":  p_activ.overlapping(inside),
                  "nwell": n_activ.overlapping(nwell_ring)}
         empty = [n for n, r in rings.items() if r.is_empty()]

@@ -14,6 +14,7 @@ The cells built so far are listed below. Their datasheets are doc/primitives.md 
 | rppd_5k | 5 kOhm rppd string | 2 equal segments of 0.5 x 4.595 um | A B |
 | swfet_4, swfet_8 | switch FET | 4 or 8 unit cells of 12 x 2 um in an isolated p-well, each through its own 5 kOhm gate string, body to VSS through 10 kOhm, NWell to VDD through 100 kOhm | D S G VDD VSS |
 | swfet_1, swfet_2_3x2 | switch FET, the smallest matrices | 1 cell of 12 x 2 um, 2 cells of 3 x 2 um | D S G VDD VSS |
+| cmim_200f | 200 fF coupling capacitor | the kit's cap_cmim, 11.495 x 11.495 um of MIM, top plate on TopMetal1 | T B |
 
 The plan is the project's architecture document. What is not built yet stands on signoff/pending.
 

@@ -5,19 +5,20 @@ layout. No release has been cut yet, and milestone 1 is open.
 
 ## 1 Cells
 
-The library holds three sizes of the switch unit cell and one rppd resistor string. The switch FETs built from the
-unit cell, swfet_4, swfet_8, swfet_1 and swfet_2_3x2, have their own datasheet, doc/swfet.md. The table below gives
-each cell of this sheet with its device, its ports in subcircuit order and its drawn size.
+The library holds three sizes of the switch unit cell, one rppd resistor string and one MIM capacitor. The switch
+FETs built from the unit cell, swfet_4, swfet_8, swfet_1 and swfet_2_3x2, have their own datasheet, doc/swfet.md. The
+table below gives each cell of this sheet with its device, its ports in subcircuit order and its drawn size.
 
-| cell | device | W or R | ports (subckt order) | drawn size |
+| cell | device | W, R or C | ports (subckt order) | drawn size |
 |---|---|---|---|---|
 | sw_unit_12x2 | sg13_lv_nmos, 12 x 2 um, L 0.13 um | W 24 um | D G S B | 8.950 x 6.980 um |
 | sw_unit_3x2 | sg13_lv_nmos, 3 x 2 um, L 0.13 um | W 6 um | D G S B | 4.360 x 6.980 um |
 | sw_unit_1x2 | sg13_lv_nmos, 1 x 2 um, L 0.13 um | W 2 um | D G S B | 3.340 x 6.980 um |
 | rppd_5k | rppd, 2 segments 0.5 x 4.595 um | 5 kOhm nominal | A B | 1.800 x 5.815 um |
+| cmim_200f | cap_cmim, 11.495 x 11.495 um | 200 fF nominal | T B | 12.695 x 12.695 um |
 
 The drawn size is the cell's bounding box, which equals its prBoundary. It was read with klayout.db from the files
-build/gds/*.gds that `make gds` left for run L2 (section 4.1).
+build/gds/*.gds that `make gds` left for run L2 (section 5.1), and for cmim_200f from the GDS that run C1 read.
 
 ---
 
@@ -122,7 +123,7 @@ its body through 10 kOhm, as design review M1 measured. Ron x 24 um comes from a
 the gate at vdd. Coff per um comes from an AC run at 5 GHz with 1 V on D, S at AC ground and the gate at 0 V, as
 Im(I_S) / omega divided by 24 um. No row judges the bench, so its figures stand in the run logs
 build/lone2_C/spec/lone/C/run.log and in no values.csv. The table gives the figures of run L2 at the four corners of
-section 4.2.
+section 5.2.
 
 | figure | tt | ss_hot | ff_cold | ss_cold |
 |---|---|---|---|---|
@@ -148,7 +149,7 @@ all four corners.
 
 The lone bench measures no gate charge and no rise time. Rows ron_w, cg_w, coff_w and rise judge the extracted
 swfet_4, whose straps, buses and resistors the lone cell lacks, so the figures above are not a measurement of it
-(section 4.4).
+(section 5.4).
 
 ### 2.5 sw_unit_3x2: 3 x 2 um (W = 6 um)
 
@@ -161,7 +162,7 @@ so the right side strap stands 0.40 um from a drain pad.
 *Picture: run P2, doc/img/sw_unit_3x2.png.*
 
 No bench characterises the cell, since the lone bench is written for sw_unit_12x2. The per-um figures of sw_unit_12x2
-are not a measurement of this cell. Its sign-off is in section 4.4.
+are not a measurement of this cell. Its sign-off is in section 5.4.
 
 ### 2.6 sw_unit_1x2: 1 x 2 um (W = 2 um)
 
@@ -172,7 +173,7 @@ and one D column, so a single Metal2 tooth feeds the D strap of 2.04 x 1.00 um.
 
 *Picture: run P2, doc/img/sw_unit_1x2.png.*
 
-No bench characterises the cell. Its sign-off is in section 4.4.
+No bench characterises the cell. Its sign-off is in section 5.4.
 
 ---
 
@@ -272,9 +273,116 @@ the corners the S1 figures spread from -10.9 % to +9.1 % of 5 kOhm.
 
 ---
 
-## 4 Sign-off
+## 4 cmim_200f: MIM capacitor
 
-### 4.1 Runs
+The generator `arnside.draw.cmim.cmim` draws the kit's cap_cmim, a metal-insulator-metal capacitor between Metal5 and
+TopMetal1, for the coupling capacitors of the SPDT. cmim_200f is its 200 fF size. The top plate is port T and the
+bottom plate is port B, and the subcircuit names the top plate first, as the kit's symbol and signoff's LVS do.
+
+### 4.1 Construction
+
+The MIM rectangle of w x l sets the capacitor. It lies on a Metal5 plate, the bottom plate, which reaches 0.60 um
+beyond it on every side. TopMetal1, the top plate, covers the MIM, and an array of Vmim cuts joins the two. Inside a
+MIM, Vmim takes the place of TopVia1 (layout rules section 6.11), so the TopVia1 rules size the cuts. Where a side of
+the MIM is shorter than 1.64 um, TopMetal1 grows beyond the MIM on that side until it is 1.64 um wide, by at most
+0.25 um, so that it still lies over the Metal5 plate. The cell holds no substrate tie.
+
+The dimensions below come from cmim.py, where each is built from a rule in arnside/tech.py.
+
+| feature | dimension | rule |
+|---|---|---|
+| Metal5 beyond the MIM | 0.60 um on every side | MIM.c |
+| TopMetal1 | the MIM, widened where needed to 1.64 um | TM1.a |
+| Vmim cuts | 0.42 um square, 0.42 um apart | TV1.a, TV1.b |
+| MIM beyond the Vmim cuts | at least 0.36 um | MIM.d |
+| TopMetal1 beyond the Vmim cuts | at least 0.42 um | TV1.d |
+
+The array is centred on the MIM and rounded down to the 5 nm grid.
+
+Given c, the generator draws a square. The function `cmim.square_side` solves the kit's model for the side, and of the
+two grid sides around the solution it takes the one whose C lies nearer c. The model gives C = CAREA w l + CPERIM
+2 (w + l), with w and l in um and the constants below.
+
+| constant | value | source in the kit |
+|---|---|---|
+| CAREA | 1.5 fF/um2 | cap_carea of section cap_typ in cornerCAP.lib, which cap_bcs takes 0.9 times and cap_wcs 1.1 times |
+| CPERIM | 0.04 fF/um | CJSW of the model cmim_core in capacitors_mod.lib, the same at every corner |
+
+cmim_200f is `cmim(c=200.0)`, drawn with the values below. Its C comes from `cmim.capacitance(11.495, 11.495)`,
+computed from the generator code with no run. A side of 11.490 um would give 199.87 fF.
+
+| feature | value |
+|---|---|
+| MIM | 11.495 x 11.495 um |
+| C at typical cap_carea | 200.04 fF, of which the perimeter gives 1.84 fF |
+| Vmim cuts | 13 x 13, the outer ones 0.495 um inside the MIM |
+| drawn size | 12.695 x 12.695 um |
+
+![cmim_200f layout (P3)](img/cmim_200f.png)
+
+*Picture: run P3, doc/img/cmim_200f.png. The hatched yellow frame is Metal5, the green square is TopMetal1 over the
+MIM, the outlined squares are Vmim cuts and the violet outline is prBoundary.*
+
+### 4.2 Ports
+
+The two ports are drawn as in the table below. The subcircuit port order is T B.
+
+| port | layer (pin, text) | where |
+|---|---|---|
+| T | TopMetal1 (126/2, 126/25) | the whole top plate, labelled at its centre |
+| B | Metal5 (67/2, 67/25) | the Metal5 strip below the MIM, 0.60 um high, labelled at its centre |
+
+B is labelled outside the MIM, because Magic reads Metal5 under a MIM as its capacitor layer mimcap, which Vmim
+joins to the top plate. The netlist line is `XC1 T B cap_cmim w=11.495e-6 l=11.495e-6 m=1`, in the format of the
+kit's sg13g2_pr/cap_cmim.sym.
+
+### 4.3 Parameters and refusals
+
+The generator's signature is `cmim(c=None, w=None, l=None, name=None)`. It takes either c in fF, which gives a square,
+or w and l in um, which give that rectangle with w along x. It refuses a value outside the limits below with
+`arnside.tech.RuleError`, whose message gives the value and the rule. The table lists each refusal.
+
+| parameter | refused when | limit | message or rule |
+|---|---|---|---|
+| c, w, l | c is given with w or l | | "is given with w or l" |
+| c, w, l | none is given | | "neither c nor w and l is given" |
+| w, l | one is given without the other | | "is given without" |
+| c | not finite, not above 0 fF, or a bool | | "is not a positive capacitance in fF" |
+| c | its square breaks a limit below | | the message gives c, the square and the rule |
+| w, l | below the range | 1.14 um | rule MIM.a |
+| w, l | above the range | 1000 um | the kit's cmim PCell range, cmim_maxLW |
+| w, l | off the grid | 5 nm | layout rules section 3.1 |
+| w, l | not a finite number | | "is not a finite length in um" |
+| w x l | below the range | 1.30 um2 | rule MIM.f |
+| w x l | above the range | 5625 um2 | rule MIM.g |
+| name | not an identifier, or too long | as for sw_unit | as for sw_unit |
+
+A square of 1.14 um has 1.2996 um2, below rule MIM.f, so the smallest square is 1.145 um and the smallest c is
+2.15 fF. The largest square is 75 um, which gives 8449.5 fF. The size route takes the same keys, as in
+`python -m arnside.build cmim c=200` or `python -m arnside.build cmim w=10 l=20.5`, and names the cells cmim_200f and
+cmim_10x20p5.
+
+### 4.4 Figures
+
+The bench `cmim` (benches/cmim.sp) applies 1 V AC at T with B at AC ground, and reports C = Im(I_B) / omega at 1 GHz.
+The plates' capacitance to the substrate therefore stays out of the figure. The table gives the figures of run C1 on
+the extracted cmim_200f at the four corners of section 5.2, from each corner's run.log.
+
+| figure | tt | ss_hot | ff_cold | ss_cold |
+|---|---|---|---|---|
+| cmim.c_ff (fF) | 200.955 | 220.822 | 181.093 | 220.724 |
+
+The extracted netlist holds the kit's device at the drawn size and 0.913 fF of wiring between T and B, so the tt
+figure lies that much above the model's C of section 4.1. The kit's cap corners scale only the area term, and the
+model's TC1 and TC2 add 0.02 % at 85 C. At the two ss corners the figure lies 0.8 and 0.7 fF above 220 fF. The model alone gives cmim_200f 219.86 fF at cap_wcs and 27 C, so a row of 200 fF within 10 % leaves
+0.14 fF for the wiring between the plates and for temperature. No row judges the bench, and the row cmim_c of 180 to
+220 fF was not added to signoff/primitives.toml.
+
+---
+
+## 5 Sign-off
+
+### 5.1 Runs
 
 Every figure in this sheet names one of the runs below. A figure computed from the generator code names the
 function instead. Runs S1, P1 and H1 were made before the rewiring of issue 10, and this sheet keeps their record only
@@ -288,13 +396,18 @@ where it still holds.
 | **L1** | `signoff sim signoff/primitives.toml lone --corner C` at the four corners, on the rewired cell before its tie ring moved and on the cell of 1d526a0, as doc/swfet.md section 8 records | before the tie ring moved | doc/swfet.md section 6.2 |
 | **L2** | `make gds netlists`, then `signoff sim signoff/primitives.toml lone --corner C --out build/lone2_C -j 1` for each corner | 2026-12-23 07:32 UTC, commit 9b16b85 plus the working tree with the tie ring 0.02 um further out | build/lone2_C/spec/lone/C/run.log, on build/gds/sw_unit_12x2.gds of sha256 ecfa125f |
 | **P2** | `python3 -m arnside.picture` as `make pictures` runs it, on the GDS that L2 read | 2026-12-23 07:23 UTC | doc/img/sw_unit_12x2.png, sw_unit_3x2.png, sw_unit_1x2.png |
+| **C1** | `make build/gds/cmim_200f.gds build/netlist/cmim_200f.spice`, then `signoff sim signoff/primitives.toml cmim --corner C --out build/cmim_C -j 1` for each corner | 2026-12-23 09:56 UTC, commit 164f26d plus the working tree of issue 12 | build/cmim_C/spec/cmim/C/run.log, on build/gds/cmim_200f.gds of sha256 01485829 |
+| **S3** | `signoff run signoff/primitives.toml --only drc,lvs,pex -v` on the GDS that C1 read | 2026-12-23 09:57 UTC | build/signoff/primitives/report.json, until a later run empties it |
+| **P3** | `python3 -m arnside.picture` as `make pictures` runs it, on the GDS that C1 read | 2026-12-23 09:57 UTC | doc/img/cmim_200f.png |
+| **H2** | `arnside.handcheck.cmim_vs_area`, the check cmim_vs_area of `python -m arnside.handcheck`, on the GDS that C1 read | 2026-12-23 09:57 UTC | build/cmim_runs/H2/signoff |
 
 The working tree of S1 differed from e60353e in arnside/tech.py and arnside/draw/rppd.py by parameter checks only,
 with no shape changes. The PNG files say in their own text chunks that arnside.picture made them, and from which GDS.
 P1 wrote rppd_5k.png before the documents moved from the folder docs to doc, and it was moved to doc/img unchanged.
 `make gds` rebuilt no file before L2, so P2 drew the GDS files that L2 read.
+S3 ended in `SIGNOFF PARTIAL`, since `--only` leaves the other checks out.
 
-### 4.2 Corners
+### 5.2 Corners
 
 The corners are those of signoff/primitives.toml, listed below.
 
@@ -305,7 +418,7 @@ The corners are those of signoff/primitives.toml, listed below.
 | ff_cold | ff | 1.32 V | -40 C | bcs |
 | ss_cold | ss | 1.08 V | -40 C | wcs |
 
-### 4.3 Extraction
+### 5.3 Extraction
 
 Magic extracts each cell of this sheet from the GDS, as the pex step of signoff and `signoff sim` run it, with the
 parasitics in the table below. The switch FETs hold an isolated well and are extracted with klayout-pex instead, as
@@ -315,11 +428,12 @@ doc/swfet.md section 5 describes.
 |---|---|---|
 | sw_unit_12x2, sw_unit_3x2, sw_unit_1x2 | `rc` | devices, wiring C and wiring R |
 | rppd_5k | `c` | devices and wiring C only, since Magic's resistance extraction can fail on cells without MOS |
+| cmim_200f | `c` | the device and wiring C only, for the same reason |
 
 Magic's IHP extraction has no well junction capacitance. No cell on this sheet holds a well. The bench figures in
-sections 2.4 and 3.4 are simulated on the extracted netlists, not on the schematic.
+sections 2.4, 3.4 and 4.4 are simulated on the extracted netlists, not on the schematic.
 
-### 4.4 Rows and results
+### 5.4 Rows and results
 
 Issue 10 moved rows ron_w and cg_w from the lone sw_unit_12x2 to the extracted swfet_4, where rows coff_w and rise
 join them on bench `unit`. Their limits and the S2 figures are in doc/swfet.md section 6.1. No row judges a sw_unit
@@ -340,9 +454,17 @@ the wiring C is `rppd_5k.wiring_fF`, Magic's wiring capacitance of the whole cel
 |---|---|---|---|
 | rppd_5k | 10.467 um2 | 1.659 fF | not extracted |
 
+S3 passed drc, lvs and pex on cmim_200f, and its LVS matched one device and both ports. The table gives its area and
+wiring C from S3. Beside the wiring between T and B of section 4.4, the wiring C holds each plate's capacitance to the
+substrate, which the cmim bench leaves out.
+
+| cell | area (S3) | wiring C (S3) | wiring R (S3) |
+|---|---|---|---|
+| cmim_200f | 161.16 um2 | 5.106 fF | not extracted |
+
 ---
 
-## 5 Second calculations
+## 6 Second calculations
 
 `build/venv/bin/python -m arnside.handcheck` compares the figure that a signoff bench reports with a second
 calculation, and pytest runs the same checks in tests/test_handcheck.py. Each tolerance is tight enough to catch a
@@ -362,20 +484,29 @@ gives its rppd result.
 The rppd error comes from the kit's model, which widens the body twice, by w + 6 nm in the subcircuit and by xw = 6 nm
 in r3_cmc. The simulated R therefore sits below the symbol's formula, and the generator targets the formula.
 
+The C check of cmim_200f compares the cmim bench at tt with the drawn MIM, its area times the kit's cap_carea of
+section cap_typ plus its perimeter times CJSW of the model cmim_core. It reads both constants from the kit's model
+files, not from cmim.py. The table gives the result of run H2.
+
+| check | first calculation | second calculation | bench figure | reference | error | tolerance |
+|---|---|---|---|---|---|---|
+| C of cmim_200f, tt | the cmim bench (`signoff sim`, extracted netlist) | 1.5 fF/um2 x w l + 0.04 fF/um x 2 (w + l) from the drawn MIM | 200.96 fF | 200.04 fF | +0.46 % | 10 % |
+
+The error is the wiring between T and B that Magic extracts beside the device (section 4.4).
+
 The checks of the switch FET are described in doc/swfet.md, in its section on hand checks.
 
 ---
 
-## 6 Not built yet
+## 7 Not built yet
 
 The switch FETs and their isolated p-well, with gate, body and NWell resistors, are built now and have their own
 datasheet, doc/swfet.md, which also gives the guard-ring check, the two layout faults and the characterisation over
-sizes and corner crossings. The parts of the plan that are not built yet are listed below with the open issue that builds
-each. Their items stand on signoff/pending.
+sizes and corner crossings. The MIM capacitor is built now and has section 4 of this sheet. The parts of the plan that
+are not built yet are listed below with the open issue that builds each. Their items stand on signoff/pending.
 
 | part | what | issue | state |
 |---|---|---|---|
-| cmim (cmim_200f) | cap_cmim coupling capacitor, top plate first | 12 | There is no generator, schematic or layout. |
 | esd (esd_ant) | two anti-parallel stacks of n+/p-well diodes at ANT, each in its own isolated well | 12 | There is no generator, layout or esd bench (rows esd_onset and esd_leak). |
 | ind (ind_1n) | octagonal TopMetal2 spiral with a TopMetal1 underpass, lumped model computed in code | none filed yet | There is no generator, schematic, kpex extraction or model. |
 
