@@ -314,8 +314,8 @@ def _subckt_names(netlist: Path) -> list[str]:
             if len(line.split()) >= 2 and line.split()[0].lower() == ".subckt"]
 
 
-def drawn_bodies(gds: Path, cell: str) -> list[tuple[float, float]]:
-    """(w, l) in um of each PolyRes body of cell in gds, w across and l along the current (y)."""
+def drawn_rectangles(gds: Path, cell: str, layer_name: str, what: str) -> list[tuple[float, float]]:
+    """(w, h) in um of each merged rectangle on a layer of cell in gds; what names one in messages."""
     if not Path(gds).is_file():
         raise HandCheckError(f"{gds}: no such file")
     try:
@@ -327,20 +327,25 @@ def drawn_bodies(gds: Path, cell: str) -> list[tuple[float, float]]:
     top = layout.cell(cell)
     if top is None:
         raise HandCheckError(f"{gds} has no cell {cell}")
-    layer = layout.find_layer(*tech.LAYERS["PolyRes"])
+    layer = layout.find_layer(*tech.LAYERS[layer_name])
     if layer is None:
-        raise HandCheckError(f"{gds} has no PolyRes layer")
+        raise HandCheckError(f"{gds} has no {layer_name} layer")
 
     # merged rectangles
-    bodies = []
+    found = []
     for polygon in kdb.Region(top.begin_shapes_rec(layer)).merged().each():
         if not polygon.is_box():
-            raise HandCheckError(f"{gds}: a PolyRes body of {cell} is not a rectangle")
+            raise HandCheckError(f"{gds}: a {what} of {cell} is not a rectangle")
         box = polygon.bbox()
-        bodies.append((box.width() * layout.dbu, box.height() * layout.dbu))
-    if not bodies:
-        raise HandCheckError(f"{gds}: cell {cell} has no PolyRes body")
-    return bodies
+        found.append((box.width() * layout.dbu, box.height() * layout.dbu))
+    if not found:
+        raise HandCheckError(f"{gds}: cell {cell} has no {what}")
+    return found
+
+
+def drawn_bodies(gds: Path, cell: str) -> list[tuple[float, float]]:
+    """(w, l) in um of each PolyRes body of cell in gds, w across and l along the current (y)."""
+    return drawn_rectangles(gds, cell, "PolyRes", "PolyRes body")
 
 
 # -- Checks --------------------------------------------------------------------
@@ -646,31 +651,7 @@ def cmim_cjsw(text: str) -> float:
 
 def drawn_mims(gds: Path, cell: str) -> list[tuple[float, float]]:
     """(w, l) in um of each MIM rectangle of cell in gds."""
-    if not Path(gds).is_file():
-        raise HandCheckError(f"{gds}: no such file")
-    try:
-        layout = read_gds(gds)
-    except ReadError as error:
-        raise HandCheckError(f"{gds}: cannot read the GDS, garbled or truncated ({error})") from None
-
-    # cell and layer
-    top = layout.cell(cell)
-    if top is None:
-        raise HandCheckError(f"{gds} has no cell {cell}")
-    layer = layout.find_layer(*tech.LAYERS["MIM"])
-    if layer is None:
-        raise HandCheckError(f"{gds} has no MIM layer")
-
-    # merged rectangles
-    mims = []
-    for polygon in kdb.Region(top.begin_shapes_rec(layer)).merged().each():
-        if not polygon.is_box():
-            raise HandCheckError(f"{gds}: a MIM of {cell} is not a rectangle")
-        box = polygon.bbox()
-        mims.append((box.width() * layout.dbu, box.height() * layout.dbu))
-    if not mims:
-        raise HandCheckError(f"{gds}: cell {cell} has no MIM")
-    return mims
+    return drawn_rectangles(gds, cell, "MIM", "MIM")
 
 
 def cmim_reference(gds: Path, cell: str = CMIM_CELL) -> float:
