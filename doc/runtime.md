@@ -59,8 +59,11 @@ as a row at the end of this table, under its own run name.
 | R4 | 2026-12-23, commit a5fec49 (issue 10) | `bash .ci/run`, both configurations ending in `SIGNOFF OPEN` | 481 passed, 3 skipped | 384 s |
 | R5 | 2026-12-23, commit 1780019 (issue 10) | `bash .ci/run`, the sign-off before pytest, both configurations ending in `SIGNOFF OPEN` | 481 passed, 2 skipped, 1 expected failure | 364 s |
 | R6 | 2026-12-23, commit 164f26d (issue 11) | `bash .ci/run`, with the layout faults and `make check-rings`, both configurations ending in `SIGNOFF OPEN` | 609 passed, 2 skipped, 1 expected failure | 574 s |
+| R7 | 2026-12-23, commit f98484c (issue 12 in part) | `bash .ci/run`, with cmim_200f, esd_ant and esd_test, both configurations ending in `SIGNOFF OPEN` | 817 passed, 2 skipped, 1 expected failure | 975 s |
 
 In R3 pytest took 16.4 s, in R5 205 s and in R6 243 s. In R6 the faults took 83 s in signoff/primitives.toml (three
-copies, each rebuilding the views with kpex) and 85 s in signoff/spdt.toml. The expected failure in R5 is the listed miss of doc/swfet.md section 5,
+copies, each rebuilding the views with kpex) and 85 s in signoff/spdt.toml. In R7 the two ESD cells add about a minute of kpex each to every
+build, and the faults took 191 s and 226 s. An earlier start of R7 at beab74a was stopped during its faults and is not
+counted. The expected failure in R5 is the listed miss of doc/swfet.md section 5,
 kpex's wiring capacitance against Magic's. The two skipped tests check an output folder without write permission, which does not stop
 a process running as root, as CI does.
