@@ -6,7 +6,7 @@ draw every shape. No kit PCell or kit cell is copied.
 
 ## Cells
 
-The cells built so far are listed below. Their datasheets are doc/primitives.md and doc/swfet.md.
+The cells built so far are listed below. Their datasheets are doc/primitives.md, doc/swfet.md and doc/esd.md.
 
 | cell | what | device | ports |
 |---|---|---|---|
@@ -15,6 +15,8 @@ The cells built so far are listed below. Their datasheets are doc/primitives.md 
 | swfet_4, swfet_8 | switch FET | 4 or 8 unit cells of 12 x 2 um in an isolated p-well, each through its own 5 kOhm gate string, body to VSS through 10 kOhm, NWell to VDD through 100 kOhm | D S G VDD VSS |
 | swfet_1, swfet_2_3x2 | switch FET, the smallest matrices | 1 cell of 12 x 2 um, 2 cells of 3 x 2 um | D S G VDD VSS |
 | cmim_200f | 200 fF coupling capacitor | the kit's cap_cmim, 11.495 x 11.495 um of MIM, top plate on TopMetal1 | T B |
+| esd_ant | RF ESD string at ANT | two anti-parallel stacks of 4 n+/p-well diodes of 58.3 um perimeter, each in its own isolated p-well | ANT VSS VDD |
+| esd_test | ESD test structure | esd_ant's string and one 12 x 2 um series cell, pads on TopMetal2 | ANT RF2 G VSS VDD |
 
 The plan is the project's architecture document. What is not built yet stands on signoff/pending.
 
