@@ -22,6 +22,10 @@ HBM    = ROOT / "benches" / "hbm.inc"
 # the project's devices and the kit's of the same junction
 PAIRS = {"idiodevss_2kv": "diodevss_2kv", "idiodevss_4kv": "diodevss_4kv"}
 
+# The kit's junction area (um2) and perimeter (um), its DEV_A and DEV_P. The
+# project's device takes them, scaled by its size, as area and perimeter.
+KIT_JUNCTION = {"diodevss_2kv": (35.0, 58.08), "diodevss_4kv": (70.0, 116.2)}
+
 # The isolation junctions lie between p-well and NWell, off the p-well to n+
 # path, and take at most tens of uA through the NWell's 100 kOhm, so the
 # forward voltages agree to well under 1 %, while a junction 10 % larger
@@ -63,7 +67,7 @@ ESD_FIGURES = ("onset_min_v", "i_leak_max_ua")
 # and beside the project's the isolbox that kpex extracts for its well.
 DIODE_PAIR = """\
 .include "{models}"
-Xproject {project_nodes} {project} m={project_size:g}
+Xproject {project_nodes} {project} area={project_area:g} perimeter={project_perimeter:g}
 Xkit     {kit_nodes} {kit} m={kit_size:g}
 Xbox     project_anode project_nwell 0 isolbox w={box_w:g} l={box_l:g}
 Rproject project_nwell vdd {nwell_ohm:g}
@@ -72,7 +76,7 @@ Vdd      vdd           0   dc {vdd:g}
 """
 
 FORWARD_DECK = """\
-* forward: {project} (m = {project_size:g}) against the kit's {kit} (m = {kit_size:g})
+* forward: {project} ({project_area:g} um2) against the kit's {kit} (m = {kit_size:g})
 {pair}
 Iproject 0 project_anode dc {low:g}
 Ikit     0 kit_anode     dc {low:g}
@@ -97,7 +101,7 @@ echo "kit_vf_high_v = $&kit_high"
 
 # Currents into the cathode and out of the NWell's tie, in uA.
 REVERSE_DECK = """\
-* reverse: {project} (m = {project_size:g}) against the kit's {kit} (m = {kit_size:g}), {volts:g} V
+* reverse: {project} ({project_area:g} um2) against the kit's {kit} (m = {kit_size:g}), {volts:g} V
 {pair}
 Vproject project_cathode 0 dc {volts:g}
 Vkit     kit_cathode     0 dc {volts:g}
@@ -168,13 +172,17 @@ def _size(what: str, value: float) -> float:
 
 def diode_pair(workdir: str | Path, project: str = "idiodevss_2kv", project_size: float = 1.0,
                kit_size: float = 1.0, models: Path = MODELS) -> tuple[DiodeFigures, DiodeFigures]:
-    """The project's device and the kit's, forward at tt and 27 C, reverse at tt and REVERSE_TEMP."""
+    """The project's device at project_size times the kit's junction and the kit's at m = kit_size, forward
+    at tt and 27 C, reverse at tt and REVERSE_TEMP."""
     if project not in PAIRS:
         raise HandCheckError(f"{project!r} is not one of {', '.join(PAIRS)}")
     if not Path(models).is_file():
         raise HandCheckError(f"the project's model library {models} is missing")
+    scale = _size("project size", project_size)
+    area, perimeter = KIT_JUNCTION[PAIRS[project]]
     words = dict(project=project, kit=PAIRS[project], models=Path(models).resolve(),
-                 project_size=_size("project size", project_size), kit_size=_size("kit size", kit_size))
+                 project_area=area * scale, project_perimeter=perimeter * scale,
+                 kit_size=_size("kit size", kit_size))
 
     # forward at tt and 27 C
     pair = DIODE_PAIR.format(project_nodes=_nodes("project", PROJECT_NODES), kit_nodes=_nodes("kit", KIT_NODES),

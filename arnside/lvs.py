@@ -123,8 +123,10 @@ def set_tolerances(netlist: kdb.Netlist, compare: bool) -> None:
 # -- Reader --------------------------------------------------------------------
 
 class Reader(kdb.NetlistSpiceReaderDelegate):
-    """Reads the three kinds as M, R, D elements or as X calls."""
+    """Reads the four kinds as M, R, D elements or as X calls."""
 
+    # KLayout's reader skips the body of a wanted subcircuit, so the ESD diode's .subckt that xschem
+    # copies from models/esd.lib into the schematic is not read.
     def wants_subcircuit(self, name: str) -> bool:
         return name.lower() in KINDS
 

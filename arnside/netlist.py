@@ -108,17 +108,23 @@ ESD       = "idiodevss_2kv"
 ESD_PORTS = (("ANT", "B"), ("VSS", "B"), ("VDD", "B"))
 
 
+def _number(value: float) -> str:
+    """A size in um or um2 to the nm grid's precision, e.g. 124.4124 where :g gives 124.412."""
+    return f"{round(value, 6):.10g}"
+
+
 def esd_devices(p: esd.Esd) -> list[Device]:
     """Each diode with its isolation box and NWell string, from the floor plan that draws the layout."""
     p = esd.check_params(p.k, p.perimeter)
     f = esd.Floor(p)
     l_um, w_um = f.isolbox
+    size = (("area", _number(esd.STRIPE_W * p.stripe_l)), ("perimeter", _number(p.drawn_perimeter)))
     devices = []
     for d in f.diodes:
         anode, cathode, nwell = esd.anode_net(d), esd.cathode_net(d, p.k), esd.nwell_net(d)
 
         # diode, terminals as the kit's deck extracts them: NWell tie, p-well anode, n+ cathode
-        devices.append(Device(f"D{d.name}", ESD, (nwell, anode, cathode), (("m", "1"),), d.name))
+        devices.append(Device(f"D{d.name}", ESD, (nwell, anode, cathode), size, d.name))
 
         # isolation box: isolated p-well, NWell, substrate
         devices.append(Device(f"I{d.name}", ISOLBOX, (anode, nwell, "VSS"),

@@ -5,11 +5,14 @@
 from __future__ import annotations
 
 import argparse
+import math
 import os
 import re
 import subprocess
 import sys
 from dataclasses import dataclass, field
+
+import klayout.db as kdb
 
 from arnside import tech
 from arnside.draw.common import OutputPathError, ReadError, read_gds, write_text
@@ -23,6 +26,8 @@ from arnside.draw.common import OutputPathError, ReadError, read_gds, write_text
 KPEX_ARGS = ["--pdk", "ihp-sg13g2", "--2.5D", "--mode", "RC", "--threads", "1", "--unmapped-devices", "keep"]
 TEXT_TYPE = 25                                       # datatype of the metals' text layers
 TIMEOUT   = 900                                      # seconds for one cell
+ROOT      = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+MODELS    = os.path.join(ROOT, "models", "esd.lib")  # the ESD diodes' subcircuits
 
 
 class PexError(RuntimeError):
@@ -63,7 +68,7 @@ def labels(gds: str, cell: str) -> list[str]:
 
 def probe_schematic(netlist: str, cell: str, inner: list[str]) -> str:
     """The schematic with the inner labelled nets added to its .subckt line's ports."""
-    lines = re.sub(r"\n\+", " ", netlist).splitlines()
+    lines = without_esd_blocks(re.sub(r"\n\+", " ", netlist).splitlines())
     for i, line in enumerate(lines):
         words = line.split()
         if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
@@ -72,6 +77,20 @@ def probe_schematic(netlist: str, cell: str, inner: list[str]) -> str:
             lines[i] = " ".join(words[:2] + ports + inner + params)
             return "\n".join(lines) + "\n"
     raise PexError(f"the netlist has no .subckt {cell}")
+
+
+def without_esd_blocks(lines: list[str]) -> list[str]:
+    """The lines without the ESD diodes' subcircuits, so that kpex takes each call as the deck's device."""
+    kept, inside = [], False
+    for line in lines:
+        words = line.split()
+        if words[:1] and words[0].lower() == ".subckt" and words[1:2] and words[1] in UNMAPPED_OK:
+            inside = True
+        if not inside:
+            kept.append(line)
+        elif words[:1] and words[0].lower() == ".ends":
+            inside = False
+    return kept
 
 
 # -- Output --------------------------------------------------------------------
@@ -84,6 +103,7 @@ class Summary:
     resistors: int
     joined: list[str] = field(default_factory=list)
     pieces: list[str] = field(default_factory=list)
+    stripes: list[Size] = field(default_factory=list)
 
 
 VALUE = re.compile(r"^([-+0-9.eE]+)([a-zA-Z]*)$")
@@ -210,6 +230,253 @@ def call_unmapped(line: str) -> str:
     return line
 
 
+# -- ESD diodes' drawn size ----------------------------------------------------
+
+# kpex writes each ESD diode with m=1 alone. Its size is read off the GDS as the kit's deck finds the
+# cathode (idiodevss_2kv_e): Activ in the ESD recognition over nBuLay, outside NWell and pSD. Stripes of
+# unequal size are told apart by each diode's position in kpex's LVS database, the centre of its cathode,
+# under the number that kpex's Q line carries.
+STRIPE_IN  = ("Activ", "Recog.esd", "nBuLay")
+STRIPE_OUT = ("NWell", "pSD")
+
+# A stripe 1 dbu longer or wider has 2 dbu more perimeter and at most half its perimeter in dbu more area.
+SAME_DBU   = 1
+
+
+@dataclass(frozen=True)
+class Size:
+    area:      float                                 # um2
+    perimeter: float                                 # um
+
+
+@dataclass(frozen=True)
+class Stripe:
+    size:    Size
+    polygon: kdb.Polygon                             # dbu of the GDS
+    dbu:     float
+
+
+def _drawn(layout: kdb.Layout, top: kdb.Cell, name: str) -> kdb.Region:
+    index = layout.find_layer(*tech.LAYERS[name])
+    if index is None:
+        return kdb.Region()
+    return kdb.Region(top.begin_shapes_rec(index))
+
+
+def esd_stripes(gds: str, cell: str) -> list[Stripe]:
+    """The ESD diodes' cathode stripes of the cell, bottom row first, each with its area and perimeter."""
+    try:
+        layout = read_gds(gds)
+    except ReadError as error:
+        raise PexError(f"{gds}: cannot read the GDS ({error})") from None
+    top = layout.cell(cell)
+    if top is None:
+        raise PexError(f"{gds} has no cell {cell}")
+    region = _drawn(layout, top, STRIPE_IN[0])
+    for name in STRIPE_IN[1:]:
+        region &= _drawn(layout, top, name)
+    for name in STRIPE_OUT:
+        region -= _drawn(layout, top, name)
+    dbu = layout.dbu
+    stripes = [Stripe(Size(round(p.area() * dbu * dbu, 6), round(p.perimeter() * dbu, 6)), p, dbu)
+               for p in region.merged().each()]
+    return sorted(stripes, key=lambda s: (s.polygon.bbox().bottom, s.polygon.bbox().left))
+
+
+def same_size(stripes: list[Stripe]) -> Size | None:
+    """The stripes' mean size when all agree within SAME_DBU, else None."""
+    dbu = stripes[0].dbu
+    perimeters = [s.size.perimeter for s in stripes]
+    areas = [s.size.area for s in stripes]
+    if max(perimeters) - min(perimeters) > 2 * SAME_DBU * dbu + 1e-9:
+        return None
+    if max(areas) - min(areas) > SAME_DBU * dbu * max(perimeters) / 2 + 1e-9:
+        return None
+    return Size(round(sum(areas) / len(areas), 6), round(sum(perimeters) / len(perimeters), 6))
+
+
+def sizes_found(sizes: list[Size]) -> str:
+    """The distinct sizes, each with its count, e.g. '5 of 35.14 um2 and 58.3 um, 1 of 40 um2 and 66 um'."""
+    counts: dict[Size, int] = {}
+    for size in sizes:
+        counts[size] = counts.get(size, 0) + 1
+    return ", ".join(f"{n} of {size.area:g} um2 and {size.perimeter:g} um" for size, n in counts.items())
+
+
+def device_positions(lvsdb: str, cell: str) -> dict[str, tuple[float, float]]:
+    """Each ESD diode's position (um) in the LVS database of kpex's run, under kpex's name Q$n."""
+    if not os.path.isfile(lvsdb):
+        raise PexError(f"there is no LVS database {lvsdb}")
+    database = kdb.LayoutVsSchematic()
+    try:
+        database.read(lvsdb)
+    except RuntimeError as error:
+        raise PexError(f"{lvsdb}: cannot read the LVS database ({str(error).splitlines()[0]})") from None
+    circuit = database.netlist().circuit_by_name(cell) if database.netlist() else None
+    if circuit is None:
+        raise PexError(f"{lvsdb} has no circuit {cell}")
+    return {f"Q{d.expanded_name()}": (d.trans.disp.x, d.trans.disp.y)
+            for d in circuit.each_device() if d.device_class().name in UNMAPPED_OK}
+
+
+def _differ(cell: str, stripes: list[Stripe], why: str) -> PexError:
+    found = sizes_found([s.size for s in stripes])
+    return PexError(f"the ESD diodes' cathode stripes of {cell} differ ({found}), and {why}, "
+                    f"so no call can be given its own size")
+
+
+def match_stripes(cell: str, names: list[str], stripes: list[Stripe],
+                  positions: dict[str, tuple[float, float]]) -> list[Size]:
+    """Each named diode's stripe size, by the stripe that holds the diode's position."""
+    taken: dict[int, str] = {}
+    sizes = []
+    for name in names:
+        if name not in positions:
+            raise _differ(cell, stripes, f"kpex's LVS database has no position for {name}")
+        x, y = positions[name]
+        holders = [i for i, s in enumerate(stripes)
+                   if s.polygon.inside(kdb.Point(round(x / s.dbu), round(y / s.dbu)))]
+        if len(holders) != 1:
+            raise _differ(cell, stripes, f"{name} at ({x:g}, {y:g}) um lies in {len(holders)} stripes")
+        if holders[0] in taken:
+            raise _differ(cell, stripes, f"{taken[holders[0]]} and {name} lie in one stripe")
+        taken[holders[0]] = name
+        sizes.append(stripes[holders[0]].size)
+    return sizes
+
+
+def _call(line: str) -> tuple[list[str], str, dict[str, str]] | None:
+    """An ESD diode call's head words, its class and its parameters, or None for any other line."""
+    words = line.split()
+    if not words or words[0][0] not in "Xx":
+        return None
+    head = [w for w in words if "=" not in w]
+    if len(head) < 2 or head[-1] not in UNMAPPED_OK:
+        return None
+    values = {key.lower(): value for key, value in (w.split("=", 1) for w in words if "=" in w)}
+    return head, head[-1], values
+
+
+def size_calls(text: str, cell: str, stripes: list[Stripe], lvsdb: str | None = None) -> str:
+    """The netlist with each ESD call's m=1 replaced by its stripe's area and perimeter."""
+    lines = text.splitlines()
+    calls = [i for i, line in enumerate(lines) if _call(line)]
+    if len(calls) != len(stripes):
+        raise PexError(f"kpex calls {len(calls)} ESD diodes in {cell}, but the GDS draws {len(stripes)} "
+                       f"cathode stripes")
+    if not calls:
+        return text
+
+    # one size for all, else each call by its position in kpex's LVS database
+    size = same_size(stripes)
+    if size is not None:
+        sizes = [size] * len(calls)
+    else:
+        if not lvsdb:
+            raise _differ(cell, stripes, "no LVS database of kpex's run is given")
+        try:
+            positions = device_positions(lvsdb, cell)
+        except PexError as error:
+            raise _differ(cell, stripes, str(error)) from None
+        sizes = match_stripes(cell, [lines[i].split()[0][1:] for i in calls], stripes, positions)
+
+    for i, size in zip(calls, sizes):
+        head, _, values = _call(lines[i])
+        if values != {"m": "1"}:
+            given = " ".join(f"{k}={v}" for k, v in values.items()) or "no parameter"
+            raise PexError(f"kpex's line {lines[i].strip()!r} of {cell} gives {given}, where m=1 alone is expected")
+        lines[i] = " ".join(head) + f" area={size.area:.10g} perimeter={size.perimeter:.10g}"
+    return "\n".join(lines) + "\n"
+
+
+def check_sized(text: str) -> list[str]:
+    """The ESD classes called, after checking that each call gives area and perimeter and no m."""
+    called = []
+    for line in text.splitlines():
+        found = _call(line)
+        if not found:
+            continue
+        _, kind, values = found
+        if "m" in values:
+            raise PexError(f"the call {line.strip()!r} gives m, which the project's subcircuits do not take")
+        for key in ("area", "perimeter"):
+            if key not in values:
+                raise PexError(f"the call {line.strip()!r} gives no {key}")
+            try:
+                value = float(values[key])
+            except ValueError:
+                raise PexError(f"the call {line.strip()!r} gives {key} = {values[key]!r}, not a number") from None
+            if not (math.isfinite(value) and value > 0):
+                raise PexError(f"the call {line.strip()!r} gives {key} = {values[key]}, not a positive size")
+        if kind not in called:
+            called.append(kind)
+    return called
+
+
+# -- ESD diodes' subcircuits ---------------------------------------------------
+
+def model_block(models: str, name: str) -> str:
+    """The lines of .subckt name in the models library, as written, after checking its ports and sizes."""
+    if not os.path.isfile(models):
+        raise PexError(f"there is no models library {models}")
+    with open(models, encoding="utf-8", errors="replace") as stream:
+        lines = stream.read().splitlines()
+    starts = [i for i, line in enumerate(lines) if [w.lower() for w in line.split()[:1]] == [".subckt"]
+              and line.split()[1:2] == [name]]
+    if not starts:
+        raise PexError(f"{models} has no .subckt {name}")
+    start = starts[0]
+    block = []
+    for line in lines[start:]:
+        words = line.split()
+        if block and words and words[0].lower() == ".subckt":
+            break
+        block.append(line)
+        if words and words[0].lower() == ".ends":
+            break
+    if not block[-1].split() or block[-1].split()[0].lower() != ".ends":
+        raise PexError(f"{models}: .subckt {name} has no .ends")
+
+    # three terminals, area and perimeter, no m
+    header = re.sub(r"\n\+", " ", "\n".join(block)).splitlines()[0].split()[2:]
+    ports = [w for w in header if "=" not in w]
+    keys = [w.split("=", 1)[0].lower() for w in header if "=" in w]
+    if len(ports) != 3 or "area" not in keys or "perimeter" not in keys or "m" in keys:
+        raise PexError(f"{models}: .subckt {name} takes {' '.join(header)}, where three terminals, area and "
+                       f"perimeter and no m are expected")
+    return "\n".join(block) + "\n"
+
+
+def model_defaults(models: str, name: str) -> dict[str, str]:
+    """The parameters of .subckt name in the models library, as written."""
+    header = re.sub(r"\n\+", " ", model_block(models, name)).splitlines()[0].split()
+    return dict(w.split("=", 1) for w in header if "=" in w)
+
+
+def repository_path(path: str) -> str:
+    """A path relative to the repository when it lies inside."""
+    relative = os.path.relpath(os.path.abspath(path), ROOT)
+    return path if relative.startswith("..") else relative
+
+
+def model_blocks(models: str, called: list[str]) -> str:
+    """The subcircuits of the called ESD classes, each under a comment naming its source."""
+    source = repository_path(models)
+    return "".join(f"* {name} from {source}, which kpex has no model for\n{model_block(models, name)}"
+                   for name in called)
+
+
+def simulation_netlist(netlist: str, cell: str, ports: list[str], joined: tuple[str, ...] = (),
+                       stripes: list[Stripe] | None = None, models: str = MODELS,
+                       lvsdb: str | None = None) -> tuple[str, Summary]:
+    """kpex's netlist with the schematic's ports, sized ESD calls and their subcircuits."""
+    text, summary = restrict_ports(netlist, cell, ports, joined)
+    text = size_calls(text, cell, stripes or [], lvsdb)
+    text += model_blocks(models, check_sized(text))
+    summary.stripes = [s.size for s in stripes or []]
+    return text, summary
+
+
 # -- Wiring capacitance --------------------------------------------------------
 
 # The issue asks that kpex's netlist hold at least the wiring capacitance that Magic's flat extraction
@@ -242,7 +509,7 @@ def wiring_ratio(extracted: str, reference: str) -> float:
 # -- Run -----------------------------------------------------------------------
 
 def extract(kpex: str, gds: str, schematic: str, cell: str, work: str, out: str,
-            joined: tuple[str, ...] = ()) -> Summary:
+            joined: tuple[str, ...] = (), models: str = MODELS) -> Summary:
     tech.require_name("cell", cell)
     for path in (gds, schematic):
         if not os.path.isfile(path):
@@ -251,14 +518,20 @@ def extract(kpex: str, gds: str, schematic: str, cell: str, work: str, out: str,
         source = stream.read()
     ports = subckt_ports(source, cell)
     inner = [n for n in labels(gds, cell) if n not in ports]
+    stripes = esd_stripes(gds, cell)
 
     # kpex in its own run folder
     os.makedirs(work, exist_ok=True)
     probe = os.path.join(work, f"{cell}.probe.spice")
     write_text(probe, probe_schematic(source, cell, inner))
     netlist = os.path.join(work, f"{cell}.kpex.spice")
-    if os.path.exists(netlist):
-        os.unlink(netlist)
+
+    # kpex's run folder is named by the GDS file and the cell. A database left by an earlier run must not
+    # place this run's diodes.
+    lvsdb = os.path.join(work, f"{os.path.splitext(os.path.basename(gds))[0]}__{cell}", f"{cell}.lvsdb.gz")
+    for old in (netlist, lvsdb):
+        if os.path.exists(old):
+            os.unlink(old)
     command = [kpex, "extract", *KPEX_ARGS, "--gds", gds, "--cell", cell, "--schematic", probe,
                "--out-dir", work, "--out-netlist", netlist]
     log = os.path.join(work, "kpex.txt")
@@ -274,11 +547,13 @@ def extract(kpex: str, gds: str, schematic: str, cell: str, work: str, out: str,
     if result.returncode != 0 or not os.path.isfile(netlist):
         raise PexError(f"kpex failed on {cell} (exit {result.returncode}); its log is {log}")
 
-    # the netlist with the schematic's ports
+    # the netlist with the schematic's ports, sized ESD diodes and their subcircuits
     with open(netlist, encoding="utf-8", errors="replace") as stream:
-        text, summary = restrict_ports(stream.read(), cell, ports, joined)
+        text, summary = simulation_netlist(stream.read(), cell, ports, joined, stripes, models, lvsdb)
     header = (f"* {cell}: klayout-pex {' '.join(KPEX_ARGS)}, written by python -m arnside.pex\n"
               f"* inner labelled nets: {' '.join(inner) or 'none'}\n")
+    if stripes:
+        header += f"* ESD diodes sized by their cathode stripes in the GDS, {sizes_found(summary.stripes)}\n"
     write_text(out, header + text)
     return summary
 
@@ -294,10 +569,12 @@ def main(argv: list[str] | None = None) -> int:
     command.add_argument("--work", default=None, help="run folder (default build/pex/CELL)")
     command.add_argument("--joined", metavar="PORT", action="append", default=[],
                          help="a port drawn in labelled pieces that the level above joins (signoff's joined)")
+    command.add_argument("--models", default=MODELS, help="the ESD diodes' subcircuits (default models/esd.lib)")
     args = command.parse_args(argv)
     work = args.work or os.path.join("build", "pex", args.cell)
     try:
-        summary = extract(args.kpex, args.gds, args.schematic, args.cell, work, args.out, tuple(args.joined))
+        summary = extract(args.kpex, args.gds, args.schematic, args.cell, work, args.out, tuple(args.joined),
+                          args.models)
     except (PexError, tech.RuleError, OutputPathError) as error:
         print(f"arnside.pex: {args.cell}: {error}", file=sys.stderr)
         return 1
@@ -307,6 +584,8 @@ def main(argv: list[str] | None = None) -> int:
     for piece in summary.pieces:
         print(f"arnside.pex: {args.cell}: the further piece {piece} of a joined port is joined to "
               f"{piece.split('$')[0]}")
+    if summary.stripes:
+        print(f"arnside.pex: {args.cell}: ESD diodes sized by their cathode stripes, {sizes_found(summary.stripes)}")
     kinds = ", ".join(f"{n} {k}" for k, n in sorted(summary.devices.items()))
     print(f"arnside.pex: {args.cell}: {kinds}; wiring {summary.wiring_ff:.2f} fF in "
           f"{summary.resistors} resistors' network -> {args.out}")

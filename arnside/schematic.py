@@ -8,7 +8,7 @@ import argparse
 import os
 import sys
 
-from arnside import netlist, tech
+from arnside import netlist, pex, tech
 from arnside.draw import esd, swfet
 from arnside.draw.common import OutputPathError, check_output, write_text
 
@@ -131,7 +131,7 @@ def _part(device: netlist.Device, x: int, y: int) -> tuple[str, list[tuple[int, 
                 f"l={value['l']}\nw={value['w']}\nspiceprefix=X\n}}\n")
         return line, [(x + dx, y + dy, False) for dx, dy in ISOLBOX_PINS]
     line = (f"C {{{ESD_SYMBOL}}} {x} {y} 0 0 {{name={device.name}\nmodel={device.model}\nspiceprefix=X\n"
-            f"m={value['m']}\n}}\n")
+            f"area={value['area']}\nperimeter={value['perimeter']}\n}}\n")
     return line, [(x + dx, y + dy, dx < 0) for dx, dy in ESD_PINS]
 
 
@@ -182,6 +182,44 @@ def esd_views(name: str) -> tuple[str, str]:
     return esd_schematic(name, *ESD_CELLS[name]), ports_symbol(name, about, ports)
 
 
+# -- ESD diode symbol ----------------------------------------------------------
+
+# xschem writes spice_sym_def once, after the top cell's .ends, as the subcircuit's definition, so the
+# schematic's netlist carries the block of models/esd.lib. Braces and quotes in it are escaped.
+
+def _escaped(text: str) -> str:
+    for plain, escaped in (("\\", "\\\\"), ('"', '\\"'), ("{", "\\{"), ("}", "\\}")):
+        text = text.replace(plain, escaped)
+    return text
+
+
+def esd_symbol(models: str = pex.MODELS) -> str:
+    """The project's symbol of the kit deck's isolated ESD diode, its subcircuit from the models library."""
+    block = pex.model_block(models, netlist.ESD)
+    defaults = pex.model_defaults(models, netlist.ESD)
+    definition = f"* {netlist.ESD} from {pex.repository_path(models)}\n{block}".rstrip("\n")
+    return (
+        "v {xschem version=3.4.6 file_version=1.2}\nG {}\n"
+        "K {type=subcircuit\n"
+        "format=\"@spiceprefix@name @pinlist @model area=@area perimeter=@perimeter\"\n"
+        f"template=\"name=D1\nmodel={netlist.ESD}\nspiceprefix=X\narea={defaults['area']}\n"
+        f"perimeter={defaults['perimeter']}\n\"\n"
+        f"spice_sym_def=\"{_escaped(definition)}\"\n}}\n"
+        "V {}\nS {}\nE {}\n"
+        "L 4 0 -30 0 -6 {}\nL 4 0 6 0 30 {}\nL 4 -12 -6 12 -6 {}\nL 4 -30 0 -22 0 {}\n"
+        "L 4 -22 -22 22 -22 {}\nL 4 22 -22 22 22 {}\nL 4 22 22 -22 22 {}\nL 4 -22 22 -22 -22 {}\n"
+        "B 5 -32.5 -2.5 -27.5 2.5 {name=nwell dir=inout sim_pinnumber=1}\n"
+        "B 5 -2.5 27.5 2.5 32.5 {name=anode dir=inout sim_pinnumber=2}\n"
+        "B 5 -2.5 -32.5 2.5 -27.5 {name=cathode dir=inout sim_pinnumber=3}\n"
+        "P 4 4 0 -6 -12 6 12 6 0 -6 {fill=true}\n"
+        "T {@name} 27 2.5 2 1 0.2 0.2 {}\nT {@model} 27 -12.5 2 1 0.2 0.2 {}\n"
+        "T {area=@area} 27 22.5 2 1 0.2 0.2 {}\nT {perimeter=@perimeter} 27 37.5 2 1 0.2 0.2 {}\n"
+        "T {nwell} -28 -12.5 0 1 0.15 0.15 {layer=7}\nT {anode} 4 30 0 1 0.15 0.15 {layer=7}\n"
+        "T {cathode} 4 -42 0 1 0.15 0.15 {layer=7}\n"
+        + _banner(ESD_SYMBOL, "The kit deck's isolated ESD diode, generated.", -60, -180, hidden=True)
+    )
+
+
 def ports_symbol(name: str, about: str, ports: tuple[tuple[str, str], ...]) -> str:
     """A box with the ports down its left side, in subcircuit order."""
     height = 40 * len(ports) + 20
@@ -204,25 +242,30 @@ def ports_symbol(name: str, about: str, ports: tuple[tuple[str, str], ...]) -> s
 def main(argv: list[str] | None = None) -> int:
     command = argparse.ArgumentParser(
         prog="python -m arnside.schematic",
-        description="Writes CELL.sch and CELL.sym of a named switch FET or ESD cell into a folder.")
+        description="Writes CELL.sch and CELL.sym of a named switch FET or ESD cell into a folder, "
+                    "and for an ESD cell its diode's symbol idiodevss_2kv.sym.")
     command.add_argument("cell", metavar="CELL", help=", ".join([*CELLS, *ESD_CELLS]))
     command.add_argument("folder", metavar="FOLDER")
     args = command.parse_args(argv)
     try:
         tech.require_name("cell", args.cell)
+        views: dict[str, str] = {}
         if args.cell in CELLS:
-            text, symbol = swfet_schematic(args.cell, *CELLS[args.cell]), swfet_symbol(args.cell)
+            views[f"{args.cell}.sym"] = swfet_symbol(args.cell)
+            views[f"{args.cell}.sch"] = swfet_schematic(args.cell, *CELLS[args.cell])
         elif args.cell in ESD_CELLS:
             text, symbol = esd_views(args.cell)
+            views[ESD_SYMBOL] = esd_symbol()
+            views[f"{args.cell}.sym"] = symbol
+            views[f"{args.cell}.sch"] = text
         else:
             raise tech.RuleError(f"unknown cell {args.cell!r}, known cells are {', '.join([*CELLS, *ESD_CELLS])}")
-        sch = os.path.join(args.folder, f"{args.cell}.sch")
-        sym = os.path.join(args.folder, f"{args.cell}.sym")
-        check_output(sch)
-        check_output(sym)
-        write_text(sym, symbol)
-        write_text(sch, text)
-    except (tech.RuleError, OutputPathError) as error:
+        paths = {os.path.join(args.folder, file): text for file, text in views.items()}
+        for path in paths:
+            check_output(path)
+        for path, text in paths.items():
+            write_text(path, text)
+    except (tech.RuleError, OutputPathError, pex.PexError) as error:
         print(f"arnside.schematic: {args.cell}: {error}", file=sys.stderr)
         return 2
     except OSError as error:

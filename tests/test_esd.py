@@ -199,9 +199,11 @@ def test_extraction_keeps_the_two_vss_pieces_apart(cell):
 @pytest.mark.parametrize("cell", ["esd_ant", "esd_test"])
 def test_committed_views_are_what_the_generator_writes(cell, tmp_path):
     assert schematic.main([cell, str(tmp_path)]) == 0
-    for suffix in ("sch", "sym"):
-        assert (tmp_path / f"{cell}.{suffix}").read_bytes() == (XSCHEM / f"{cell}.{suffix}").read_bytes(), \
-            f"xschem/{cell}.{suffix} differs from what arnside.schematic writes; make schematics"
+    views = sorted(p.name for p in tmp_path.iterdir())
+    assert views == sorted([f"{cell}.sch", f"{cell}.sym", schematic.ESD_SYMBOL])
+    for view in views:
+        assert (tmp_path / view).read_bytes() == (XSCHEM / view).read_bytes(), \
+            f"xschem/{view} differs from what arnside.schematic writes; make schematics"
 
 
 def test_named_cell_is_the_size_routes_and_xschems(monkeypatch, capsys, tmp_path):
@@ -213,8 +215,10 @@ def test_named_cell_is_the_size_routes_and_xschems(monkeypatch, capsys, tmp_path
     ours = sorted(elements((tmp_path / "esd_ant.spice").read_text(), netlist.ESD))
     theirs = sorted(elements(reference.read_text(), netlist.ESD))
     assert ours == theirs and len(ours) == 8
-    body = [line for line in (tmp_path / "esd_ant.spice").read_text().splitlines() if line[:1] in "X."]
-    assert body == [line for line in reference.read_text().splitlines() if line[:1] in "X."]
+    # the cell's own lines, before xschem's copy of the diode's subcircuit
+    body = [line for line in (tmp_path / "esd_ant.spice").read_text().splitlines() if line[:1] in ("X", ".")]
+    cell = reference.read_text().split("\n.ends\n")[0] + "\n.ends"
+    assert body == [line for line in cell.splitlines() if line[:1] in ("X", ".")]
 
     ly, top = build.CELLS["esd_ant"].make("esd_ant")
     write_gds(ly, top, tmp_path / "named.gds")

@@ -15,7 +15,8 @@ C {iopin.sym} -200 80 0 0 {name=p3 lab=VDD}
 C {idiodevss_2kv.sym} 0 0 0 0 {name=Dp1
 model=idiodevss_2kv
 spiceprefix=X
-m=1
+area=35.1414
+perimeter=58.3
 }
 C {lab_pin.sym} -30 0 0 1 {name=l1 sig_type=std_logic lab=nwell_p1}
 C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=ANT}
@@ -197,7 +198,8 @@ C {lab_pin.sym} 0 1550 0 0 {name=l36 sig_type=std_logic lab=VDD}
 C {idiodevss_2kv.sym} 200 0 0 0 {name=Dp2
 model=idiodevss_2kv
 spiceprefix=X
-m=1
+area=35.1414
+perimeter=58.3
 }
 C {lab_pin.sym} 170 0 0 1 {name=l37 sig_type=std_logic lab=nwell_p2}
 C {lab_pin.sym} 200 30 0 0 {name=l38 sig_type=std_logic lab=p1}
@@ -379,7 +381,8 @@ C {lab_pin.sym} 200 1550 0 0 {name=l72 sig_type=std_logic lab=VDD}
 C {idiodevss_2kv.sym} 400 0 0 0 {name=Dp3
 model=idiodevss_2kv
 spiceprefix=X
-m=1
+area=35.1414
+perimeter=58.3
 }
 C {lab_pin.sym} 370 0 0 1 {name=l73 sig_type=std_logic lab=nwell_p3}
 C {lab_pin.sym} 400 30 0 0 {name=l74 sig_type=std_logic lab=p2}
@@ -561,7 +564,8 @@ C {lab_pin.sym} 400 1550 0 0 {name=l108 sig_type=std_logic lab=VDD}
 C {idiodevss_2kv.sym} 600 0 0 0 {name=Dp4
 model=idiodevss_2kv
 spiceprefix=X
-m=1
+area=35.1414
+perimeter=58.3
 }
 C {lab_pin.sym} 570 0 0 1 {name=l109 sig_type=std_logic lab=nwell_p4}
 C {lab_pin.sym} 600 30 0 0 {name=l110 sig_type=std_logic lab=p3}
@@ -743,7 +747,8 @@ C {lab_pin.sym} 600 1550 0 0 {name=l144 sig_type=std_logic lab=VDD}
 C {idiodevss_2kv.sym} 800 0 0 0 {name=Dn1
 model=idiodevss_2kv
 spiceprefix=X
-m=1
+area=35.1414
+perimeter=58.3
 }
 C {lab_pin.sym} 770 0 0 1 {name=l145 sig_type=std_logic lab=nwell_n1}
 C {lab_pin.sym} 800 30 0 0 {name=l146 sig_type=std_logic lab=VSS}
@@ -925,7 +930,8 @@ C {lab_pin.sym} 800 1550 0 0 {name=l180 sig_type=std_logic lab=VDD}
 C {idiodevss_2kv.sym} 1000 0 0 0 {name=Dn2
 model=idiodevss_2kv
 spiceprefix=X
-m=1
+area=35.1414
+perimeter=58.3
 }
 C {lab_pin.sym} 970 0 0 1 {name=l181 sig_type=std_logic lab=nwell_n2}
 C {lab_pin.sym} 1000 30 0 0 {name=l182 sig_type=std_logic lab=n1}
@@ -1107,7 +1113,8 @@ C {lab_pin.sym} 1000 1550 0 0 {name=l216 sig_type=std_logic lab=VDD}
 C {idiodevss_2kv.sym} 1200 0 0 0 {name=Dn3
 model=idiodevss_2kv
 spiceprefix=X
-m=1
+area=35.1414
+perimeter=58.3
 }
 C {lab_pin.sym} 1170 0 0 1 {name=l217 sig_type=std_logic lab=nwell_n3}
 C {lab_pin.sym} 1200 30 0 0 {name=l218 sig_type=std_logic lab=n2}
@@ -1289,7 +1296,8 @@ C {lab_pin.sym} 1200 1550 0 0 {name=l252 sig_type=std_logic lab=VDD}
 C {idiodevss_2kv.sym} 1400 0 0 0 {name=Dn4
 model=idiodevss_2kv
 spiceprefix=X
-m=1
+area=35.1414
+perimeter=58.3
 }
 C {lab_pin.sym} 1370 0 0 1 {name=l253 sig_type=std_logic lab=nwell_n4}
 C {lab_pin.sym} 1400 30 0 0 {name=l254 sig_type=std_logic lab=n3}
