@@ -39,7 +39,7 @@ XSCHEM   := HOME=$(XHOME) xschem -n -s -q -x --rcfile xschem/xschemrc \
             --tcl 'set undo_type memory; set top_is_subckt 1'
 
 .PHONY: all tools setup setup-kpex views gds netlists pex lvs-kpex schematics signoff test pytest check-rings \
-        pictures data crossings clean
+        pictures data crossings esd-data clean
 .DELETE_ON_ERROR:
 
 all: views lvs-kpex check-rings signoff
@@ -104,6 +104,9 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc | $(STAMP) tools
 	@! grep -q 'IS MISSING' $@ \
 	  || { echo "netlist $@ has missing symbols; xschem's log:"; cat $(@D)/$*.xschem.txt; exit 1; }
 
+# The ESD diode's symbol carries its subcircuit from models/esd.lib into the netlist.
+build/netlist/esd_ant.spice build/netlist/esd_test.spice: xschem/idiodevss_2kv.sym
+
 # The switch FETs' and the ESD string's xschem views are written by
 # arnside.schematic from the floor plan that draws their layout, and committed;
 # a test holds them equal.
@@ -114,6 +117,9 @@ build/pex/%.spice: build/gds/%.gds build/netlist/%.spice arnside/pex.py | $(STAM
 	@mkdir -p $(@D)
 	$(PYTHON) -m arnside.pex --kpex $(KPEX) $(if $(filter $*,$(JOINED)),--joined VSS) \
 	  $* build/gds/$*.gds build/netlist/$*.spice $@
+
+# arnside.pex copies the ESD diodes' subcircuits from models/esd.lib.
+$(PEX): models/esd.lib
 
 # signoff's LVS refuses the isolbox (signoff/pending, tool: row), so the netlist
 # of kpex's LVS stage is compared with the schematic here.
@@ -149,9 +155,12 @@ check-rings: $(GDS) | $(STAMP)
 
 # -- Characterisation ----------------------------------------------------------
 
-# Neither runs in CI. data/unit_cell.csv: bench unit on extracted swfets of
+# None runs in CI. data/unit_cell.csv: bench unit on extracted swfets of
 # 4 cells over NF and WF at each corner, and its plot. data/crossings.csv: bench
-# unit on swfet_4 at the plan's corner crossings.
+# unit on swfet_4 at the plan's corner crossings. data/esd.csv: benches
+# esd_leak, esd and esd_ac on extracted ESD strings over K and perimeter at each
+# corner, which draw their own views. data/esd_hbm.csv: bench hbm_string on the
+# same strings at tt.
 data: views | $(STAMP312) tools
 	@mkdir -p data
 	$(PYTHON) -m pip install --quiet -e '.[test,plots]'
@@ -161,6 +170,10 @@ data: views | $(STAMP312) tools
 crossings: views | tools
 	@mkdir -p data
 	$(PYTHON) -m arnside.unitcell --crossings data/crossings.csv --work build/crossings
+
+esd-data: | $(STAMP) $(STAMP312) tools
+	@mkdir -p data
+	$(PYTHON) -m arnside.esdchar data/esd.csv data/esd_hbm.csv --work build/esdchar --jobs 5
 
 # -- Pictures and cleaning -----------------------------------------------------
 

@@ -13,7 +13,7 @@ from typing import Callable, NamedTuple
 
 import klayout.db as kdb
 
-from arnside import netlist, tech
+from arnside import netlist, pex, tech
 from arnside.draw import cmim, esd, fet, rppd, swfet
 from arnside.draw.common import OutputPathError, WriteError, check_output, write_gds, write_text
 
@@ -210,7 +210,13 @@ def _esd_make(values: dict, name: str) -> tuple[kdb.Layout, kdb.Cell]:
 def _esd_netlist(values: dict, name: str) -> str:
     p = esd.check_params(values["k"], values["perimeter"])
     about = f"ESD string, two stacks of {p.k} diodes of {p.drawn_perimeter:g} um junction perimeter."
-    return netlist.subckt(name, about, netlist.ESD_PORTS, netlist.esd_devices(p))
+
+    # The diode's subcircuit follows the cell, as xschem writes it from the symbol.
+    try:
+        block = pex.model_block(pex.MODELS, netlist.ESD)
+    except pex.PexError as error:
+        raise WriteError(f"cannot give the netlist the subcircuit {netlist.ESD} ({error})") from None
+    return netlist.subckt(name, about, netlist.ESD_PORTS, netlist.esd_devices(p)) + "\n" + block
 
 
 GENERATORS.update({

@@ -12,9 +12,11 @@ requirements and the plan side by side, each looking for one kind of failure, in
 and mode changes, or against the budgets. Each of its findings, D1 to D13 in section 2, was checked against the plan,
 the kit and signoff's help before it was taken. The second review raised three cases, and the project's study of them
 found two more, R2-1 to R2-5 in section 3. One reviewer then read the plan as the second review had changed it, and
-a measurement made at the same review is entered as M1. Both are in section 4.
+a measurement made at the same review is entered as M1. Both are in section 4. The third review read the landed switch
+FET and ESD string, re-simulated parts of them and drew ring breaks at random (T3-1 to T3-7), and one reviewer then
+read the plan for the SPDT as those findings changed it (R4-1 to R4-3). Both are in section 5.
 
-In sections 2 and 4 each row gives the failing case and what guards it now. A guard is named as a test file and its
+In sections 2, 4 and 5 each row gives the failing case and what guards it now. A guard is named as a test file and its
 test function, a bench and its row in a signoff configuration, a make target or a datasheet section. Where the part
 that will guard a case is not built, the row names that part and says that it is not built yet. In section 3 each row
 gives what the study showed and the rule that follows from it. The table below gives the states of all rows.
@@ -127,10 +129,10 @@ The table gives each finding of the plan's design review, the test, run or part 
    * - D10
      - The plan took 100 fF of ESD capacitance at ANT. Each diode's isolated well adds its junction capacitance,
        150-450 fF at ANT, which costs 0.16-0.41 dB at 5 GHz and puts rl_ant near 10 dB.
-     - The sizing model takes the ESD capacitance from the drawn well areas, and the esd datasheet compares its
-       capacitance with that input. arnside/sizing.py, esd_ant and its datasheet are not built yet. The swfet cells
-       already tie their NWell through a large rppd string so that it floats at RF (doc/swfet.md section 2.3), as
-       the ESD wells are to do.
+     - The extracted esd_ant puts 130.6 fF at ANT at 0 V and tt, and data/esd.csv gives the capacitance of every
+       string size at each corner and bias for the sizing model (doc/esd.md section 5). Each well's NWell floats
+       at RF behind its own 100 kOhm rppd string, as the swfet cells' do. arnside/sizing.py, which is to read
+       data/esd.csv, is not built yet.
      - not built yet
    * - D11
      - Off FETs with their gates at 0 V conduct near 2 Vth of swing, and a body held at RF ground by its well
@@ -201,9 +203,11 @@ The table gives each case, what the study showed with the rule that follows from
        ANT reaches 19 V for 2 kV HBM. Holding 4 V (an assumed oxide limit) at K = 3 needs 32x the diode, which
        is 2.4 pF and an RL of 1.1 dB. The rule is to state the HBM level, to give each diode >= 43.7 um of
        perimeter per ampere, to keep K >= 3 and below the clamp limit, and to add a discharge bench at ANT and a
-       measured test structure, since the models are not fitted at ampere currents. The level stated is 2 kV
-       HBM at ANT, the rating of issue 12's ESD string. The rows are hbm_share (the string carries >= 90 % of
-       the peak current) in signoff/spdt.toml and esd_leak (<= 1 uA at +-1.41 V) in signoff/primitives.toml. The clamp-voltage limit
+       measured test structure, since the models are not fitted at ampere currents. The level is 2 kV HBM at ANT.
+       esd(k, perimeter) refuses less perimeter and K below 3 (tests/test_esd.py), esd_test is the test
+       structure, and doc/esd.md section 5 gives the string's capacitance and clamp voltage per size. The rows
+       are hbm_share in signoff/spdt.toml, not built yet, and esd_leak and esd_onset in
+       signoff/primitives.toml, of which esd_onset is missed (section 4 below, R3-3). The clamp-voltage limit
        for the FETs at ANT is not set, since the kit gives no figure for ESD pulses.
      - still open
    * - R2-4
@@ -261,20 +265,25 @@ The table gives each of the reviewer's findings and the measurement M1, what gua
      - A diode string drawn with the kit's ESD recognition extracts as idiodevss_2kv or idiodevss_4kv, which the
        kit's ngspice library lacks. With the plain diode recognition it extracts as dantenna, whose series
        resistance is 6.3 kOhm at 35 um2, so every bench on the extracted SPDT would stop or clamp nothing.
-     - The project's own subcircuit for the device name that the deck extracts, built from the kit's diodevss_mod
-       junction and the isolbox junctions, is to be checked once against the clamp voltage of doc/study-review2.md
-       section 4.4 at a = 4 and K = 3. The esd bench runs on the extracted esd_ant with the rows esd_onset and
-       esd_leak of signoff/primitives.toml. Both are not built yet.
-     - not built yet
+     - models/esd.lib supplies both subcircuits from the kit's diodevss_mod junction, and ``python -m
+       arnside.esdmodel`` holds them to the kit's own diodevss_2kv and diodevss_4kv within 1 % at 10 mA and 1 A
+       (tests/test_esd_model.py, doc/esd.md section 3). The well junctions stay in the isolbox that kpex extracts
+       beside each diode. arnside.pex writes each diode's drawn area and perimeter on its call and appends the
+       subcircuit, and the generated symbol xschem/idiodevss_2kv.sym gives the schematic the same one
+       (tests/test_esd_pex.py). signoff's pex passes esd_ant and esd_test, and the benches esd and esd_leak run
+       on the extracted esd_ant. The row esd_leak is met. The row esd_onset is missed at three corners, since the
+       ANT-side wells' junction to their NWell conducts into VDD at about VDD + 0.6-0.86 V (doc/esd.md section
+       4), and stands on signoff/pending.
+     - still open
    * - R3-4
      - The study's transient did not converge with the isolbox junctions, which kpex keeps and the kit models in
        reverse bias only. In a flat netlist the string's current also cannot be told from the H_TX and H_RX
        currents.
-     - The string's return is to be its own labelled VSS piece, declared in ``joined``, whose current esd_hbm
-       measures. esd_hbm runs once on a throw-away extraction before the row's bench is written, and if it does
-       not converge the row is listed as unable to run, with no device taken out. These are not built yet.
-       doc/swfet.md section 7.1 gives the false operating point the same model gives swfet_4, and the ``.nodeset``
-       hints that avoid it.
+     - The string's return is its own labelled VSS piece, declared in ``joined`` for esd_ant and esd_test. The
+       HBM transient on the extracted string alone, with every device in, is reported per size in doc/esd.md
+       section 5. The esd_hbm bench on the SPDT, which is to measure the string's current through that piece, is
+       not built yet. The operating points of the extracted string need gmin stepping from the start, and at
+       -40 C some do not converge at all (doc/esd.md section 4).
      - not built yet
    * - R3-5
      - vdc_line is a lone max of a signed level. With the bleeds the level reads -0.000 V, and signoff fails a lone
@@ -299,3 +308,81 @@ The table gives each of the reviewer's findings and the measurement M1, what gua
        the extracted swfet_4 on bench unit. doc/swfet.md has the picture of the strap plan in section 2.2 and
        compares the lone cell before and after the change on bench lone in section 6.2.
      - fixed
+
+5 Third review
+--------------
+
+The third review read what had landed as an RF designer would, re-simulated parts of it, compared the swfet's
+extraction with the kit's PCell device and drew 80 ring breaks with seed 20261223. One reviewer then read the plan
+for the SPDT as these findings changed it. The table gives each finding, what guards it and its state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 44 10
+
+   * - id
+     - case
+     - what guards it
+     - state
+   * - T3-1
+     - esd_ant as drawn (K = 4, 58.3 um) carries 0.61 of a +2 kV zap in the lumped study, and K = 3 at about four
+       times the perimeter carries 0.99. Extracted, esd_ant puts only 131 fF at ANT.
+     - data/esd.csv gives the capacitance and the HBM response of strings of K = 3 and 4 and 58.3 to 200 um
+       (doc/esd.md section 5), for the sizing to choose the string by the row hbm_share. arnside/sizing.py and the
+       esd_hbm bench are not built yet.
+     - not built yet
+   * - T3-2
+     - idiodevss_2kv fixed 35 um2 and 58.08 um, and kpex wrote m = 1, so a 200 um stripe simulated at a third of
+       its junction.
+     - arnside.pex writes each extracted diode's drawn area and perimeter on its call and refuses a call left with
+       m= or without a size. tests/test_esd_pex.py extracts esd(3, 120) through the size route and holds every
+       call within 1 % of the drawing.
+     - fixed
+   * - T3-3
+     - On the extracted swfet_1 off at 13 dBm and 2.45 GHz, the p-well to nBuLay junction holds the body at a fifth
+       of the drain swing, and the drain-body junction is forward by 0.88 V.
+     - The P1dB study on the extracted SPDT, trying stacked off devices, the body resistor and bootstrapping in
+       that order, is not built yet. The row stands on signoff/pending as ``stretch:ip1db``.
+     - not built yet
+   * - T3-4
+     - The unit rise bench steps the gate from an ideal source, while the arm's gate load of about 450 fF at
+       ff_cold leaves a 170 Ohm driver no margin at ff_cold_wcs.
+     - The SPDT's rise bench, driven through 100 Ohm, and the datasheet's largest driver resistance are not built
+       yet.
+     - not built yet
+   * - T3-5
+     - Bench unit prints only the D-S capacitance, while the off swfet_4 also holds 18.3 fF from D and 22.7 fF from
+       S to VSS, and a model from D-S alone is 0.08 dB optimistic at 5 GHz.
+     - Issue 17 adds each port's capacitance to VSS to bench unit and data/unit_cell.csv. It is not built yet.
+     - not built yet
+   * - T3-6
+     - kpex's netlists carry no pre_layout flag, so the kit's model adds its own overlap and fringe estimate on top
+       of the extracted wiring.
+     - Issue 17 makes arnside.pex write pre_layout=0 on every MOS line and re-runs every figure read from kpex
+       netlists. It is not built yet, and the swfet figures of doc/swfet.md still carry the double count.
+     - not built yet
+   * - T3-7
+     - 15 of 70 seeded ring breaks that must fail passed the ring check, through corner-touching pieces, nSD.block
+       over the n+ ring and a gate across the n+ ring.
+     - Issue 17 makes the check read rings as the kit's LVS does, with a case for each class in tests/cases. It is
+       not built yet, and arnside/checks/rings.py is unchanged since the draw.
+     - not built yet
+   * - R4-1
+     - esd(3, about 200) puts an estimated 400-500 fF at ANT. With 8 series cells, 1 shunt cell and 0.7 nH, 450 fF
+       gives 1.43 dB of loss at ss_hot and 5 GHz, so il_tx fails.
+     - The string's perimeter is a variable of the sizing, bounded below by a +2 kV share of 0.92, and its drawn
+       capacitance from data/esd.csv enters the RF model with the spiral. arnside/sizing.py and ind_1n are not
+       built yet.
+     - not built yet
+   * - R4-2
+     - hbm_share, the smaller polarity, cannot reach 0.9 on the negative zap at any string size, so SIGNOFF PASS is
+       out of reach as the milestone reads.
+     - The row is not redefined. The ESD study is to record at least three design attempts on the negative zap,
+       and if they fail the row is written as out_of_reach with its best figure. No attempt is made yet.
+     - still open
+   * - R4-3
+     - With 11 cells switching on through 100 Ohm, a 32 um cell rises in about 681 ps at tt and 770 ps at the
+       slowest crossing, and a 24 um cell in 511 and 575 ps.
+     - data/unit_cell.csv and data/crossings.csv give the rise per size and at the crossings. The sizing's rise
+       constraint with the driver and the slowest crossing is not built yet.
+     - not built yet

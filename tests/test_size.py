@@ -390,3 +390,21 @@ def test_built_size_matches_its_netlist_in_lvs(monkeypatch, capsys, tmp_path, wo
     assert lvs.main([name, str(layout), str(other / f"{name}.spice")]) == 1
     out, _ = capsys.readouterr()
     assert out.splitlines()[-1] == f"lvs {name}: mismatch", out
+
+
+# -- The ESD diode's subcircuit ------------------------------------------------
+
+def test_esd_size_netlist_holds_the_diode_subcircuit_once(monkeypatch, capsys, tmp_path):
+    code, _, err = run(monkeypatch, capsys, tmp_path, "esd k=3 perimeter=100 --out .")
+    assert code == 0, err
+    text = (tmp_path / "esd_3_100.spice").read_text()
+    assert len(re.findall(r"^\.subckt idiodevss_2kv ", text, re.MULTILINE)) == 1
+    assert text.index(".subckt esd_3_100 ") < text.index(".subckt idiodevss_2kv ")
+
+
+def test_esd_size_without_the_model_library_writes_nothing(monkeypatch, capsys, tmp_path):
+    monkeypatch.setattr(pex, "MODELS", str(tmp_path / "missing.lib"))
+    code, out, err = run(monkeypatch, capsys, tmp_path, "esd k=3 perimeter=100 --out .")
+    assert code == 1, (out, err)
+    assert "idiodevss_2kv" in err and "missing.lib" in err
+    assert list(tmp_path.iterdir()) == []
