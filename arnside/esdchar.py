@@ -143,10 +143,19 @@ def decks(size: Size, root: Path = ROOT) -> dict[str, tuple[str, float]]:
     return found
 
 
+def inside(folder: Path, root: Path = ROOT) -> Path:
+    """folder relative to the checkout, which signoff reads its configuration's paths from."""
+    try:
+        return folder.resolve().relative_to(root.resolve())
+    except ValueError:
+        raise TableError(f"the work folder {folder} lies outside the checkout {root}, where signoff reads its "
+                         f"configuration's paths from") from None
+
+
 def size_config(size: Size, folder: Path, corner_list: list[dict], minutes: dict[str, float],
                 root: Path = ROOT) -> str:
     """A configuration holding only the size's cell and the benches, for signoff sim."""
-    rel = folder.resolve().relative_to(root.resolve())
+    rel = inside(folder, root)
     text = ["# A size's configuration for signoff sim, written by python -m arnside.esdchar.",
             'kind = "analog"', f'kit = "{KIT}"', ""]
     for corner in corner_list:
@@ -172,7 +181,7 @@ def prepare(size: Size, corner_list: list[dict], work: Path, root: Path = ROOT) 
         write_text(folder / f"{bench}.sp", text)
     minutes = {bench: limit for bench, (_, limit) in found.items()}
     write_text(folder / "size.toml", size_config(size, folder, corner_list, minutes, root))
-    return str((folder / "size.toml").resolve().relative_to(root.resolve()))
+    return str(inside(folder / "size.toml", root))
 
 
 # -- Runs ----------------------------------------------------------------------
@@ -222,11 +231,15 @@ def run(bench: str, corner: str, out: Path, config: str, root: Path = ROOT, minu
         figures: tuple[str, ...] | None = None) -> dict[str, float] | Unconverged:
     """One corner of one bench, in its own run folder."""
     figures = figures or BENCHES[bench][1]
+
+    # A log left by an earlier run would speak for this one.
+    log = out / "spec" / bench / corner / "run.log"
+    if log.exists():
+        log.unlink()
     try:
         return handcheck.bench_figures(bench, figures, out, root, corner, 60.0 * minutes + GRACE_S, config)
     except handcheck.HandCheckError as error:
-        return unconverged(RuntimeError(f"{config} {bench} {corner}: {error}"),
-                           out / "spec" / bench / corner / "run.log", minutes)
+        return unconverged(RuntimeError(f"{config} {bench} {corner}: {error}"), log, minutes)
 
 
 def characterise(plan: list[Size], corner_list: list[dict], work: Path, root: Path = ROOT,
@@ -426,6 +439,9 @@ def read_hbm(path: Path) -> list[dict]:
         row["k"] = _whole(path, number, record, "k")
         for key in ("perimeter_um", "perimeter_drawn_um"):
             row[key] = _number(path, number, record, key)
+        if record["corner"] != HBM_CORNER:
+            raise TableError(f"{path}: row {number}: corner = {record['corner']!r}, where the table holds "
+                             f"{HBM_CORNER} alone")
         row.update(_figures(path, number, record, list(HBM_SIDES.values())))
         _once(path, number, (row["cell"],), seen)
         rows.append(row)
@@ -439,6 +455,8 @@ def _write(out: str, hbm_out: str, work: Path, jobs: int) -> str:
     names = [corner["name"] for corner in corner_list]
     if HBM_CORNER not in names:
         raise TableError(f"{CONFIG} has no corner {HBM_CORNER}, where bench {HBM_BENCH} runs")
+
+    inside(work)
 
     # The commit is taken before the runs, whose figures come from the code as it stood then.
     made_at = commit()

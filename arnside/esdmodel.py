@@ -11,7 +11,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from arnside import ngspice
-from arnside.handcheck import HandCheckError, error_pct, sim_figures
+from arnside.handcheck import HandCheckError, error_pct
 
 ROOT   = Path(__file__).resolve().parents[1]
 MODELS = ROOT / "models" / "esd.lib"
@@ -56,9 +56,6 @@ TAU_TO_S    = 250e-9
 RISE_MIN_S = 2e-9
 RISE_MAX_S = 10e-9
 
-# figures of signoff sim's esd line that the string's rows judge
-ESD_BENCH   = "esd"
-ESD_FIGURES = ("onset_min_v", "i_leak_max_ua")
 
 
 # -- Decks ---------------------------------------------------------------------
@@ -262,17 +259,6 @@ def hbm_errors(pulse: HbmPulse, volts: float) -> dict[str, float]:
 
 def hbm_agrees(pulse: HbmPulse, volts: float, tolerance_pct: float = HBM_TOL_PCT) -> bool:
     return all(abs(error) <= tolerance_pct for error in hbm_errors(pulse, volts).values())
-
-
-# -- ESD bench figures ---------------------------------------------------------
-
-def esd_bench_figures(text: str, corner: str) -> dict[str, float]:
-    """The string rows' figures from signoff sim's `esd CORNER:` line; a missing or garbled one raises."""
-    values = sim_figures(text, ESD_BENCH, corner)
-    missing = [name for name in ESD_FIGURES if name not in values]
-    if missing:
-        raise HandCheckError(f"signoff sim's {ESD_BENCH} {corner} line has no figure {', '.join(missing)}")
-    return {name: values[name] for name in ESD_FIGURES}
 
 
 # -- Command line --------------------------------------------------------------

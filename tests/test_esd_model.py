@@ -180,26 +180,6 @@ def test_diode_pair_refuses(tmp_path, project, size):
         esdmodel.diode_pair(tmp_path, project, project_size=size)
 
 
-# -- ESD bench figures ---------------------------------------------------------
-
-def test_esd_bench_line():
-    text = "esd tt: onset_min_v=2.31, i_leak_max_ua=0.18, v_ant_peak_v=3.9\nrow esd_onset, met\n"
-    assert esdmodel.esd_bench_figures(text, "tt") == {"onset_min_v": 2.31, "i_leak_max_ua": 0.18}
-
-
-@pytest.mark.parametrize("text, match", [
-    ("esd tt: onset_min_v=2.31\n", "i_leak_max_ua"),
-    ("esd tt: onset_min_v=2.31, i_leak_max_ua=abc\n", "not a number"),
-    ("esd tt: onset_min_v=2.31, i_leak_max_ua=nan\n", "nan"),
-    ("esd tt: onset_min_v, i_leak_max_ua=0.2\n", "not name=value"),
-    ("esd ss_hot: onset_min_v=2.31, i_leak_max_ua=0.18\n", "0 lines"),
-    ("", "0 lines"),
-])
-def test_esd_bench_line_garbled_or_missing(text, match):
-    with pytest.raises(HandCheckError, match=match):
-        esdmodel.esd_bench_figures(text, "tt")
-
-
 # -- Command line --------------------------------------------------------------
 
 @pytest.mark.parametrize("forward, hbm, status", [(True, True, 0), (False, True, 1), (True, False, 1)])

@@ -30,9 +30,11 @@ Two commands build and check the project on a fresh machine.
 `make` makes a Python venv in build/venv and installs the package with its dependencies (klayout, numpy, scikit-rf,
 pytest). It makes a second venv, build/venv312, with klayout-pex 0.11.1, which needs Python 3.12 (from PATH, or the
 newest 3.12 that pyenv holds). Everything built goes to build/, which is never committed. `make pictures` draws the
-layout pictures of the datasheets into doc/img. Two characterisations run apart from CI. `make data` runs the unit
+layout pictures of the datasheets into doc/img. Three characterisations run apart from CI. `make data` runs the unit
 bench on switch FETs of every NF and WF that the sizing chooses from, at every corner, into data/unit_cell.csv and
-its plot, and `make crossings` runs it on swfet_4 at the plan's corner crossings into data/crossings.csv.
+its plot, and `make crossings` runs it on swfet_4 at the plan's corner crossings into data/crossings.csv. `make esd-data`
+draws and extracts ESD strings of K = 3 and 4 diodes of 58.3 to 200 um, runs the benches esd, esd_leak and esd_ac on
+each at every corner into data/esd.csv, and the HBM bench at tt into data/esd_hbm.csv.
 
 `make check-rings` checks, in every built GDS, that each isolated well's p+ body ring and n+ NWell ring is one closed
 loop around the well's devices. A break prints `guard ring open: CELL RING at (x, y)` and fails.
@@ -75,7 +77,8 @@ would break rule M1.d`.
 
 `python -m arnside.build GENERATOR KEY=VALUE ...` draws a cell of any size that a generator's rules allow, and writes
 its layout and its schematic netlist from the same values. The generators are swfet (keys cells, nf, wf and rows,
-where rows defaults to cells), sw_unit (nf and wf) and rppd_string (r, w and nseg), and `--help` lists them. The example
+where rows defaults to cells), sw_unit (nf and wf), rppd_string (r, w and nseg), cmim (c, or w and l) and esd (k and
+perimeter), and `--help` lists them. The example
 builds a switch FET of 2 cells of 4 x 1 um.
 
     python -m arnside.build swfet cells=2 nf=4 wf=1 rows=2
@@ -101,7 +104,9 @@ The table gives what each folder holds.
 | arnside/schematic.py, pex.py, lvs.py | the switch FETs' xschem views, their kpex extraction, and the LVS stand-in |
 | arnside/checks/rings.py | the guard-ring closure check of `make check-rings` |
 | arnside/unitcell.py, plot.py | the characterisation over sizes and crossings, and its plot |
+| arnside/esdchar.py | the ESD string's characterisation over K and perimeter |
 | data/ | characterisation tables, each naming its generator and run |
+| models/ | esd.lib, the project's subcircuits of the ESD diodes that the kit's LVS deck extracts |
 | xschem/ | schematics and symbols of each cell, and the xschemrc that reads the kit's and then this folder |
 | benches/ | the ngspice decks that signoff runs, each printing `name = value` |
 | signoff/ | primitives.toml, spdt.toml, spdt.limits.toml (equal to the locked one) and pending |
