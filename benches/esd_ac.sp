@@ -33,6 +33,16 @@ echo "c_ant_0v_ff = $&c_zero"
 echo "il_2g45_db = $&loss_2g45"
 echo "il_5g_db = $&loss_5g"
 
+* The string is no pure capacitance: its conductance doubles the loss at
+* 2.45 GHz. Both parts at both frequencies, for the hand check of the loss.
+let g = real(y) * 1e6
+let g_2g45 = g[0]
+let g_5g = g[2]
+let c_2g45 = c[0]
+echo "g_ant_0v_2g45_us = $&g_2g45"
+echo "g_ant_0v_5g_us = $&g_5g"
+echo "c_ant_0v_2g45_ff = $&c_2g45"
+
 * at +1.41 V, the peak of 13 dBm
 alter vsrc dc = 2.82
 ac lin 3 2.45g 5g

@@ -215,10 +215,10 @@ def test_named_cell_is_the_size_routes_and_xschems(monkeypatch, capsys, tmp_path
     ours = sorted(elements((tmp_path / "esd_ant.spice").read_text(), netlist.ESD))
     theirs = sorted(elements(reference.read_text(), netlist.ESD))
     assert ours == theirs and len(ours) == 8
-    # the cell's own lines, before xschem's copy of the diode's subcircuit
+    # the cell's lines, then the diode's subcircuit, which both copy from models/esd.lib
     body = [line for line in (tmp_path / "esd_ant.spice").read_text().splitlines() if line[:1] in ("X", ".")]
-    cell = reference.read_text().split("\n.ends\n")[0] + "\n.ends"
-    assert body == [line for line in cell.splitlines() if line[:1] in ("X", ".")]
+    assert body == [line for line in reference.read_text().splitlines() if line[:1] in ("X", ".")]
+    assert body[-2:] == [".subckt idiodevss_2kv nwell anode cathode area=35 perimeter=58.08", ".ends idiodevss_2kv"]
 
     ly, top = build.CELLS["esd_ant"].make("esd_ant")
     write_gds(ly, top, tmp_path / "named.gds")
