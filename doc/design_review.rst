@@ -205,7 +205,8 @@ The table gives each case, what the study showed with the rule that follows from
        perimeter per ampere, to keep K >= 3 and below the clamp limit, and to add a discharge bench at ANT and a
        measured test structure, since the models are not fitted at ampere currents. The level is 2 kV HBM at ANT.
        esd(k, perimeter) refuses less perimeter and K below 3 (tests/test_esd.py), esd_test is the test
-       structure, and doc/esd.md section 5 gives the string's capacitance and clamp voltage per size. The rows
+       structure, and doc/esd.md gives the string's capacitance per size (section 5) and its clamp voltage
+       where the HBM transient found a solution, 17.2 V at +2 kV for K = 3 and 100 um (section 6.2). The rows
        are hbm_share in signoff/spdt.toml, not built yet, and esd_leak and esd_onset in
        signoff/primitives.toml, of which esd_onset is missed (section 4 below, R3-3). The clamp-voltage limit
        for the FETs at ANT is not set, since the kit gives no figure for ESD pulses.
@@ -280,11 +281,12 @@ The table gives each of the reviewer's findings and the measurement M1, what gua
        reverse bias only. In a flat netlist the string's current also cannot be told from the H_TX and H_RX
        currents.
      - The string's return is its own labelled VSS piece, declared in ``joined`` for esd_ant and esd_test. The
-       HBM transient on the extracted string alone, with every device in, is reported per size in doc/esd.md
-       section 5. The esd_hbm bench on the SPDT, which is to measure the string's current through that piece, is
-       not built yet. The operating points of the extracted string need gmin stepping from the start, and at
-       -40 C some do not converge at all (doc/esd.md section 4).
-     - not built yet
+       HBM transient on the extracted string alone, with every device in, found a solution for one zap of sixteen
+       (doc/esd.md section 6.2, data/esd_hbm.csv), and the rest are listed there as unable to run. The esd_hbm
+       bench on the SPDT, which is to measure the string's current through that piece, is not built yet. The
+       operating points of the extracted string need gmin stepping from the start, and ten of 96 runs of
+       data/esd.csv found none within 10 minutes (doc/esd.md section 4.1).
+     - still open
    * - R3-5
      - vdc_line is a lone max of a signed level. With the bleeds the level reads -0.000 V, and signoff fails a lone
        max that only a negative value meets.
@@ -327,8 +329,9 @@ for the SPDT as these findings changed it. The table gives each finding, what gu
    * - T3-1
      - esd_ant as drawn (K = 4, 58.3 um) carries 0.61 of a +2 kV zap in the lumped study, and K = 3 at about four
        times the perimeter carries 0.99. Extracted, esd_ant puts only 131 fF at ANT.
-     - data/esd.csv gives the capacitance and the HBM response of strings of K = 3 and 4 and 58.3 to 200 um
-       (doc/esd.md section 5), for the sizing to choose the string by the row hbm_share. arnside/sizing.py and the
+     - data/esd.csv gives the capacitance of strings of K = 3 and 4 and 58.3 to 200 um (doc/esd.md section 5), and
+       data/esd_hbm.csv their HBM response, for the sizing to choose the string by the row hbm_share. Only one zap
+       of sixteen found a solution on the extracted strings (doc/esd.md section 6.2). arnside/sizing.py and the
        esd_hbm bench are not built yet.
      - not built yet
    * - T3-2

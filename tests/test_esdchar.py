@@ -578,3 +578,12 @@ def test_run_does_not_read_a_log_left_by_an_earlier_run(tmp_path, monkeypatch):
     monkeypatch.setattr(handcheck, "bench_figures", _failing)
     with pytest.raises(TableError, match="signoff sim printed 0 lines"):
         esdchar.run("hbm_string_pos", "tt", tmp_path, "c.toml", ROOT, esdchar.HBM_MINUTES, esdchar.HBM_RUN)
+
+
+# -- Committed tables ----------------------------------------------------------
+
+def test_committed_tables_read_with_every_size_and_corner():
+    rows = esdchar.read(ROOT / "data" / "esd.csv")
+    assert len(rows) == len(esdchar.sizes()) * 4
+    hbm = esdchar.read_hbm(ROOT / "data" / "esd_hbm.csv")
+    assert [row["cell"] for row in hbm] == [size.name for size in esdchar.sizes()]

@@ -34,6 +34,7 @@ build/signoff/primitives/report.json.
 | ring check | `make check-rings`, 8 cells (R6) | under 1 s | |
 | characterisation over sizes | `make data`, 12 sizes at 4 corners, 4 runs at once (run C1, not in CI) | about 22 min | |
 | crossings | `make crossings`, 4 corners at once (run X1, not in CI) | 50 s | |
+| ESD sizes | `make esd-data`, 8 strings, 3 benches at 4 corners and 2 HBM zaps at tt, 5 runs at once (run D1, not in CI) | 101 min | each run at most 10 minutes, HBM 15 |
 | sign-off of the SPDT | `signoff run signoff/spdt.toml` (nothing built) | 4 s | |
 | characterisation | `make data`, bench unit at 4 corners one after another (not in CI) | 3 min 45 s | the first `make data`, at commit ea79a19 |
 | issue 7 study | `make -C studies/review2` (not in CI) | about 3 min | one core, from doc/study-review2.md |
@@ -60,6 +61,8 @@ as a row at the end of this table, under its own run name.
 | R5 | 2026-12-23, commit 1780019 (issue 10) | `bash .ci/run`, the sign-off before pytest, both configurations ending in `SIGNOFF OPEN` | 481 passed, 2 skipped, 1 expected failure | 364 s |
 | R6 | 2026-12-23, commit 164f26d (issue 11) | `bash .ci/run`, with the layout faults and `make check-rings`, both configurations ending in `SIGNOFF OPEN` | 609 passed, 2 skipped, 1 expected failure | 574 s |
 | R7 | 2026-12-23, commit f98484c (issue 12 in part) | `bash .ci/run`, with cmim_200f, esd_ant and esd_test, both configurations ending in `SIGNOFF OPEN` | 817 passed, 2 skipped, 1 expected failure | 975 s |
+| R8 | 2026-12-23, commit 5d9092c (issue 12) | `bash .ci/run`, with the ESD benches esd and esd_leak, both configurations ending in `SIGNOFF OPEN`; exit 2 | 958 passed, 1 failed, 2 skipped, 1 expected failure | 1463 s |
+| R9 | 2026-12-23, commit 9c727cc (issue 12) | `bash .ci/run`, as R8 with the failing test mended, both configurations ending in `SIGNOFF OPEN` | 963 passed, 2 skipped, 1 expected failure | 1401 s |
 
 In R3 pytest took 16.4 s, in R5 205 s and in R6 243 s. In R6 the faults took 83 s in signoff/primitives.toml (three
 copies, each rebuilding the views with kpex) and 85 s in signoff/spdt.toml. In R7 the two ESD cells add about a minute of kpex each to every
@@ -67,3 +70,9 @@ build, and the faults took 191 s and 226 s. An earlier start of R7 at beab74a wa
 counted. The expected failure in R5 is the listed miss of doc/swfet.md section 5,
 kpex's wiring capacitance against Magic's. The two skipped tests check an output folder without write permission, which does not stop
 a process running as root, as CI does.
+
+R8 and R9 ran while `make esd-data` held five cores with ngspice and kpex runs, so their times are longer than the
+machine alone would give. In R9 the spec group, now with the ESD benches at their
+corners, took 176 s, and the faults took 230 s and 229 s. R8 failed
+test_named_cell_is_the_size_routes_and_xschems, which had not followed the size route's netlist taking the diode's
+subcircuit. R9 is the run of the mended test.
