@@ -157,7 +157,7 @@ check-rings: $(GDS) | $(STAMP)
 
 # None runs in CI. data/unit_cell.csv: bench unit on extracted swfets of
 # 4 cells over NF and WF at each corner, and its plot. data/crossings.csv: bench
-# unit on swfet_4 at the plan's corner crossings. data/esd.csv: benches
+# unit on swfet_4 at the corner crossings. data/esd.csv: benches
 # esd_leak, esd and esd_ac on extracted ESD strings over K and perimeter at each
 # corner, which draw their own views. data/esd_hbm.csv: bench hbm_string on the
 # same strings at tt.

@@ -19,7 +19,7 @@ from arnside import handcheck
 from arnside.build import size_number
 from arnside.draw import esd
 from arnside.draw.common import OutputPathError, write_text
-from arnside.unitcell import KPEX, TableError, _command, _load, _toml_value, commit, corners
+from arnside.unitcell import KPEX, TableError, commit, corners, every_corner, run_command, toml_value
 
 ROOT        = Path(__file__).resolve().parents[1]
 CONFIG      = "signoff/primitives.toml"
@@ -100,10 +100,10 @@ def sizes() -> list[Size]:
 def views(size: Size, folder: Path, root: Path = ROOT) -> None:
     """GDS and schematic netlist from the size route, then kpex's netlist, all in folder."""
     folder.mkdir(parents=True, exist_ok=True)
-    _command([sys.executable, "-m", "arnside.build", "esd", f"k={size.k}", f"perimeter={size.perimeter:g}",
+    run_command([sys.executable, "-m", "arnside.build", "esd", f"k={size.k}", f"perimeter={size.perimeter:g}",
               f"name={size.name}", "--out", str(folder)], f"{size.name} build", root)
     joined = [word for port in JOINED for word in ("--joined", port)]
-    _command([sys.executable, "-m", "arnside.pex", "--kpex", str(root / KPEX), "--work", str(folder / "kpex"),
+    run_command([sys.executable, "-m", "arnside.pex", "--kpex", str(root / KPEX), "--work", str(folder / "kpex"),
               *joined, size.name, str(folder / f"{size.name}.gds"), str(folder / f"{size.name}.spice"),
               str(folder / f"{size.name}.pex.spice")], f"{size.name} kpex", root)
 
@@ -160,7 +160,7 @@ def size_config(size: Size, folder: Path, corner_list: list[dict], minutes: dict
             'kind = "analog"', f'kit = "{KIT}"', ""]
     for corner in corner_list:
         text.append("[[corner]]")
-        text += [f"{key} = {_toml_value(value)}" for key, value in corner.items()]
+        text += [f"{key} = {toml_value(value)}" for key, value in corner.items()]
         text.append("")
     text += ["[spice]", "include = [" + ", ".join(f'"{path}"' for path in MODELS) + "]", "",
              "[library]", f'cells = ["{size.name}"]', f'layout = "{rel}/{{cell}}.gds"',
@@ -419,15 +419,7 @@ def read(path: Path, corner_names: list[str] | None = None) -> list[dict]:
         _once(path, number, (row["cell"], row["corner"]), seen)
         rows.append(row)
 
-    # every size at every corner of the configuration
-    for cell in dict.fromkeys(row["cell"] for row in rows):
-        have = {row["corner"] for row in rows if row["cell"] == cell}
-        missing = [name for name in corner_names if name not in have]
-        if missing:
-            raise TableError(f"{path}: {cell} has no row at corner {', '.join(missing)}")
-        extra = sorted(have - set(corner_names))
-        if extra:
-            raise TableError(f"{path}: {cell} has rows at corner {', '.join(extra)}, which the configuration lacks")
+    every_corner(path, rows, corner_names)
     return rows
 
 

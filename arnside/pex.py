@@ -46,8 +46,8 @@ def subckt_ports(netlist: str, cell: str) -> list[str]:
     raise PexError(f"the netlist has no .subckt {cell}")
 
 
-def labels(gds: str, cell: str) -> list[str]:
-    """Names of the texts on the top cell's metal text layers, in sorted order."""
+def open_cell(gds: str, cell: str) -> tuple[kdb.Layout, kdb.Cell]:
+    """A GDS and its cell named cell."""
     try:
         layout = read_gds(gds)
     except ReadError as error:
@@ -55,6 +55,12 @@ def labels(gds: str, cell: str) -> list[str]:
     top = layout.cell(cell)
     if top is None:
         raise PexError(f"{gds} has no cell {cell}")
+    return layout, top
+
+
+def labels(gds: str, cell: str) -> list[str]:
+    """Names of the texts on the top cell's metal text layers, in sorted order."""
+    layout, top = open_cell(gds, cell)
     names = set()
     for index in layout.layer_indexes():
         info = layout.get_info(index)
@@ -265,13 +271,7 @@ def _drawn(layout: kdb.Layout, top: kdb.Cell, name: str) -> kdb.Region:
 
 def esd_stripes(gds: str, cell: str) -> list[Stripe]:
     """The ESD diodes' cathode stripes of the cell, bottom row first, each with its area and perimeter."""
-    try:
-        layout = read_gds(gds)
-    except ReadError as error:
-        raise PexError(f"{gds}: cannot read the GDS ({error})") from None
-    top = layout.cell(cell)
-    if top is None:
-        raise PexError(f"{gds} has no cell {cell}")
+    layout, top = open_cell(gds, cell)
     region = _drawn(layout, top, STRIPE_IN[0])
     for name in STRIPE_IN[1:]:
         region &= _drawn(layout, top, name)

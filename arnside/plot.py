@@ -27,7 +27,7 @@ class PlotError(RuntimeError):
 
 def limits(config: Path) -> dict[str, float]:
     """Each panel's row max from the configuration."""
-    rows = {row.get("name"): row for row in unitcell._load(config).get("spec", [])}
+    rows = {row.get("name"): row for row in unitcell.load_config(config).get("spec", [])}
     found = {}
     for figure, _, row in PANELS:
         if row not in rows or not isinstance(rows[row].get("max"), (int, float)):

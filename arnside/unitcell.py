@@ -44,7 +44,7 @@ class TableError(RuntimeError):
 
 # -- Configuration -------------------------------------------------------------
 
-def _load(config: Path) -> dict:
+def load_config(config: Path) -> dict:
     try:
         with open(config, "rb") as stream:
             return tomllib.load(stream)
@@ -54,7 +54,7 @@ def _load(config: Path) -> dict:
 
 def corners(config: Path) -> list[dict]:
     """The [[corner]] tables of the configuration, in its order."""
-    found = _load(config).get("corner", [])
+    found = load_config(config).get("corner", [])
     if not found:
         raise TableError(f"{config} has no [[corner]]")
     return found
@@ -62,7 +62,7 @@ def corners(config: Path) -> list[dict]:
 
 def rise_limit(config: Path) -> float:
     """The max of the configuration's rise row, in ps."""
-    rows = [row for row in _load(config).get("spec", []) if row.get("name") == "rise"]
+    rows = [row for row in load_config(config).get("spec", []) if row.get("name") == "rise"]
     if len(rows) != 1 or not isinstance(rows[0].get("max"), (int, float)):
         raise TableError(f"{config} has no single rise row with a max")
     return float(rows[0]["max"])
@@ -113,7 +113,7 @@ def sizes() -> list[Size]:
     return [Size(nf, wf) for wf in WF_SET for nf in NF_SET]
 
 
-def _command(argv: list[str], what: str, root: Path, timeout_s: float = 900.0) -> None:
+def run_command(argv: list[str], what: str, root: Path, timeout_s: float = 900.0) -> None:
     try:
         result = subprocess.run(argv, cwd=root, capture_output=True, text=True, timeout=timeout_s,
                                 stdin=subprocess.DEVNULL)
@@ -127,19 +127,19 @@ def _command(argv: list[str], what: str, root: Path, timeout_s: float = 900.0) -
 def views(size: Size, folder: Path, root: Path = ROOT) -> None:
     """GDS and schematic netlist from the size route, then kpex's netlist, all in folder."""
     folder.mkdir(parents=True, exist_ok=True)
-    _command([sys.executable, "-m", "arnside.build", "swfet", f"cells={CELLS}", f"nf={size.nf}",
+    run_command([sys.executable, "-m", "arnside.build", "swfet", f"cells={CELLS}", f"nf={size.nf}",
               f"wf={size.wf:g}", f"rows={CELLS}", f"name={size.name}", "--out", str(folder)],
              f"{size.name} build", root)
-    _command([sys.executable, "-m", "arnside.pex", "--kpex", str(root / KPEX), size.name,
+    run_command([sys.executable, "-m", "arnside.pex", "--kpex", str(root / KPEX), size.name,
               str(folder / f"{size.name}.gds"), str(folder / f"{size.name}.spice"),
               str(folder / f"{size.name}.pex.spice")], f"{size.name} kpex", root)
 
 
-def _toml_value(value: object) -> str:
+def toml_value(value: object) -> str:
     if isinstance(value, str):
         return f'"{value}"'
     if isinstance(value, dict):
-        return "{" + ", ".join(f"{k} = {_toml_value(v)}" for k, v in value.items()) + "}"
+        return "{" + ", ".join(f"{k} = {toml_value(v)}" for k, v in value.items()) + "}"
     return f"{value}"
 
 
@@ -170,7 +170,7 @@ def size_config(size: Size, folder: Path, corner_list: list[dict], root: Path = 
             'kind = "analog"', 'kit = "ihp-sg13g2"', ""]
     for corner in corner_list:
         text.append("[[corner]]")
-        text += [f"{key} = {_toml_value(value)}" for key, value in corner.items()]
+        text += [f"{key} = {toml_value(value)}" for key, value in corner.items()]
         text.append("")
     text += ["[library]", f'cells = ["{size.name}"]', f'layout = "{rel}/{{cell}}.gds"',
              f'schematic = "{rel}/{{cell}}.spice"', "",
@@ -256,6 +256,12 @@ def read(path: Path, corner_names: list[str]) -> list[dict]:
         rows.append(row)
     if not rows:
         raise TableError(f"{path}: no rows")
+    every_corner(path, rows, corner_names)
+    return rows
+
+
+def every_corner(path: Path, rows: list[dict], corner_names: list[str]) -> None:
+    """Refuses a table where a cell lacks a corner of the configuration or has one it lacks."""
     for cell in dict.fromkeys(row["cell"] for row in rows):
         have = {row["corner"] for row in rows if row["cell"] == cell}
         missing = [c for c in corner_names if c not in have]
@@ -264,7 +270,6 @@ def read(path: Path, corner_names: list[str]) -> list[dict]:
         extra = sorted(have - set(corner_names))
         if extra:
             raise TableError(f"{path}: {cell} has rows at corner {', '.join(extra)}, which the configuration lacks")
-    return rows
 
 
 def worst(rows: list[dict], cell: str, figure: str) -> dict:

@@ -1,6 +1,6 @@
 # ==============================================================================
 # test_esd_ac.py
-# The string's line loss against its admittance, by hand.
+# The string's line loss against its shunt admittance.
 # ==============================================================================
 from __future__ import annotations
 

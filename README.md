@@ -32,7 +32,7 @@ pytest). It makes a second venv, build/venv312, with klayout-pex 0.11.1, which n
 newest 3.12 that pyenv holds). Everything built goes to build/, which is never committed. `make pictures` draws the
 layout pictures of the datasheets into doc/img. Three characterisations run apart from CI. `make data` runs the unit
 bench on switch FETs of every NF and WF that the sizing chooses from, at every corner, into data/unit_cell.csv and
-its plot, and `make crossings` runs it on swfet_4 at the plan's corner crossings into data/crossings.csv. `make esd-data`
+its plot, and `make crossings` runs it on swfet_4 at the corner crossings of studies/crossings/crossings.toml into data/crossings.csv. `make esd-data`
 draws and extracts ESD strings of K = 3 and 4 diodes of 58.3 to 200 um, runs the benches esd, esd_leak and esd_ac on
 each at every corner into data/esd.csv, and the HBM bench at tt into data/esd_hbm.csv.
 
