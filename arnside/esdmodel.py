@@ -57,7 +57,6 @@ RISE_MIN_S = 2e-9
 RISE_MAX_S = 10e-9
 
 
-
 # -- Decks ---------------------------------------------------------------------
 
 # Each device's anode, cathode and NWell, the NWell through NWELL_OHM to VDD,
