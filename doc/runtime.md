@@ -63,6 +63,7 @@ as a row at the end of this table, under its own run name.
 | R7 | 2026-12-23, commit f98484c (issue 12 in part) | `bash .ci/run`, with cmim_200f, esd_ant and esd_test, both configurations ending in `SIGNOFF OPEN` | 817 passed, 2 skipped, 1 expected failure | 975 s |
 | R8 | 2026-12-23, commit 5d9092c (issue 12) | `bash .ci/run`, with the ESD benches esd and esd_leak, both configurations ending in `SIGNOFF OPEN`; exit 2 | 958 passed, 1 failed, 2 skipped, 1 expected failure | 1463 s |
 | R9 | 2026-12-23, commit 9c727cc (issue 12) | `bash .ci/run`, as R8 with the failing test mended, both configurations ending in `SIGNOFF OPEN` | 963 passed, 2 skipped, 1 expected failure | 1401 s |
+| R10 | 2026-12-23, commit fdfdc2d (issue 12) | `bash .ci/run` alone on the machine, both configurations ending in `SIGNOFF OPEN` | 964 passed, 2 skipped, 1 expected failure | 1291 s |
 
 In R3 pytest took 16.4 s, in R5 205 s and in R6 243 s. In R6 the faults took 83 s in signoff/primitives.toml (three
 copies, each rebuilding the views with kpex) and 85 s in signoff/spdt.toml. In R7 the two ESD cells add about a minute of kpex each to every
