@@ -576,10 +576,9 @@ def coff_vs_op(workdir: str | Path, root: Path = ROOT) -> tuple[float, float, fl
     The reference reads the 48 one-finger devices of the extracted netlist, the one the unit run simulates, in
     an OP with that run's kit sections and nodesets. The kit's model counts the gate's outer fringe once per
     device, so the schematic's one ng = 12 device per cell has less overlap capacitance than its 12 extracted
-    fingers. The reference of the schematic's devices is printed beside, and not judged. At tt the extracted
-    devices give 0.4337 fF/um (gate path 26.95, body path 5.07 and D-S wiring 9.62 fF over 96 um), and the
-    schematic's 0.3432 fF/um. The bench's 0.4770 fF/um lies 10 % above the first, the rest being the extracted
-    wiring from D and S to gate and body that the sum leaves out.
+    fingers. The reference of the schematic's devices is printed beside, and not judged. The sum leaves out the
+    extracted wiring from D and S to gate and body, so the bench's figure lies about 10 % above it (doc/swfet.md,
+    section 5, gives the run's figures).
     """
     schematic = schematic_netlist(SWFET_CELL, root)
     extracted = _need(root / "build" / "pex" / f"{SWFET_CELL}.spice", "the extracted netlist")
@@ -597,6 +596,103 @@ def coff_vs_op(workdir: str | Path, root: Path = ROOT) -> tuple[float, float, fl
     note = (f"schematic reference {schematic_reference:.6g} fF/um, error {beside:+.2f} % "
             f"(one {SWFET.nf}-finger device per cell, not judged)")
     return figure, reference, error_pct(figure, reference), note
+
+
+# -- Port capacitances against an S-parameter run -------------------------------
+
+# The same extracted netlist, off as the unit bench biases it, in an ngspice sp analysis with 50 Ohm
+# ports at D and S; Y = (1 - S)(1 + S)^-1 / Z0. D and S differ by about a fifth at tt, so 5 % tells
+# them apart and refuses a factor of 2.
+PORT_TOL_PCT = 5.0
+PORT_FREQ    = 5e9                                 # Hz, the unit bench's frequency
+PORT_Z0      = 50.0                                # Ohm
+S_TERMS      = ("1_1", "1_2", "2_1", "2_2")
+
+SP_DECK = """\
+* sp: {cell} ({netlist_kind}), off, D and S as 50 Ohm ports, G at 0 V, VDD at {vdd:g} V
+{kit}
+.include "{netlist}"
+Xdut d s g vdd 0 {cell}
+Vd d 0 dc 0 ac 1 portnum 1 z0 {z0:g}
+Vs s 0 dc 0 ac 1 portnum 2 z0 {z0:g}
+Vg g 0 dc 0
+Vdd vdd 0 dc {vdd:g}
+.nodeset v(xdut.nwell)={vdd:g} v(xdut.body)=0
+.control
+sp lin 3 {freq:.10g} {stop:.10g}
+{reads}
+.endc
+.end
+"""
+
+
+def port_capacitances(s: dict[str, complex], z0: float = PORT_Z0, freq: float = PORT_FREQ) -> tuple[float, float]:
+    """Each port's capacitance to ground (fF), D then S, from a two-port's S matrix."""
+    try:
+        s11, s12, s21, s22 = (complex(s[term]) for term in S_TERMS)
+    except KeyError as error:
+        raise HandCheckError(f"the S matrix has no S_{error.args[0]}") from None
+    values = (s11, s12, s21, s22)
+    if not all(math.isfinite(v.real) and math.isfinite(v.imag) for v in values):
+        raise HandCheckError(f"the S matrix {values} holds a value that is not finite")
+
+    # Y = (1 - S)(1 + S)^-1 / z0, the 2 x 2 inverse written out
+    a11, a12, a21, a22 = 1 + s11, s12, s21, 1 + s22
+    det = a11 * a22 - a12 * a21
+    if det == 0:
+        raise HandCheckError("1 + S is singular, so the S matrix gives no Y matrix")
+    i11, i12, i21, i22 = a22 / det, -a12 / det, -a21 / det, a11 / det
+    b11, b12, b21, b22 = 1 - s11, -s12, -s21, 1 - s22
+    y11 = (b11 * i11 + b12 * i21) / z0
+    y12 = (b11 * i12 + b12 * i22) / z0
+    y21 = (b21 * i11 + b22 * i21) / z0
+    y22 = (b21 * i12 + b22 * i22) / z0
+    omega = 2 * math.pi * freq
+    return (y11 + y12).imag / omega * 1e15, (y22 + y21).imag / omega * 1e15
+
+
+def sp_port_capacitances(netlist: Path, workdir: str | Path, corner: str = CORNER,
+                         kind: str = "extracted") -> tuple[float, float]:
+    """D's and S's capacitance to ground (fF) of swfet_4 off, from an ngspice sp run on netlist."""
+    if corner not in UNIT_KIT:
+        raise HandCheckError(f"corner {corner!r} has no unit run to follow, only {', '.join(UNIT_KIT)}")
+    _require_ports(netlist, SWFET_CELL, SWFET_PORTS)
+    reads, expect = [], []
+    for term in S_TERMS:
+        for part in ("real", "imag"):
+            name = f"s{term.replace('_', '')}_{part}"
+            reads += [f"let {name} = {part}(S_{term}[0])", f'echo "{name} = $&{name}"']
+            expect.append(name)
+    deck = SP_DECK.format(cell=SWFET_CELL, netlist=Path(netlist).resolve(), netlist_kind=kind, vdd=VDD,
+                          kit="\n".join(UNIT_KIT[corner]), z0=PORT_Z0, freq=PORT_FREQ,
+                          stop=PORT_FREQ * (1 + 1e-6), reads="\n".join(reads))
+    got = ngspice.run_deck(deck, workdir, corner=corner, expect=tuple(expect))
+    s = {term: complex(got[f"s{term.replace('_', '')}_real"], got[f"s{term.replace('_', '')}_imag"])
+         for term in S_TERMS}
+    return port_capacitances(s)
+
+
+def worse_error(pairs: list[tuple[str, float, float]]) -> tuple[str, float, float, float]:
+    """The (name, figure, reference, error %) whose error is largest in size; the first on a tie."""
+    if not pairs:
+        raise HandCheckError("no figure to compare")
+    found = [(name, figure, reference, error_pct(figure, reference)) for name, figure, reference in pairs]
+    return max(found, key=lambda item: abs(item[3]))
+
+
+def port_c_vs_sp(workdir: str | Path, root: Path = ROOT) -> tuple[float, float, float, str]:
+    """cd_off and cs_off of the unit bench at tt against the Y matrix of an sp run on the same netlist.
+
+    The figure returned is the one of the two that lies further from its reference, and the note gives both.
+    """
+    extracted = _need(root / "build" / "pex" / f"{SWFET_CELL}.spice", "the extracted netlist")
+    cd_ref, cs_ref = (c / SWFET.w for c in sp_port_capacitances(extracted, Path(workdir) / "sp", CORNER))
+    got = bench_figures("unit", ("cd_off_ff_per_um", "cs_off_ff_per_um"), Path(workdir) / "signoff", root, CORNER)
+    pairs = [("cd_off_ff_per_um", got["cd_off_ff_per_um"], cd_ref),
+             ("cs_off_ff_per_um", got["cs_off_ff_per_um"], cs_ref)]
+    name, figure, reference, error = worse_error(pairs)
+    note = "; ".join(f"{n} {f:.6g} against {r:.6g}" for n, f, r in pairs) + f"; judged on {name}"
+    return figure, reference, error, note
 
 
 # -- C of the MIM capacitor against its area -----------------------------------
@@ -687,6 +783,7 @@ CHECKS = [
     Check("rppd_vs_sheet",              rppd_vs_sheet,              RPPD_TOL_PCT, "Ohm"),
     Check("rise_vs_rc",                 rise_vs_rc,                 RISE_TOL_PCT, "ps"),
     Check("coff_vs_op",                 coff_vs_op,                 COFF_TOL_PCT, "fF/um"),
+    Check("port_c_vs_sp",               port_c_vs_sp,               PORT_TOL_PCT, "fF/um"),
     Check("cmim_vs_area",               cmim_vs_area,               CMIM_TOL_PCT, "fF"),
 ]
 

@@ -15,7 +15,7 @@ from dataclasses import dataclass, field
 import klayout.db as kdb
 
 from arnside import tech
-from arnside.draw.common import OutputPathError, ReadError, read_gds, write_text
+from arnside.draw.common import OutputPathError, ReadError, check_output, read_gds, write_text
 
 # kpex makes a port of every label in the top cell. The labels that name inner nets (gate0, body, nwell)
 # are therefore added to the schematic that kpex reads, and taken off the port list of the netlist it
@@ -199,6 +199,8 @@ def restrict_ports(netlist: str, cell: str, ports: list[str], joined: tuple[str,
                           w in KNOWN), None)
             if model:
                 devices[model] = devices.get(model, 0) + 1
+            if model in MOS:
+                line = post_layout(line)
         out.append(line)
     if not found:
         raise PexError(f"kpex's netlist has no .subckt {cell}")
@@ -207,6 +209,37 @@ def restrict_ports(netlist: str, cell: str, ports: list[str], joined: tuple[str,
 
 
 KNOWN = ("sg13_lv_nmos", "rppd", "isolbox", "idiodevss_2kv")
+
+
+# -- MOS lines -----------------------------------------------------------------
+
+# The kit's MOS models add their own overlap and fringe estimate unless pre_layout=0. An extracted
+# netlist already holds that wiring, so each MOS line passed on carries pre_layout=0 (T3-6).
+MOS        = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+PRE_LAYOUT = re.compile(r"(?i)\bpre_layout\s*=\s*\S+")
+
+
+def post_layout(line: str) -> str:
+    """A MOS line with pre_layout=0, in place of any value kpex gave."""
+    if PRE_LAYOUT.search(line):
+        return PRE_LAYOUT.sub("pre_layout=0", line)
+    return line.rstrip() + " pre_layout=0"
+
+
+def check_post_layout(text: str) -> int:
+    """The count of MOS lines, after checking that each carries pre_layout=0."""
+    count = 0
+    for number, line in enumerate(re.sub(r"\n\+", " ", text).splitlines(), start=1):
+        words = line.split()
+        if not words or words[0][0] not in "Xx" or not any(w in MOS for w in words[1:]):
+            continue
+        count += 1
+        flags = [w.split("=", 1)[1] for w in words if w.lower().startswith("pre_layout=")]
+        if flags != ["0"]:
+            raise PexError(f"line {number} {words[0]} is a MOS without pre_layout=0 "
+                           f"({'pre_layout=' + flags[0] if flags else 'no flag'}), so the model would count "
+                           f"the extracted wiring's overlap capacitance twice")
+    return count
 
 
 # -- Pieces and unmapped devices -----------------------------------------------
@@ -473,6 +506,7 @@ def simulation_netlist(netlist: str, cell: str, ports: list[str], joined: tuple[
     text, summary = restrict_ports(netlist, cell, ports, joined)
     text = size_calls(text, cell, stripes or [], lvsdb)
     text += model_blocks(models, check_sized(text))
+    check_post_layout(text)
     summary.stripes = [s.size for s in stripes or []]
     return text, summary
 
@@ -511,6 +545,9 @@ def wiring_ratio(extracted: str, reference: str) -> float:
 def extract(kpex: str, gds: str, schematic: str, cell: str, work: str, out: str,
             joined: tuple[str, ...] = (), models: str = MODELS) -> Summary:
     tech.require_name("cell", cell)
+
+    # inputs and the output's folder before kpex's run of many seconds
+    check_output(out)
     for path in (gds, schematic):
         if not os.path.isfile(path):
             raise PexError(f"there is no file {path}")

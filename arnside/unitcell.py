@@ -8,6 +8,7 @@ import argparse
 import csv
 import io
 import math
+import os
 import subprocess
 import sys
 import tomllib
@@ -16,7 +17,7 @@ from pathlib import Path
 from typing import NamedTuple
 
 from arnside import handcheck
-from arnside.draw.common import OutputPathError, write_text
+from arnside.draw.common import OutputPathError, check_output, write_text
 
 ROOT      = Path(__file__).resolve().parents[1]
 CONFIG    = "signoff/primitives.toml"
@@ -24,7 +25,8 @@ CROSSINGS = "studies/crossings/crossings.toml"
 BENCH     = "unit"
 DECK      = "benches/unit.sp"
 CELL      = "swfet_4"
-FIGURES   = ("ron_ohm_um", "coff_ff_per_um", "cg_ff_per_um", "rise_ps")
+FIGURES   = ("ron_ohm_um", "coff_ff_per_um", "cg_ff_per_um", "rise_ps", "ron_5g_ohm_um",
+             "cd_off_ff_per_um", "cs_off_ff_per_um", "cd_on_ff_per_um", "cs_on_ff_per_um")
 TIMEOUT   = 1800.0                                   # seconds for one corner of the largest size
 KPEX      = "build/venv312/bin/kpex"
 
@@ -292,6 +294,30 @@ def largest_width(rows: list[dict], limit_ps: float) -> tuple[float, dict] | Non
 
 # -- Command line --------------------------------------------------------------
 
+def shown(path: str) -> str:
+    """A path as the table's title gives it, from the project's root when it lies inside."""
+    relative = os.path.relpath(path, ROOT)
+    return path if relative.startswith("..") else relative
+
+
+def places(out: str, work: str | None) -> tuple[str, Path]:
+    """The table's path and the run folder, checked before any run and independent of the current folder."""
+
+    # The table is written after every run, many minutes on; its folder is checked now.
+    out = check_output(os.path.abspath(out))
+
+    # signoff reads a configuration's paths from the project's root, so the run folders must lie inside it.
+    folder = Path(work).resolve() if work else ROOT / "build" / "unitcell"
+    try:
+        folder.relative_to(ROOT)
+    except ValueError:
+        raise TableError(f"--work {work} lies outside the project {ROOT}, where signoff cannot read "
+                         f"the run's configuration") from None
+    if folder.exists() and not folder.is_dir():
+        raise TableError(f"--work {work} is not a folder")
+    return out, folder
+
+
 def _sizes_table(out: str, work: Path, jobs: int) -> str:
     corner_list = corners(ROOT / CONFIG)
 
@@ -306,7 +332,7 @@ def _sizes_table(out: str, work: Path, jobs: int) -> str:
             rows.append((size.name, CELLS, size.nf, size.wf, corner, values))
     text = table(rows, f"Unit bench on kpex-extracted swfets of {CELLS} cells per size and corner "
                        f"(NF {', '.join(map(str, NF_SET))}, WF {', '.join(f'{w:g}' for w in WF_SET)} um).",
-                 "make data", commit(), out)
+                 "make data", commit(), shown(out))
     write_text(out, text)
     found = largest_width(read(Path(out), [c["name"] for c in corner_list]), rise_limit(ROOT / CONFIG) * (1 - MARGIN))
     return (f"largest cell width within {rise_limit(ROOT / CONFIG) * (1 - MARGIN):g} ps: "
@@ -322,8 +348,8 @@ def _crossings_table(out: str, work: Path, jobs: int) -> str:
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         found = list(pool.map(lambda c: run(c["name"], work / c["name"], ROOT, CROSSINGS), crossing))
     text = table([(CELL, CELLS, 12, 2.0, c, v) for c, v in zip(crossing, found)],
-                 f"Unit bench on the kpex-extracted {CELL} at the plan's corner crossings.",
-                 "make crossings", commit(), out)
+                 f"Unit bench on the kpex-extracted {CELL} at the corner crossings of {CROSSINGS}.",
+                 "make crossings", commit(), shown(out))
     write_text(out, text)
     return f"{len(crossing)} crossings"
 
@@ -333,13 +359,15 @@ def main(argv: list[str] | None = None) -> int:
                                       description="Runs bench unit over sizes and corners, or at the crossings.")
     command.add_argument("out", metavar="CSV", nargs="?", default="data/unit_cell.csv")
     command.add_argument("--crossings", action="store_true", help=f"swfet_4 at the corners {CROSSINGS} adds")
-    command.add_argument("--work", default="build/unitcell", help="run folders, one per size and corner")
+    command.add_argument("--work", default=None, help="run folders inside the project, one per size and corner "
+                                                     "(default build/unitcell in the project)")
     command.add_argument("--jobs", type=int, default=4, help="corners run at once, one ngspice thread each")
     args = command.parse_args(argv)
     try:
         if args.jobs < 1:
             raise TableError(f"--jobs {args.jobs} is below 1")
-        said = (_crossings_table if args.crossings else _sizes_table)(args.out, Path(args.work), args.jobs)
+        out, work = places(args.out, args.work)
+        said = (_crossings_table if args.crossings else _sizes_table)(out, work, args.jobs)
     except (TableError, OutputPathError) as error:
         print(f"arnside.unitcell: {error}", file=sys.stderr)
         return 1

@@ -165,12 +165,13 @@ def test_cli_garbled_gds(tmp_path, monkeypatch, capsys, rppd_gds, how):
     monkeypatch.setattr(handcheck, "ROOT", root)
     assert handcheck.main(["--workdir", str(tmp_path / "work")]) == 2
     lines = capsys.readouterr().out.splitlines()
-    assert len(lines) == 5
+    assert len(lines) == 6
     assert lines[0].startswith("ron_extracted_vs_schematic: cannot run: ") and "make views" in lines[0]
     assert lines[1].startswith(f"rppd_vs_sheet: cannot run: {gds}: cannot read the GDS, garbled or truncated (")
     assert lines[2].startswith("rise_vs_rc: cannot run: ") and "make views" in lines[2]
     assert lines[3].startswith("coff_vs_op: cannot run: ") and "make views" in lines[3]
-    assert lines[4].startswith("cmim_vs_area: cannot run: ") and "make views" in lines[4]
+    assert lines[4].startswith("port_c_vs_sp: cannot run: ") and "make views" in lines[4]
+    assert lines[5].startswith("cmim_vs_area: cannot run: ") and "make views" in lines[5]
 
 
 # -- Command line --------------------------------------------------------------
@@ -220,6 +221,7 @@ def test_cli_workdir_under_a_file(tmp_path, capsys):
         f"rppd_vs_sheet: cannot run: {work}/rppd_vs_sheet/signoff (Not a directory)",
         f"rise_vs_rc: cannot run: {work}/rise_vs_rc/signoff (Not a directory)",
         f"coff_vs_op: cannot run: {work}/coff_vs_op/op_extracted (Not a directory)",
+        f"port_c_vs_sp: cannot run: {work}/port_c_vs_sp/sp (Not a directory)",
         f"cmim_vs_area: cannot run: {work}/cmim_vs_area/signoff (Not a directory)",
     ]
     assert blocker.read_text() == "a file\n"
@@ -423,34 +425,40 @@ def test_cmim_vs_area_with_a_garbled_figure(tmp_path, monkeypatch):
 
 # -- Coff against the operating point ------------------------------------------
 
-# swfet_4 off at tt, as the OP gives them (fF) on each netlist
-CAPS_PEX_TT = OffCaps(cgd=58.1411, cgs=58.1411, cgb=9.1430, cdb=21.6290, csb=24.5040, cds=-0.0000495,
+# swfet_4 off at tt, as the OP gave them (fF) on each netlist before kpex's MOS lines carried
+# pre_layout=0, with the unit bench's Coff of then; a fixed sample for the formulas
+CAPS_SAMPLE     = OffCaps(cgd=58.1411, cgs=58.1411, cgb=9.1430, cdb=21.6290, csb=24.5040, cds=-0.0000495,
+                          body_nwell=338.167, nwell_sub=57.659)
+CAPS_SAMPLE_SCH = OffCaps(cgd=40.6291, cgs=40.6291, cgb=9.1430, cdb=21.6290, csb=24.5040, cds=-0.0000495,
+                          body_nwell=338.167, nwell_sub=57.659)
+COFF_SAMPLE     = 0.47703   # fF/um
+
+# swfet_4 off at tt as the OP gives them now (fF), pre_layout=0 on the extracted devices
+CAPS_PEX_TT = OffCaps(cgd=46.2001, cgs=46.2001, cgb=5.95915, cdb=21.6290, csb=24.5040, cds=-0.0000323,
                       body_nwell=338.167, nwell_sub=57.659)
-CAPS_SCH_TT = OffCaps(cgd=40.6291, cgs=40.6291, cgb=9.1430, cdb=21.6290, csb=24.5040, cds=-0.0000495,
-                      body_nwell=338.167, nwell_sub=57.659)
+CAPS_SCH_TT = CAPS_SAMPLE_SCH
 WIRING_TT   = 9.6201    # fF, D to S in build/pex/swfet_4.spice
-COFF_TT     = 0.47703   # fF/um, the unit bench
 
 
 def test_coff_parts():
     # gate 58.14^2 / 125.43, body 21.63 x 24.50 / (46.13 + 9.14 + 49.26)
-    parts = handcheck.coff_parts(CAPS_PEX_TT, WIRING_TT)
+    parts = handcheck.coff_parts(CAPS_SAMPLE, WIRING_TT)
     assert parts["gate"] == pytest.approx(26.951, abs=1e-3)
     assert parts["body"] == pytest.approx(5.070, abs=1e-3)
-    assert parts["wiring"] == WIRING_TT and parts["cds"] == CAPS_PEX_TT.cds
-    assert handcheck.coff_parts(CAPS_SCH_TT, WIRING_TT)["gate"] == pytest.approx(18.260, abs=1e-3)
+    assert parts["wiring"] == WIRING_TT and parts["cds"] == CAPS_SAMPLE.cds
+    assert handcheck.coff_parts(CAPS_SAMPLE_SCH, WIRING_TT)["gate"] == pytest.approx(18.260, abs=1e-3)
 
 
 def test_coff_reference():
-    extracted = handcheck.coff_reference(CAPS_PEX_TT, WIRING_TT, 96.0)
-    schematic = handcheck.coff_reference(CAPS_SCH_TT, WIRING_TT, 96.0)
+    extracted = handcheck.coff_reference(CAPS_SAMPLE, WIRING_TT, 96.0)
+    schematic = handcheck.coff_reference(CAPS_SAMPLE_SCH, WIRING_TT, 96.0)
     assert extracted == pytest.approx(0.43377, abs=1e-5) and schematic == pytest.approx(0.34323, abs=1e-5)
-    assert error_pct(COFF_TT, extracted) == pytest.approx(9.97, abs=0.01)
-    assert error_pct(COFF_TT, schematic) == pytest.approx(38.98, abs=0.01)
+    assert error_pct(COFF_SAMPLE, extracted) == pytest.approx(9.97, abs=0.01)
+    assert error_pct(COFF_SAMPLE, schematic) == pytest.approx(38.98, abs=0.01)
 
 
 def test_coff_tolerance_refuses_a_factor_two():
-    reference = handcheck.coff_reference(CAPS_PEX_TT, WIRING_TT, 96.0)
+    reference = handcheck.coff_reference(CAPS_SAMPLE, WIRING_TT, 96.0)
     assert not within(2 * reference, reference, handcheck.COFF_TOL_PCT)
     assert not within(reference / 2, reference, handcheck.COFF_TOL_PCT)
 
@@ -458,27 +466,27 @@ def test_coff_tolerance_refuses_a_factor_two():
 @pytest.mark.parametrize("field, value", [("cgd", math.nan), ("cdb", -1.0), ("body_nwell", None),
                                           ("cgb", True), ("wiring", -0.1), ("width", 0.0)])
 def test_coff_reference_refuses(field, value):
-    caps, wiring, width = CAPS_PEX_TT, WIRING_TT, 96.0
+    caps, wiring, width = CAPS_SAMPLE, WIRING_TT, 96.0
     if field == "wiring":
         wiring = value
     elif field == "width":
         width = value
     else:
-        caps = OffCaps(**{**CAPS_PEX_TT.__dict__, field: value})
+        caps = OffCaps(**{**CAPS_SAMPLE.__dict__, field: value})
     with pytest.raises(HandCheckError):
         handcheck.coff_reference(caps, wiring, width)
 
 
 def fake_off(netlist, work, corner="tt", kind="extracted"):
     """off_capacitances answering by the netlist's folder, build/pex or build/netlist."""
-    return {"pex": CAPS_PEX_TT, "netlist": CAPS_SCH_TT}[Path(netlist).parent.name]
+    return {"pex": CAPS_SAMPLE, "netlist": CAPS_SAMPLE_SCH}[Path(netlist).parent.name]
 
 
 @pytest.mark.parametrize("past", [20.1, -20.1, 19.9, -19.9])
 def test_coff_vs_op_at_its_tolerance(tmp_path, monkeypatch, past):
     monkeypatch.setattr(handcheck, "off_capacitances", fake_off)
-    reference = handcheck.coff_reference(CAPS_PEX_TT, WIRING_TT, 96.0)
-    schematic = handcheck.coff_reference(CAPS_SCH_TT, WIRING_TT, 96.0)
+    reference = handcheck.coff_reference(CAPS_SAMPLE, WIRING_TT, 96.0)
+    schematic = handcheck.coff_reference(CAPS_SAMPLE_SCH, WIRING_TT, 96.0)
     calls = unit_run(monkeypatch, {"coff_ff_per_um": reference * (1 + past / 100)})
     figure, got, error, note = handcheck.coff_vs_op(tmp_path)
     assert calls == [("unit", ("coff_ff_per_um",), "tt")]
@@ -638,6 +646,76 @@ def test_sum_off_refuses_an_odd_orientation(sdint):
         handcheck.sum_off([handcheck.SwitchFet("X$1", "D", "S")], got)
 
 
+# -- Port capacitances against an S-parameter run -------------------------------
+
+OMEGA = 2 * math.pi * handcheck.PORT_FREQ
+
+
+def s_of_pi(cd_ff: float, cs_ff: float, cds_ff: float, z0: float = 50.0) -> dict[str, complex]:
+    """S of a capacitive pi: cd from port 1 to ground, cs from port 2, cds between them."""
+    yd, ys, yds = (1j * OMEGA * c * 1e-15 for c in (cd_ff, cs_ff, cds_ff))
+    y11, y12, y22 = yd + yds, -yds, ys + yds
+    a11, a12, a21, a22 = 1 + z0 * y11, z0 * y12, z0 * y12, 1 + z0 * y22     # 1 + z0 Y
+    b11, b12, b21, b22 = 1 - z0 * y11, -z0 * y12, -z0 * y12, 1 - z0 * y22   # 1 - z0 Y
+    det = a11 * a22 - a12 * a21
+    i11, i12, i21, i22 = a22 / det, -a12 / det, -a21 / det, a11 / det
+    return {"1_1": b11 * i11 + b12 * i21, "1_2": b11 * i12 + b12 * i22,
+            "2_1": b21 * i11 + b22 * i21, "2_2": b21 * i12 + b22 * i22}
+
+
+@pytest.mark.parametrize("cd, cs", [(18.3, 22.7), (22.7, 18.3)])
+def test_port_capacitances_of_a_pi_in_either_order(cd, cs):
+    assert handcheck.port_capacitances(s_of_pi(cd, cs, 45.9)) == pytest.approx((cd, cs), rel=1e-9)
+
+
+@pytest.mark.parametrize("s, says", [
+    ({"1_1": 0.5, "1_2": 0.1, "2_1": 0.1}, "no S_2_2"),
+    ({"1_1": complex(math.nan, 0), "1_2": 0.1, "2_1": 0.1, "2_2": 0.5}, "not finite"),
+    ({"1_1": -1, "1_2": 0, "2_1": 0, "2_2": 0.5}, "singular"),
+])
+def test_port_capacitances_refuse(s, says):
+    with pytest.raises(HandCheckError, match=says):
+        handcheck.port_capacitances(s)
+
+
+@pytest.mark.parametrize("pairs, name", [
+    ([("cd", 105.0, 100.0), ("cs", 97.0, 100.0)], "cd"),
+    ([("cs", 97.0, 100.0), ("cd", 105.0, 100.0)], "cd"),
+    ([("cd", 100.0, 100.0), ("cs", 94.0, 100.0)], "cs"),
+    ([("cs", 94.0, 100.0), ("cd", 100.0, 100.0)], "cs"),
+])
+def test_worse_error_in_either_order(pairs, name):
+    assert handcheck.worse_error(pairs)[0] == name
+
+
+def test_worse_error_of_nothing_fails():
+    with pytest.raises(HandCheckError, match="no figure"):
+        handcheck.worse_error([])
+
+
+@pytest.mark.parametrize("past, on", [(5.1, "cd"), (-5.1, "cs"), (4.9, "cd"), (-4.9, "cs")])
+def test_port_c_vs_sp_at_its_tolerance(tmp_path, monkeypatch, past, on):
+    monkeypatch.setattr(handcheck, "sp_port_capacitances", lambda netlist, work, corner: (18.0, 24.0))
+    other = {"cd": "cs", "cs": "cd"}[on]
+    reference = {"cd": 18.0 / 96, "cs": 24.0 / 96}
+    calls = unit_run(monkeypatch, {f"{on}_off_ff_per_um": reference[on] * (1 + past / 100),
+                                   f"{other}_off_ff_per_um": reference[other] * (1 + past / 200)})
+    figure, got, error, note = handcheck.port_c_vs_sp(tmp_path)
+    assert calls == [("unit", ("cd_off_ff_per_um", "cs_off_ff_per_um"), "tt")]
+    assert got == pytest.approx(reference[on]) and error == pytest.approx(past, abs=1e-6)
+    assert note.endswith(f"judged on {on}_off_ff_per_um")
+    assert within(figure, got, handcheck.PORT_TOL_PCT) == (abs(past) < handcheck.PORT_TOL_PCT)
+
+
+@pytest.mark.parametrize("factor", [2.0, 0.5])
+def test_port_c_vs_sp_refuses_a_factor_two_and_a_swap(tmp_path, monkeypatch, factor):
+    monkeypatch.setattr(handcheck, "sp_port_capacitances", lambda netlist, work, corner: (18.3, 22.7))
+    unit_run(monkeypatch, {"cd_off_ff_per_um": 18.3 / 96 * factor, "cs_off_ff_per_um": 22.7 / 96})
+    assert abs(handcheck.port_c_vs_sp(tmp_path)[2]) > handcheck.PORT_TOL_PCT
+    unit_run(monkeypatch, {"cd_off_ff_per_um": 22.7 / 96, "cs_off_ff_per_um": 18.3 / 96})
+    assert abs(handcheck.port_c_vs_sp(tmp_path)[2]) > handcheck.PORT_TOL_PCT
+
+
 # -- Real OP runs --------------------------------------------------------------
 
 def extracted_netlist() -> Path:
@@ -747,6 +825,20 @@ def test_coff_vs_op(tmp_path):
     assert words[:2] == ["schematic", "reference"] and float(words[2]) == pytest.approx(schematic, rel=1e-3)
     assert float(words[5]) == pytest.approx(error_pct(figure, schematic), abs=0.1)
     assert (tmp_path / "op_extracted" / "run.log").is_file() and (tmp_path / "op_schematic" / "run.log").is_file()
+
+
+@pytest.mark.slow
+def test_sp_port_capacitances_of_swfet_4(tmp_path):
+    cd, cs = handcheck.sp_port_capacitances(extracted_netlist(), tmp_path)
+    assert cd == pytest.approx(18.467, rel=1e-3) and cs == pytest.approx(22.958, rel=1e-3)
+
+
+@pytest.mark.slow
+def test_port_c_vs_sp(tmp_path):
+    figure, reference, error, note = handcheck.port_c_vs_sp(tmp_path)
+    assert error == pytest.approx(error_pct(figure, reference))
+    assert 0.05 < reference < 1 and 0.05 < figure < 1       # fF/um, not a unit slip
+    assert abs(error) <= handcheck.PORT_TOL_PCT, (figure, reference, error, note)
 
 
 @pytest.mark.slow

@@ -14,13 +14,17 @@ import pytest
 from arnside import unitcell
 
 ROOT    = Path(__file__).resolve().parents[1]
-LINE    = "unit tt: ron_ohm_um=772.95, coff_ff_per_um=0.477, qg=-2.3e-13, cg_ff_per_um=1.9552, rise_ps=549.8"
+LINE    = ("unit tt: ron_ohm_um=772.95, coff_ff_per_um=0.477, cd_off_ff_per_um=0.19237, cs_off_ff_per_um=0.23914, "
+           "ron_5g_ohm_um=770.62, cd_on_ff_per_um=0.18387, cs_on_ff_per_um=0.24138, qg=-2.3e-13, "
+           "cg_ff_per_um=1.9552, rise_ps=549.8")
+PORTS   = {"ron_5g_ohm_um": 770.62, "cd_off_ff_per_um": 0.19237, "cs_off_ff_per_um": 0.23914,
+           "cd_on_ff_per_um": 0.18387, "cs_on_ff_per_um": 0.24138}
 CORNERS = ["tt", "ss_hot"]
 HEADER  = ",".join(unitcell.COLUMNS)
 
 
 def _row(cell: str, corner: str, rise: str = "500", nf: int = 12, wf: float = 2.0) -> str:
-    return f"{cell},4,{nf},{wf:g},{nf * wf:g},{corner},tt,1.2,27,typ,typ,774.2,0.477,1.955,{rise}"
+    return f"{cell},4,{nf},{wf:g},{nf * wf:g},{corner},tt,1.2,27,typ,typ,774.2,0.477,1.955,{rise},770.6,0.19,0.24,0.18,0.24"
 
 
 def _table(tmp_path: Path, *rows: str) -> Path:
@@ -31,9 +35,10 @@ def _table(tmp_path: Path, *rows: str) -> Path:
 
 # -- Parsing -------------------------------------------------------------------
 
-def test_parse_takes_the_four_figures():
+def test_parse_takes_the_nine_figures():
     values = unitcell.parse(f"noise\n{LINE}\nrow ron_w, met\n", "tt")
-    assert values == {"ron_ohm_um": 772.95, "coff_ff_per_um": 0.477, "cg_ff_per_um": 1.9552, "rise_ps": 549.8}
+    assert values == {"ron_ohm_um": 772.95, "coff_ff_per_um": 0.477, "cg_ff_per_um": 1.9552, "rise_ps": 549.8,
+                      **PORTS}
 
 
 @pytest.mark.parametrize("text, says", [
@@ -45,6 +50,7 @@ def test_parse_takes_the_four_figures():
     (LINE.replace("rise_ps=549.8", "rise_ps=549.8, rise_ps=1"), "twice"),
     (LINE.replace("rise_ps=549.8", "rise_ps"), "not name=value"),
     (LINE.replace(", rise_ps=549.8", ""), "no rise_ps"),
+    (LINE.replace(", cs_on_ff_per_um=0.24138", ""), "no cs_on_ff_per_um"),
     (LINE + ", ron_ohm_um=1", "twice"),
 ])
 def test_parse_refuses(text, says):
@@ -148,6 +154,7 @@ def test_table_names_its_generator_and_keeps_the_corner_order():
 def test_read_takes_a_whole_table(tmp_path):
     rows = unitcell.read(_table(tmp_path, _row("a", "tt"), _row("a", "ss_hot", "600")), CORNERS)
     assert [row["rise_ps"] for row in rows] == [500.0, 600.0]
+    assert rows[0]["cs_off_ff_per_um"] == 0.24 and rows[0]["ron_5g_ohm_um"] == 770.6
     assert rows[0]["nf"] == 12 and rows[0]["cell_w_um"] == 24.0
 
 
@@ -178,7 +185,7 @@ def test_read_fails_on_a_duplicated_row(tmp_path):
 
 def test_read_fails_on_a_short_row_a_wrong_header_or_no_file(tmp_path):
     with pytest.raises(unitcell.TableError, match="fields"):
-        unitcell.read(_table(tmp_path, _row("a", "tt")[:-4], _row("a", "ss_hot")), CORNERS)
+        unitcell.read(_table(tmp_path, _row("a", "tt").rsplit(",", 1)[0], _row("a", "ss_hot")), CORNERS)
     path = tmp_path / "h.csv"
     path.write_text(HEADER.replace("rise_ps", "rise") + "\n" + _row("a", "tt") + "\n")
     with pytest.raises(unitcell.TableError, match="header"):
@@ -229,3 +236,28 @@ def test_worst_of_an_unknown_cell_fails(tmp_path):
 def test_jobs_below_one_are_refused(capsys):
     assert unitcell.main(["--jobs", "0", str(ROOT / "build" / "never.csv")]) == 1
     assert "--jobs 0 is below 1" in capsys.readouterr().err
+
+
+# -- Places --------------------------------------------------------------------
+
+def test_an_output_in_a_missing_folder_is_refused_before_any_run(tmp_path, capsys):
+    out = tmp_path / "none" / "t.csv"
+    assert unitcell.main([str(out), "--work", str(ROOT / "build" / "never")]) == 1
+    err = capsys.readouterr().err
+    assert str(out) in err and "does not exist" in err
+    assert not (ROOT / "build" / "never").exists()
+
+
+def test_a_run_folder_outside_the_project_is_refused(tmp_path, capsys):
+    assert unitcell.main([str(tmp_path / "t.csv"), "--work", str(tmp_path / "runs")]) == 1
+    assert "lies outside the project" in capsys.readouterr().err
+    assert not (tmp_path / "t.csv").exists()
+
+
+def test_places_do_not_follow_the_current_folder(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    out, work = unitcell.places("t.csv", None)
+    assert out == str(tmp_path / "t.csv")
+    assert work == ROOT / "build" / "unitcell"
+    assert unitcell.shown(str(ROOT / "data" / "unit_cell.csv")) == "data/unit_cell.csv"
+    assert unitcell.shown(out) == out
