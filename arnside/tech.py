@@ -27,6 +27,7 @@ LAYERS: dict[str, tuple[int, int]] = {
     "GatPoly.pin":    (5, 2),
     "Cont":           (6, 0),
     "nSD":            (7, 0),
+    "nSD.block":      (7, 21),
     "Metal1":         (8, 0),
     "Metal1.pin":     (8, 2),
     "Metal1.text":    (8, 25),

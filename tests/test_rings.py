@@ -4,10 +4,13 @@
 # ==============================================================================
 from __future__ import annotations
 
+import math
 import random
 import re
 import subprocess
 import sys
+import tomllib
+from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as kdb
@@ -18,8 +21,11 @@ from arnside.build import build
 from arnside.checks import rings
 from arnside.draw import swfet
 
-ROOT = Path(__file__).resolve().parent.parent
-OPEN = re.compile(r"guard ring open: (\w+) (body|nwell) at \((-?\d+\.\d{3}), (-?\d+\.\d{3})\)")
+ROOT  = Path(__file__).resolve().parent.parent
+OPEN  = re.compile(r"guard ring open: (\w+) (body|nwell) at \((-?\d+\.\d{3}), (-?\d+\.\d{3})\)")
+PLACE = re.compile(r" at \((-?\d+\.\d{3}), (-?\d+\.\d{3})\)")
+CASES = ROOT / "tests" / "cases" / "rings"
+GDS   = ROOT / "build" / "gds"
 
 # test well (um), lower-left corner at the origin
 SIDE     = 12.0      # NWell ring's outer box
@@ -313,3 +319,272 @@ def test_well_without_its_own_nwell_ring_is_refused_beside_a_good_one(tmp_path, 
     status, out, err = run(capsys, path)
     assert (status, out) == (2, ["top well 1: body and nwell rings closed around 1 device"])
     assert err == [f"arnside.checks.rings: {path}: top well 2 at (26.000, 6.000): no NWell ring on its nBuLay"]
+
+
+# -- Cells named by --wells ----------------------------------------------------
+
+def test_named_cell_with_a_well_passes(built, capsys):
+    status, out, err = run(capsys, built["swfet_1"], "--wells", "swfet_1")
+    assert (status, out, err) == (0, ["swfet_1 well 1: body and nwell rings closed around 12 devices"], [])
+
+
+def test_named_cell_without_a_well_fails(built, capsys):
+    status, out, err = run(capsys, built["sw_unit_12x2"], built["swfet_1"], "--wells", "sw_unit_12x2", "swfet_1")
+    assert (status, err) == (1, [])
+    assert out == ["no isolated well: sw_unit_12x2 has no nBuLay, and --wells names it as a cell that must hold "
+                   "an isolated well",
+                   "swfet_1 well 1: body and nwell rings closed around 12 devices"]
+
+
+def test_wells_name_that_no_file_holds_is_refused(built, capsys):
+    status, out, err = run(capsys, built["swfet_1"], "--wells", "swfet_1", "swfet_9")
+    assert (status, out) == (2, ["swfet_1 well 1: body and nwell rings closed around 12 devices"])
+    assert err == ["arnside.checks.rings: --wells names swfet_9, the top cell of none of the GDS files given"]
+
+
+def test_wells_name_that_is_no_cell_name_is_refused(built, capsys):
+    with pytest.raises(SystemExit) as stop:
+        rings.main([built["swfet_1"], "--wells", "9swfet"])
+    assert stop.value.code == 2
+    assert "--wells cell '9swfet' is not an identifier" in capsys.readouterr().err
+
+
+def test_nwell_ring_around_devices_without_nbulay_fails(tmp_path, capsys):
+    ly, top = layout()
+    well(ly, top)
+    well(ly, top, x=PITCH, parts=("NWell", "nwell", "body", "pSD"))
+    status, out, err = run(capsys, write(ly, tmp_path / "unburied.gds"))
+    assert (status, err) == (1, [])
+    assert out == ["well not isolated: top NWell ring around 1 device at (26.000, 6.000) has no nBuLay under it",
+                   "top well 1: body and nwell rings closed around 1 device"]
+
+
+def test_make_passes_its_wells_to_the_check():
+    recipe = re.search(r"^check-rings:.*\n((?:\t.*\n)+)", (ROOT / "Makefile").read_text(), re.M)
+    assert recipe, "Makefile has no check-rings rule"
+    assert "-m arnside.checks.rings $(GDS) --wells $(WELLS)" in recipe[1], recipe[1]
+
+
+# -- Case files ----------------------------------------------------------------
+
+# One TOML file per case in tests/cases/rings. Each names a built cell, the edits on its top cell in
+# um and whether the check must flag the result.
+
+CASE_KEYS = {"cell", "flag", "named", "finding", "within", "xfail", "edit"}
+EDIT_KEYS = {"do", "layer", "box"}
+DOINGS    = ("add", "cut", "clear")
+
+
+class CaseError(ValueError):
+    """A case file the harness cannot run."""
+
+
+@dataclass(frozen=True)
+class Edit:
+    do:    str
+    layer: str
+    box:   kdb.Box | None
+
+
+@dataclass(frozen=True)
+class Case:
+    name:    str
+    cell:    str
+    flag:    bool               # the check must flag it
+    named:   bool               # run with --wells CELL, as make does
+    finding: str | None         # start of a line the check must print
+    within:  kdb.Box | None     # where that line's places must lie
+    xfail:   str | None         # a listed miss
+    edits:   tuple[Edit, ...]
+
+
+def makefile_wells() -> list[str]:
+    """The Makefile's WELLS, as make expands it."""
+    result = subprocess.run(["make", "-s", "--no-print-directory", "print-WELLS"], cwd=ROOT, capture_output=True,
+                            text=True)
+    if result.returncode != 0 or not result.stdout.split():
+        raise CaseError(f"make print-WELLS gives no cells, which the ring cases need: {result.stderr.strip()}")
+    return result.stdout.split()
+
+
+def case_box(where: str, value: object, solid: bool) -> kdb.Box:
+    numbers = isinstance(value, list) and len(value) == 4 and all(
+        isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v) for v in value)
+    if not numbers:
+        raise CaseError(f"{where}: box {value!r} is not four finite numbers [x0, y0, x1, y1] in um")
+    try:
+        x0, y0, x1, y1 = (tech.dbu(v) for v in value)
+    except tech.RuleError as error:
+        raise CaseError(f"{where}: box {value!r} is off the grid ({error})") from None
+    if x0 > x1 or y0 > y1 or (solid and (x0 == x1 or y0 == y1)):
+        raise CaseError(f"{where}: box {value!r} is not x0 < x1 and y0 < y1" if solid else
+                        f"{where}: box {value!r} is not x0 <= x1 and y0 <= y1")
+    return kdb.Box(x0, y0, x1, y1)
+
+
+def load_case(path: Path, gds: Path = GDS, wells: list[str] | None = None) -> Case:
+    wells = makefile_wells() if wells is None else wells
+    try:
+        data = tomllib.loads(path.read_text())
+    except (OSError, UnicodeDecodeError) as error:
+        raise CaseError(f"{path}: cannot be read ({error})") from None
+    except tomllib.TOMLDecodeError as error:
+        raise CaseError(f"{path}: is not TOML ({error})") from None
+
+    # keys
+    unknown = sorted(set(data) - CASE_KEYS)
+    if unknown:
+        raise CaseError(f"{path}: unknown key {unknown[0]!r}, the keys are {', '.join(sorted(CASE_KEYS))}")
+    for key, kind in (("cell", str), ("flag", bool), ("edit", list)):
+        if not isinstance(data.get(key), kind):
+            raise CaseError(f"{path}: {key} is missing or not a {kind.__name__}")
+    for key, kind in (("named", bool), ("finding", str), ("xfail", str)):
+        if key in data and not isinstance(data[key], kind) or data.get(key) == "":
+            raise CaseError(f"{path}: {key} is not a non-empty {kind.__name__}")
+
+    # cell and outcome
+    cell, flag, named = data["cell"], data["flag"], data.get("named", True)
+    if not (gds / f"{cell}.gds").is_file():
+        raise CaseError(f"{path}: cell {cell!r} has no GDS file {gds / cell}.gds; make gds builds the named cells")
+    if named and cell not in wells:
+        raise CaseError(f"{path}: named is true, but the Makefile's WELLS ({' '.join(wells)}) lacks {cell}")
+    if flag != ("finding" in data):
+        raise CaseError(f"{path}: a case to flag needs a finding, and a case to pass takes none")
+    if "within" in data and "finding" not in data:
+        raise CaseError(f"{path}: within needs a finding")
+    within = case_box(f"{path}: within", data["within"], solid=False) if "within" in data else None
+
+    # edits
+    if not data["edit"]:
+        raise CaseError(f"{path}: has no [[edit]]")
+    edits = []
+    for number, edit in enumerate(data["edit"], 1):
+        where = f"{path}: edit {number}"
+        if not isinstance(edit, dict) or set(edit) - EDIT_KEYS:
+            raise CaseError(f"{where}: is not a table of {', '.join(sorted(EDIT_KEYS))}")
+        if edit.get("do") not in DOINGS:
+            raise CaseError(f"{where}: do {edit.get('do')!r} is not one of {', '.join(DOINGS)}")
+        if edit.get("layer") not in tech.LAYERS:
+            raise CaseError(f"{where}: layer {edit.get('layer')!r} is not in arnside.tech.LAYERS")
+        if (edit["do"] == "clear") == ("box" in edit):
+            raise CaseError(f"{where}: {edit['do']} " + ("takes no box" if edit["do"] == "clear" else "needs a box"))
+        box = case_box(where, edit["box"], solid=True) if "box" in edit else None
+        edits.append(Edit(edit["do"], edit["layer"], box))
+    return Case(path.stem, cell, flag, named, data.get("finding"), within, data.get("xfail"), tuple(edits))
+
+
+def load_cases(folder: Path = CASES) -> list[Case]:
+    paths = sorted(folder.glob("*.toml"))
+    if not paths:
+        raise CaseError(f"{folder}: holds no case files")
+    return [load_case(path) for path in paths]
+
+
+def apply_case(case: Case, folder: Path, gds: Path = GDS) -> str:
+    """A copy of the case's built cell, flattened and edited, written to folder."""
+    ly = kdb.Layout()
+    ly.read(str(gds / f"{case.cell}.gds"))
+    top = ly.top_cell()
+    top.flatten(True)
+
+    # A cut or clear that removes nothing means the case no longer fits the cell.
+    for number, edit in enumerate(case.edits, 1):
+        shapes = top.shapes(ly.layer(*tech.LAYERS[edit.layer]))
+        region = kdb.Region(shapes)
+        if edit.do == "add":
+            shapes.insert(edit.box)
+            continue
+        removed = region if edit.do == "clear" else region & kdb.Region(edit.box)
+        if removed.is_empty():
+            raise CaseError(f"{case.name}: edit {number} ({edit.do} on {edit.layer}) removes nothing from {case.cell}")
+        kept = kdb.Region() if edit.do == "clear" else (region - kdb.Region(edit.box)).merged(True, 0)
+        shapes.clear()
+        shapes.insert(kept)
+
+    return write(ly, folder / f"{case.cell}.gds")
+
+
+def case_params() -> list:
+    return [pytest.param(case, id=case.name,
+                         marks=[pytest.mark.xfail(strict=True, reason=case.xfail)] if case.xfail else [])
+            for case in load_cases()]
+
+
+@pytest.mark.parametrize("case", case_params())
+def test_ring_case(case, tmp_path, capsys):
+    path = apply_case(case, tmp_path)
+    status, out, err = run(capsys, path, *(["--wells", case.cell] if case.named else []))
+    assert err == []
+    if not case.flag:
+        assert status == 0 and out and all(" rings closed around " in line for line in out), out
+        return
+
+    assert status == 1, out
+    found = [line for line in out if line.startswith(case.finding)]
+    assert found, out
+    if case.within:
+        places = [PLACE.search(line) for line in found]
+        assert all(places), found
+        area = case.within.enlarged(1, 1)
+        assert all(area.contains(kdb.Point(um(float(p[1])), um(float(p[2])))) for p in places), found
+
+
+# -- Case loader ---------------------------------------------------------------
+
+GOOD_CASE = '''cell = "swfet_4"
+flag = false
+
+[[edit]]
+do    = "add"
+layer = "Metal2"
+box   = [0.0, 0.0, 1.0, 1.0]
+'''
+
+
+def test_loader_reads_a_good_case(tmp_path):
+    (tmp_path / "good.toml").write_text(GOOD_CASE)
+    case = load_case(tmp_path / "good.toml")
+    assert (case.cell, case.flag, case.named, case.edits) == ("swfet_4", False, True,
+                                                              (Edit("add", "Metal2", kdb.Box(0, 0, 1000, 1000)),))
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ('flag = false',          'flag = [false',             "is not TOML"),
+    ('cell = "swfet_4"',      'cell = "swfet_99"',         "cell 'swfet_99' has no GDS file"),
+    ('cell = "swfet_4"',      'cell = "sw_unit_12x2"',     "the Makefile's WELLS"),
+    ('flag = false',          'flag = "no"',               "flag is missing or not a bool"),
+    ('flag = false',          'flag = true',               "a case to flag needs a finding"),
+    ('flag = false',          'flag = false\nring = 1',    "unknown key 'ring'"),
+    ('layer = "Metal2"',      'layer = "Metal9"',          "layer 'Metal9' is not in arnside.tech.LAYERS"),
+    ('do    = "add"',         'do    = "move"',            "do 'move' is not one of add, cut, clear"),
+    ('do    = "add"',         'do    = "clear"',           "clear takes no box"),
+    ('[0.0, 0.0, 1.0, 1.0]',  '[0.0, 0.0, 1.0]',           "is not four finite numbers"),
+    ('[0.0, 0.0, 1.0, 1.0]',  '[0.0, 0.0, 1.0, nan]',      "is not four finite numbers"),
+    ('[0.0, 0.0, 1.0, 1.0]',  '[1.0, 0.0, 0.0, 1.0]',      "is not x0 < x1 and y0 < y1"),
+    ('[0.0, 0.0, 1.0, 1.0]',  '[0.0, 0.0, 1.0005, 1.0]',   "is off the grid"),
+])
+def test_loader_refuses_a_bad_case(tmp_path, old, new, words):
+    assert old in GOOD_CASE
+    (tmp_path / "bad.toml").write_text(GOOD_CASE.replace(old, new))
+    with pytest.raises(CaseError, match=re.escape(words)):
+        load_case(tmp_path / "bad.toml")
+
+
+def test_loader_refuses_garbled_bytes_and_an_empty_folder(tmp_path):
+    (tmp_path / "garbled.toml").write_bytes(random.Random(17).randbytes(512))
+    with pytest.raises(CaseError, match="garbled.toml: (is not TOML|cannot be read)"):
+        load_case(tmp_path / "garbled.toml")
+    (tmp_path / "empty").mkdir()
+    with pytest.raises(CaseError, match="holds no case files"):
+        load_cases(tmp_path / "empty")
+
+
+def test_cut_that_removes_nothing_is_refused(tmp_path):
+    case = Case("far", "swfet_4", False, True, None, None, None, (Edit("cut", "Activ", box(100, 100, 101, 101)),))
+    with pytest.raises(CaseError, match="edit 1 \\(cut on Activ\\) removes nothing from swfet_4"):
+        apply_case(case, tmp_path)
+
+
+def test_cases_hold_both_outcomes():
+    outcomes = [case.flag for case in load_cases()]
+    assert outcomes.count(True) >= 10 and outcomes.count(False) >= 3, outcomes

@@ -7,6 +7,7 @@ from __future__ import annotations
 import argparse
 import os
 import sys
+from collections import Counter
 from dataclasses import dataclass
 
 import klayout.db as kdb
@@ -33,17 +34,34 @@ class Finding:
     line: str
 
 
+@dataclass
+class Report:
+    cell: str | None    # None when the file gave no top cell
+    findings: list[Finding]
+
+
 def _place(ly: kdb.Layout, p: kdb.Point) -> str:
     return f"({p.x * ly.dbu:.3f}, {p.y * ly.dbu:.3f})"
 
 
+def _plural(count: int, word: str) -> str:
+    return f"{count} {word}{'' if count == 1 else 's'}"
+
+
 # -- Layers --------------------------------------------------------------------
+
+def _strict(region: kdb.Region) -> kdb.Region:
+    """The region merged with minimum coherence, so pieces touching at a corner stay apart."""
+    merged = region.merged(True, 0)
+    merged.min_coherence = True
+    return merged
+
 
 def _region(ly: kdb.Layout, top: kdb.Cell, name: str) -> kdb.Region:
     index = ly.find_layer(*tech.LAYERS[name])
     if index is None:
-        return kdb.Region()
-    return kdb.Region(top.begin_shapes_rec(index)).merged()
+        return _strict(kdb.Region())
+    return _strict(kdb.Region(top.begin_shapes_rec(index)))
 
 
 def _layer_text(name: str) -> str:
@@ -51,34 +69,81 @@ def _layer_text(name: str) -> str:
     return f"{name} ({number}/{datatype})"
 
 
+@dataclass
+class Diffusion:
+    activ:    kdb.Region    # every Activ island
+    p_ring:   kdb.Region    # p+ Activ off the gates
+    n_ring:   kdb.Region    # n+ Activ off the gates
+    channels: kdb.Region    # Activ under GatPoly
+    cathodes: kdb.Region    # n+ Activ under Recog.esd
+
+
+def _diffusion(ly: kdb.Layout, top: kdb.Cell) -> Diffusion:
+    # Read as the kit's LVS deck does (general_derivations.lvs). The n+ Activ is Activ less pSD
+    # and nSD.block, and Activ under GatPoly is a channel, which joins no ring.
+    activ   = _region(ly, top, "Activ")
+    psd     = _region(ly, top, "pSD")
+    block   = _region(ly, top, "nSD.block")
+    gates   = _region(ly, top, "GatPoly")
+    p_activ = activ & psd
+    n_activ = activ - (psd + block)
+
+    # An ESD diode's n+ cathode under the kit's ESD recognition is a device too.
+    return Diffusion(activ    = activ,
+                     p_ring   = _strict(p_activ - gates),
+                     n_ring   = _strict(n_activ - gates),
+                     channels = _strict(gates & activ),
+                     cathodes = _strict(n_activ & _region(ly, top, "Recog.esd")))
+
+
 # -- Loops ---------------------------------------------------------------------
 
-def _encloses(ring: kdb.Region, devices: kdb.Region) -> bool:
-    """True when one hole of one polygon holds every device."""
-    for polygon in ring.each():
+def _hole_regions(ring: kdb.Region, joined: bool = False) -> list[kdb.Region]:
+    return [kdb.Region(kdb.Polygon(list(polygon.each_point_hole(index))))
+            for polygon in ring.merged(not joined, 0).each() for index in range(polygon.holes())]
+
+
+def _encloses(ring: kdb.Region, devices: kdb.Region, joined: bool = False) -> bool:
+    """True when one hole of one polygon holds every device; joined merges corner contacts."""
+    return any((devices - hole).is_empty() for hole in _hole_regions(ring, joined))
+
+
+def _pinches(ring: kdb.Region) -> list[kdb.Point]:
+    """Points where the ring's pieces meet at one corner only."""
+    count: Counter = Counter()
+    for polygon in ring.merged(True, 0).each():
+        count.update(polygon.each_point_hull())
         for index in range(polygon.holes()):
-            hole = kdb.Region(kdb.Polygon(list(polygon.each_point_hole(index))))
-            if (devices - hole).is_empty():
-                return True
-    return False
+            count.update(polygon.each_point_hole(index))
+    return [point for point, seen in count.items() if seen > 1]
 
 
 def _breaks(ring: kdb.Region, devices: kdb.Region) -> list[kdb.Point]:
-    """Centres of the gaps that keep the ring from enclosing the devices."""
-    box = ring.bbox()
+    """Places of the gaps and point contacts that keep the ring from enclosing the devices."""
+    box     = ring.bbox()
+    pinches = _pinches(ring)
 
-    # Closing by a growing bias, until the closed ring encloses the devices. Sizing keeps right
-    # angles sharp, so a rectilinear ring gains nothing but its gaps. A gap counts when taking
-    # it out of the closed ring alone opens it again, which leaves out filled notches.
-    bias = 1
+    # Closing by a growing bias, from none, until the closed ring encloses the devices. Sizing keeps
+    # right angles sharp, so a rectilinear ring gains nothing but its gaps. Sizing never fills a
+    # point contact, so the closing joins corner contacts, and each is reported on its own. A gap
+    # or a contact counts when taking it out of the closed ring alone opens it again, which leaves
+    # out filled notches and harmless corner contacts.
+    bias = 0
     while bias <= max(box.width(), box.height()):
-        closed = ring.sized(bias).sized(-bias)
-        if _encloses(closed, devices):
-            added = list((closed - ring).merged().each())
-            gaps  = [p for p in added if not _encloses(closed - kdb.Region(p), devices)]
-            chosen = gaps or sorted(added, key=lambda p: p.area(), reverse=True)[:1]
-            return sorted((p.bbox().center() for p in chosen), key=lambda c: (c.x, c.y))
-        bias *= 2
+        closed = ring.merged(False, 0)
+        if bias:
+            closed = closed.sized(bias).sized(-bias)
+        if _encloses(closed, devices, joined=True):
+            added  = list((closed - ring).merged().each())
+            gaps   = [p.bbox().center() for p in added
+                      if not _encloses(closed - kdb.Region(p), devices, joined=True)]
+            points = [p for p in pinches
+                      if not _encloses(closed - kdb.Region(kdb.Box(p, p).enlarged(1, 1)), devices, joined=True)]
+            chosen = gaps + points
+            if not chosen and added:
+                chosen = [max(added, key=lambda p: p.area()).bbox().center()]
+            return sorted(chosen, key=lambda c: (c.x, c.y))
+        bias = 2 * bias or 1
 
     # A gap too long to close before the hole fills, e.g. a whole side gone. The ring's width is
     # taken as twice its area over its perimeter, and the gap as what its bounding frame lacks.
@@ -96,8 +161,9 @@ def _check_ring(ly: kdb.Layout, cell: str, name: str, ring: kdb.Region, devices:
         return [Finding(EXIT_OPEN, f"guard ring open: {cell} {name} at {_place(ly, p)}") for p in places]
 
     # closed, but some device lies outside its hole
-    holes = kdb.Region([kdb.Polygon(list(polygon.each_point_hole(index)))
-                        for polygon in ring.each() for index in range(polygon.holes())])
+    holes = kdb.Region()
+    for hole in _hole_regions(ring):
+        holes += hole
     stray = sorted(devices.not_inside(holes).each(), key=lambda p: (p.bbox().left, p.bbox().bottom))
     if stray:
         return [Finding(EXIT_OPEN, f"guard ring misses a device: {cell} {name} at "
@@ -109,7 +175,22 @@ def _check_ring(ly: kdb.Layout, cell: str, name: str, ring: kdb.Region, devices:
 
 # -- Wells ---------------------------------------------------------------------
 
-def check_layout(ly: kdb.Layout, path: str) -> list[Finding]:
+def _unisolated(ly: kdb.Layout, cell: str, nwell: kdb.Region, nbulay: kdb.Region,
+                diffusion: Diffusion) -> list[Finding]:
+    """NWell rings around devices with no nBuLay under them."""
+    findings = []
+    devices = diffusion.channels + diffusion.cathodes
+    for hole in sorted(_hole_regions(nwell), key=lambda h: (h.bbox().left, h.bbox().bottom)):
+        held = devices.overlapping(hole).count()
+        if held and (nbulay & hole).is_empty():
+            findings.append(Finding(EXIT_OPEN, f"well not isolated: {cell} NWell ring around "
+                                               f"{_plural(held, 'device')} at {_place(ly, hole.bbox().center())} "
+                                               f"has no nBuLay under it"))
+    return findings
+
+
+def check_layout(ly: kdb.Layout, path: str, named: frozenset[str] = frozenset()) -> Report:
+    """Findings for the layout's top cell; a cell in named must hold an isolated well."""
     tops = ly.top_cells()
     if len(tops) != 1:
         names = ", ".join(sorted(c.name for c in tops)) or "none"
@@ -119,28 +200,28 @@ def check_layout(ly: kdb.Layout, path: str) -> list[Finding]:
     if top.bbox().empty():
         raise RingError(f"{path}: top cell {cell} holds no shapes")
 
+    # layers
+    nbulay    = _region(ly, top, "nBuLay")
+    nwell     = _region(ly, top, "NWell")
+    diffusion = _diffusion(ly, top)
+
     # Wells are the merged nBuLay pieces. The buried layer is what isolates the p-well, while
     # Recog.diode and the isolbox text only mark the kit's diode model and may be absent.
-    wells = sorted(_region(ly, top, "nBuLay").each(), key=lambda p: (p.bbox().left, p.bbox().bottom))
+    findings = _unisolated(ly, cell, nwell, nbulay, diffusion)
+    wells = sorted(nbulay.each(), key=lambda p: (p.bbox().left, p.bbox().bottom))
     if not wells:
-        return [Finding(0, f"{cell}: no isolated well")]
+        if cell in named:
+            findings.append(Finding(EXIT_OPEN, f"no isolated well: {cell} has no nBuLay, and --wells "
+                                               f"names it as a cell that must hold an isolated well"))
+        elif not findings:
+            findings.append(Finding(0, f"{cell}: no isolated well"))
+        return Report(cell, findings)
 
-    # layers
     missing = [n for n in NEEDED if _region(ly, top, n).is_empty()]
     if missing:
         raise RingError(f"{path}: {cell} has an isolated well but no shapes on "
                         f"{' or '.join(map(_layer_text, missing))}, which the check needs")
-    activ    = _region(ly, top, "Activ")
-    psd      = _region(ly, top, "pSD")
-    p_activ  = (activ & psd).merged()
-    n_activ  = (activ - psd).merged()
-    nwell    = _region(ly, top, "NWell")
-    channels = (_region(ly, top, "GatPoly") & activ).merged()
 
-    # An ESD diode's n+ cathode under the kit's ESD recognition is a device too.
-    cathodes = (n_activ & _region(ly, top, "Recog.esd")).merged()
-
-    findings = []
     for number, piece in enumerate(wells, 1):
         well  = kdb.Region(piece)
         where = f"{path}: {cell} well {number} at {_place(ly, piece.bbox().center())}"
@@ -150,15 +231,19 @@ def check_layout(ly: kdb.Layout, path: str) -> list[Finding]:
         if nwell_ring.is_empty():
             findings.append(Finding(EXIT_REFUSED, f"{where}: no NWell ring on its nBuLay"))
             continue
-        inside  = well - nwell_ring
-        devices = channels.overlapping(inside) + cathodes.overlapping(inside)
-        rings = {"body":  p_activ.overlapping(inside),
-                 "nwell": n_activ.overlapping(nwell_ring)}
+        inside = well - nwell_ring
+        rings  = {"body":  diffusion.p_ring.overlapping(inside),
+                  "nwell": diffusion.n_ring.overlapping(nwell_ring)}
         empty = [n for n, r in rings.items() if r.is_empty()]
         if empty:
             what = {"body": "p+ body ring inside its NWell ring", "nwell": "n+ ring on its NWell ring"}
             findings.append(Finding(EXIT_REFUSED, f"{where}: no {' and no '.join(what[n] for n in empty)}"))
             continue
+
+        # A gate across a ring makes a channel on the ring's own Activ island, not a device.
+        islands = diffusion.activ.overlapping(rings["body"] + rings["nwell"])
+        devices = (diffusion.channels.overlapping(inside).not_overlapping(islands)
+                   + diffusion.cathodes.overlapping(inside))
 
         # loops
         opened = []
@@ -167,13 +252,12 @@ def check_layout(ly: kdb.Layout, path: str) -> list[Finding]:
         if opened:
             findings += opened
         else:
-            count = devices.count()
             findings.append(Finding(0, f"{cell} well {number}: body and nwell rings closed "
-                                       f"around {count} device{'' if count == 1 else 's'}"))
-    return findings
+                                       f"around {_plural(devices.count(), 'device')}"))
+    return Report(cell, findings)
 
 
-def check_file(path: str) -> list[Finding]:
+def check_file(path: str, named: frozenset[str] = frozenset()) -> Report:
     if not os.path.lexists(path):
         raise RingError(f"{path}: no such file")
     if os.path.isdir(path):
@@ -186,7 +270,7 @@ def check_file(path: str) -> list[Finding]:
         raise RingError(f"{path}: cannot be read as GDS ({error})") from None
     except OSError as error:
         raise RingError(f"{path}: cannot be read ({error.strerror or error})") from None
-    return check_layout(ly, path)
+    return check_layout(ly, path, named)
 
 
 # -- Command line --------------------------------------------------------------
@@ -196,28 +280,47 @@ def main(argv: list[str] | None = None) -> int:
         prog="python -m arnside.checks.rings",
         description="Checks that each isolated well's body and n+ guard rings are closed loops around "
                     "its devices, in the top cell of each GDS file.",
-        epilog=f"Exit status is 0 when every ring is closed or a cell has no isolated well, {EXIT_OPEN} when "
-               f"a ring is open and {EXIT_REFUSED} for a refused input (file, layout, layer or missing ring). "
-               f"Every file is checked and the status is the worst.")
+        epilog=f"Rings are read as the kit's LVS reads them. Pieces that meet at one corner are apart, n+ "
+               f"Activ is Activ less pSD and nSD.block, and Activ under GatPoly is no ring. Exit status is 0 "
+               f"when every ring is closed or a cell has no isolated well and needs none, {EXIT_OPEN} when a "
+               f"ring is open, a cell named by --wells has no isolated well or an NWell ring around devices "
+               f"has no nBuLay, and {EXIT_REFUSED} for a refused input (file, layout, layer, missing ring or a "
+               f"--wells name that no file holds). Every file is checked and the status is the worst.")
     parser.add_argument("gds", metavar="GDS", nargs="+", help="GDS files, each with one top cell")
+    parser.add_argument("--wells", metavar="CELL", nargs="+", default=[],
+                        help="top cells that must hold at least one isolated well")
     args = parser.parse_args(argv)
+    for name in args.wells:
+        try:
+            tech.require_name("--wells cell", name)
+        except tech.RuleError as error:
+            parser.error(str(error))
+    named = frozenset(args.wells)
 
     # A fault raised inside klayout refuses that file alone, and the other files still run.
     status = 0
+    seen   = set()
     for path in args.gds:
         try:
-            findings = check_file(path)
+            report = check_file(path, named)
         except RingError as error:
-            findings = [Finding(EXIT_REFUSED, str(error))]
+            report = Report(None, [Finding(EXIT_REFUSED, str(error))])
         except RuntimeError as error:
-            findings = [Finding(EXIT_REFUSED, f"{path}: the check failed ({error})")]
+            report = Report(None, [Finding(EXIT_REFUSED, f"{path}: the check failed ({error})")])
+        seen.add(report.cell)
 
-        for finding in findings:
+        for finding in report.findings:
             if finding.status == EXIT_REFUSED:
                 print(f"arnside.checks.rings: {finding.line}", file=sys.stderr)
             else:
                 print(finding.line)
             status = max(status, finding.status)
+
+    # A name in --wells that no file holds is a list gone stale, never a pass.
+    for name in sorted(named - seen):
+        print(f"arnside.checks.rings: --wells names {name}, the top cell of none of the GDS files given",
+              file=sys.stderr)
+        status = EXIT_REFUSED
     return status
 
 
