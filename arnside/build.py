@@ -13,9 +13,10 @@ from typing import Callable, NamedTuple
 
 import klayout.db as kdb
 
-from arnside import netlist, pex, tech
+from arnside import netlist, pex, schematic, tech
 from arnside.draw import cmim, esd, fet, rppd, swfet
-from arnside.draw.common import OutputPathError, WriteError, check_output, write_gds, write_text
+from arnside.draw.common import OutputPathError, WriteError, check_output, write_gds
+from arnside.schematic import L_NAMED, check_folder, write_views
 
 
 # -- Cells ---------------------------------------------------------------------
@@ -64,9 +65,22 @@ def recipe(cell: str) -> Recipe:
     return CELLS[cell]
 
 
+def gds_path(out: str) -> str:
+    """An output path that names a GDS file in a folder that takes one."""
+    path = check_output(out)
+    if not path.endswith(".gds"):
+        raise OutputPathError(f"cannot write {path}: the output is GDSII, so its name must end in .gds")
+    if os.path.basename(path) == ".gds":
+        raise OutputPathError(f"cannot write {path}: its name holds nothing before .gds")
+    check_folder(os.path.dirname(path) or ".")
+    return path
+
+
 def build(cell: str, out: str) -> None:
-    ly, top = recipe(cell).make(cell)
-    write_gds(ly, top, out)
+    make = recipe(cell).make
+    path = gds_path(out)
+    ly, top = make(cell)
+    write_gds(ly, top, path)
 
 
 # -- Generators ----------------------------------------------------------------
@@ -82,6 +96,7 @@ class Generator(NamedTuple):
     name: Callable[[dict], str]
     make: Callable[[dict, str], tuple[kdb.Layout, kdb.Cell]]
     netlist: Callable[[dict, str], str]
+    views: Callable[[dict, str], dict[str, str]]     # the xschem views by file name
 
 
 def size_number(value: float) -> str:
@@ -89,13 +104,17 @@ def size_number(value: float) -> str:
     return f"{value:.12g}".replace(".", "p").replace("-", "m").replace("+", "")
 
 
+def _length(values: dict) -> str:
+    return "" if values["l"] == L_NAMED else f"_l{size_number(values['l'])}"
+
+
 def _swfet_name(values: dict) -> str:
     rows = "" if values["rows"] == values["cells"] else f"_rows{values['rows']}"
-    return f"swfet_{values['cells']}_{values['nf']}x{size_number(values['wf'])}{rows}"
+    return f"swfet_{values['cells']}_{values['nf']}x{size_number(values['wf'])}{rows}{_length(values)}"
 
 
 def _sw_unit_name(values: dict) -> str:
-    return f"sw_unit_{values['nf']}x{size_number(values['wf'])}"
+    return f"sw_unit_{values['nf']}x{size_number(values['wf'])}{_length(values)}"
 
 
 def _rppd_name(values: dict) -> str:
@@ -105,11 +124,11 @@ def _rppd_name(values: dict) -> str:
 
 
 def _swfet_make(values: dict, name: str) -> tuple[kdb.Layout, kdb.Cell]:
-    return swfet.swfet(values["cells"], values["nf"], values["wf"], values["rows"], name=name)
+    return swfet.swfet(values["cells"], values["nf"], values["wf"], values["rows"], values["l"], name=name)
 
 
 def _sw_unit_make(values: dict, name: str) -> tuple[kdb.Layout, kdb.Cell]:
-    return fet.sw_unit(values["nf"], values["wf"], name=name)
+    return fet.sw_unit(values["nf"], values["wf"], values["l"], name=name)
 
 
 def _rppd_make(values: dict, name: str) -> tuple[kdb.Layout, kdb.Cell]:
@@ -125,21 +144,50 @@ def _rppd_make(values: dict, name: str) -> tuple[kdb.Layout, kdb.Cell]:
 
 
 def _swfet_netlist(values: dict, name: str) -> str:
-    p = swfet.check_params(values["cells"], values["nf"], values["wf"], values["rows"])
-    about = f"Switch FET, {p.cells} cells of {p.nf} x {p.wf:g} um."
+    p = swfet.check_params(values["cells"], values["nf"], values["wf"], values["rows"], values["l"])
+    about = f"Switch FET, {p.cells} cells of {p.nf} x {p.wf:g} um, L = {p.l:g} um."
     return netlist.subckt(name, about, netlist.SWFET_PORTS, netlist.swfet_devices(p))
 
 
 def _sw_unit_netlist(values: dict, name: str) -> str:
-    nf, wf = values["nf"], values["wf"]
-    about = f"Switch unit cell, {nf} fingers of {wf:g} um."
-    return netlist.subckt(name, about, netlist.SW_UNIT_PORTS, netlist.sw_unit_devices(nf, wf))
+    nf, wf, l = values["nf"], values["wf"], values["l"]
+    about = f"Switch unit cell, {nf} fingers of {wf:g} um, L = {l:g} um."
+    return netlist.subckt(name, about, netlist.SW_UNIT_PORTS, netlist.sw_unit_devices(nf, wf, l))
 
 
 def _rppd_netlist(values: dict, name: str) -> str:
     r, w, nseg = values["r"], values["w"], values["nseg"]
     about = f"rppd string, {r:g} Ohm in {nseg} segments."
     return netlist.subckt(name, about, netlist.RPPD_PORTS, netlist.rppd_devices(r, w, nseg))
+
+
+# -- Views of the sizes --------------------------------------------------------
+
+BY = "python -m arnside.build"                       # the writer the views credit
+
+
+def _swfet_views(values: dict, name: str) -> dict[str, str]:
+    return schematic.swfet_views(name, values["cells"], values["nf"], values["wf"], values["rows"], values["l"], BY)
+
+
+def _sw_unit_views(values: dict, name: str) -> dict[str, str]:
+    return schematic.sw_unit_views(name, values["nf"], values["wf"], values["l"], BY)
+
+
+def _rppd_views(values: dict, name: str) -> dict[str, str]:
+    return schematic.rppd_views(name, values["r"], values["w"], values["nseg"], BY)
+
+
+def _cmim_views(values: dict, name: str) -> dict[str, str]:
+    return schematic.cmim_views(name, values["c"], values["w"], values["l"], BY)
+
+
+def _esd_views(values: dict, name: str) -> dict[str, str]:
+    # the diode's symbol stands beside the cell's, as arnside.schematic writes it for esd_ant
+    try:
+        return schematic.esd_views(name, False, values["k"], values["perimeter"], BY)
+    except pex.PexError as error:
+        raise WriteError(f"cannot write the symbol {schematic.ESD_SYMBOL} ({error})") from None
 
 
 # -- Generator of the MIM capacitor --------------------------------------------
@@ -164,26 +212,28 @@ def _cmim_netlist(values: dict, name: str) -> str:
     return netlist.subckt(name, about, netlist.CMIM_PORTS, netlist.cmim_devices(c, w, l))
 
 
-# Defaults follow the named cells: rows equal to cells, l = 0.13 um (no key), w = 0.5 um and 2 segments.
+# Defaults follow the named cells: rows equal to cells, l = 0.13 um, w = 0.5 um and 2 segments.
 GENERATORS: dict[str, Generator] = {
     "swfet": Generator(
-        "switch FET, CELLS unit cells of NF x WF um in ROWS rows",
+        "switch FET, CELLS unit cells of NF x WF um in ROWS rows, gate length L um",
         {"cells": Key(int,   None),
          "nf":    Key(int,   None),
          "wf":    Key(float, None),
-         "rows":  Key(int,   lambda values: values["cells"])},
-        _swfet_name, _swfet_make, _swfet_netlist),
+         "rows":  Key(int,   lambda values: values["cells"]),
+         "l":     Key(float, lambda values: L_NAMED)},
+        _swfet_name, _swfet_make, _swfet_netlist, _swfet_views),
     "sw_unit": Generator(
-        "switch unit cell, NF fingers of WF um",
+        "switch unit cell, NF fingers of WF um, gate length L um",
         {"nf":    Key(int,   None),
-         "wf":    Key(float, None)},
-        _sw_unit_name, _sw_unit_make, _sw_unit_netlist),
+         "wf":    Key(float, None),
+         "l":     Key(float, lambda values: L_NAMED)},
+        _sw_unit_name, _sw_unit_make, _sw_unit_netlist, _sw_unit_views),
     "rppd_string": Generator(
         "rppd string, R Ohm in NSEG segments of W um",
         {"r":     Key(float, None),
          "w":     Key(float, lambda values: 0.5),
          "nseg":  Key(int,   lambda values: 2)},
-        _rppd_name, _rppd_make, _rppd_netlist),
+        _rppd_name, _rppd_make, _rppd_netlist, _rppd_views),
 }
 
 # cmim takes c, or w and l. A key not given stays None, and cmim.plate refuses every other mix.
@@ -193,7 +243,7 @@ GENERATORS.update({
         {"c":     Key(float, lambda values: None),
          "w":     Key(float, lambda values: None),
          "l":     Key(float, lambda values: None)},
-        _cmim_name, _cmim_make, _cmim_netlist),
+        _cmim_name, _cmim_make, _cmim_netlist, _cmim_views),
 })
 
 
@@ -224,7 +274,7 @@ GENERATORS.update({
         "ESD string, two stacks of K diodes of at least PERIMETER um",
         {"k":         Key(int,   None),
          "perimeter": Key(float, None)},
-        _esd_name, _esd_make, _esd_netlist),
+        _esd_name, _esd_make, _esd_netlist, _esd_views),
 })
 
 
@@ -233,6 +283,10 @@ GENERATORS.update({
 SIZE_FOLDER = os.path.join("build", "size")
 WHOLE       = re.compile(r"[+-]?[0-9]+")
 REAL        = re.compile(r"[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?")
+
+# A cell of one of these names would shadow the kit's model in a netlist, which SPICE reads without case,
+# or an xschem symbol of the views.
+TAKEN       = (netlist.MOS, netlist.RPPD, netlist.ISOLBOX, netlist.CMIM, netlist.ESD, "ipin", "iopin", "lab_pin")
 
 
 class Size(NamedTuple):
@@ -305,38 +359,45 @@ def size(argv: list[str]) -> Size:
         values[key] = _number(key, spec.kind, given[key]) if key in given else spec.default(values)
 
     name = tech.require_name("name", given["name"]) if "name" in given else GENERATORS[generator].name(values)
+    if name.lower() in TAKEN:
+        raise tech.RuleError(f"name {name!r} is taken by a device or symbol that the views place "
+                             f"({', '.join(TAKEN)}, in any case)")
     if folder is None:
         return Size(generator, values, name, SIZE_FOLDER, True)
     return Size(generator, values, name, folder, False)
 
 
-def build_size(plan: Size) -> tuple[str, str]:
-    """Writes FOLDER/NAME.gds and FOLDER/NAME.spice; returns their paths."""
+def build_size(plan: Size) -> list[str]:
+    """Writes FOLDER/NAME.gds, its netlist NAME.spice and its xschem views; returns their paths."""
     generator = GENERATORS[plan.generator]
 
-    # layout and netlist in memory, so a refused value writes nothing
+    # layout, netlist and views in memory, so a refused value writes nothing
     ly, top = generator.make(plan.values, plan.name)
-    text = generator.netlist(plan.values, plan.name)
+    texts = {f"{plan.name}.spice": generator.netlist(plan.values, plan.name)}
+    texts.update(generator.views(plan.values, plan.name))
 
-    # both paths checked before either is written
+    # every path checked before any is written
     if plan.make_folder:
         try:
             os.makedirs(plan.folder, exist_ok=True)
         except OSError as error:
             raise OutputPathError(f"cannot make the folder {plan.folder} ({error.strerror or error})") from None
-    gds = check_output(os.path.join(plan.folder, f"{plan.name}.gds"))
-    spice = check_output(os.path.join(plan.folder, f"{plan.name}.spice"))
+    gds = gds_path(os.path.join(plan.folder, f"{plan.name}.gds"))
+    for file in texts:
+        check_output(os.path.join(plan.folder, file))
+
     write_gds(ly, top, gds)
     try:
-        write_text(spice, text)
+        others = write_views(plan.folder, texts)
     except OSError as error:
         try:
             os.unlink(gds)
             outcome = f"so {gds} was removed"
         except OSError as kept:
             outcome = f"and {gds} could not be removed ({kept.strerror or kept})"
-        raise WriteError(f"could not write {spice} ({error.strerror or error}), {outcome}") from error
-    return gds, spice
+        reason = str(error) if isinstance(error, WriteError) else f"could not write ({error.strerror or error})"
+        raise WriteError(f"{reason}, {outcome}") from error
+    return [gds, *others]
 
 
 def size_main(argv: list[str]) -> int:
@@ -346,17 +407,14 @@ def size_main(argv: list[str]) -> int:
             print(size_help())
             return 0
         plan = size(argv)
-        gds, spice = build_size(plan)
-    except tech.RuleError as error:
-        print(f"arnside.build: {label}: {error}", file=sys.stderr)
-        return EXIT_REFUSED
-    except OutputPathError as error:
+        paths = build_size(plan)
+    except (tech.RuleError, OutputPathError) as error:
         print(f"arnside.build: {label}: {error}", file=sys.stderr)
         return EXIT_REFUSED
     except WriteError as error:
         print(f"arnside.build: {label}: {error}", file=sys.stderr)
         return EXIT_FAILED
-    print(f"arnside.build: {plan.name}: wrote {gds} and {spice}")
+    print(f"arnside.build: {plan.name}: wrote {', '.join(paths[:-1])} and {paths[-1]}")
     return 0
 
 
@@ -368,8 +426,10 @@ def size_help() -> str:
     lines = [f"  {name:<{width}}  {usages[name]:<{room}}  {generator.about}"
              for name, generator in GENERATORS.items()]
     return ("usage: python -m arnside.build GENERATOR KEY=VALUE ... [--out FOLDER]\n\n"
-            f"Writes FOLDER/NAME.gds and FOLDER/NAME.spice. FOLDER is {SIZE_FOLDER}, made if missing, unless --out\n"
-            "names a folder that exists. NAME follows from the values unless name= gives it.\n\n"
+            "Writes the layout FOLDER/NAME.gds, its netlist NAME.spice and its xschem symbol NAME.sym and\n"
+            f"schematic NAME.sch, and for esd the diode's symbol {schematic.ESD_SYMBOL}. FOLDER is {SIZE_FOLDER},\n"
+            "made if missing, unless --out names a folder that exists. NAME follows from the values unless\n"
+            "name= gives it.\n\n"
             "generators:\n" + "\n".join(lines))
 
 
@@ -384,7 +444,8 @@ def parser() -> argparse.ArgumentParser:
     cells = "\n".join(f"  {name:<{width}}  {CELLS[name].about}" for name in CELLS)
     return argparse.ArgumentParser(
         prog="python -m arnside.build",
-        description="Builds a named cell into a GDS file, or a generator's size into a GDS file and its netlist.",
+        description="Builds a named cell into a GDS file, or a generator's size into a GDS file, its netlist and "
+                    "its xschem views.",
         epilog=f"cells:\n{cells}\n\n{size_help()}\n\nExit status is 0 when written, {EXIT_REFUSED} for a refused "
                f"input (cell name, parameter or output path) and {EXIT_FAILED} for a failed write.",
         formatter_class=argparse.RawDescriptionHelpFormatter)
@@ -402,9 +463,18 @@ def main(argv: list[str] | None = None) -> int:
                  (argv[0] not in CELLS and not argv[0].startswith("-") and any("=" in w for w in argv[1:]))):
         return size_main(argv)
 
+    # a named cell with a size's words, which argparse would call unrecognized arguments
+    keys = [word for word in argv[1:] if "=" in word and not word.endswith(".gds")]
+    if argv and argv[0] in CELLS and keys:
+        print(f"arnside.build: {argv[0]}: {keys[0]} is no output of a named cell, which takes one OUT whose name "
+              f"ends in .gds and no KEY=VALUE; another size comes from a generator ({', '.join(GENERATORS)})",
+              file=sys.stderr)
+        return EXIT_REFUSED
+
     command = parser()
     command.add_argument("cell", metavar="CELL", help="a cell named below")
-    command.add_argument("out", metavar="OUT", help="the GDS file to write, in a folder that exists")
+    command.add_argument("out", metavar="OUT", help="the GDS file to write, its name ending in .gds, in a folder "
+                                                    "that exists")
     args = command.parse_args(argv)
 
     # build() looks the name up first, so a path-like name is refused as a name

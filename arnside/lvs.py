@@ -11,6 +11,8 @@ import sys
 
 import klayout.db as kdb
 
+from arnside import tech
+
 # signoff's LVS refuses the schematic's isolbox, so this check stands in for it. The layout netlist is
 # the one kpex's LVS deck writes, which joins the isolbox's NWell terminal to its net.
 
@@ -26,6 +28,10 @@ KINDS     = (MOS, RPPD, ISOLBOX, ESD)
 TERMINALS = {MOS: 4, RPPD: 3, ISOLBOX: 3, ESD: 3}
 COMPARED  = {MOS: ("W", "L"), RPPD: ("L", "W"), ISOLBOX: ("A", "P"), ESD: ()}
 UNITS     = {"W": "um", "L": "um", "A": "um2", "P": "um"}
+
+EXIT_REFUSED  = 2                                    # arnside.build's status for a refused input
+EXIT_MISMATCH = 1
+KIND_READ     = "The check reads kpex's LVS netlist or xschem's netlist of the cell."
 
 
 class LvsError(RuntimeError):
@@ -143,8 +149,11 @@ class Reader(kdb.NetlistSpiceReaderDelegate):
         if not words:
             self.error(f"{element} element without a model")
         model = words[-1].lower()
+        if model not in KINDS and element == "C" and model[:1].isdigit():
+            self.error(f"{element} element of {model}, which is none of {', '.join(KINDS)}, but a parasitic "
+                       f"capacitor of a simulation netlist. {KIND_READ}")
         if model not in KINDS:
-            self.error(f"{element} element of {words[-1].lower()}, which is none of {', '.join(KINDS)}")
+            self.error(f"{element} element of {model}, which is none of {', '.join(KINDS)}")
         data = kdb.ParseElementData()
         data.net_names = words[:-1]
         data.model_name = model
@@ -202,7 +211,12 @@ def reason(text: str) -> str:
 
 
 def scan(path: str, text: str) -> None:
-    """Refuses the lines KLayout's reader would pass over with a warning."""
+    """Refuses a file of another kind, and the lines KLayout's reader would pass over with a warning."""
+    if "\0" in text:
+        raise LvsError(f"{path}: a binary file, not a SPICE netlist. {KIND_READ}")
+    if not re.search(r"^[ \t]*\.subckt\s", text, re.IGNORECASE | re.MULTILINE):
+        raise LvsError(f"{path}: not a SPICE netlist of the expected kind, since it holds no .subckt line. "
+                       f"{KIND_READ}")
     opened = closed = 0
     for number, line in enumerate(text.splitlines(), 1):
         words = line.split()
@@ -238,6 +252,9 @@ def read(path: str, cell: str) -> tuple[kdb.Netlist, kdb.Circuit]:
     circuit = netlist.circuit_by_name(cell)
     if circuit is None:
         raise LvsError(f"{path}: there is no .subckt {cell}")
+    if not any(True for _ in circuit.each_device()) and not any(True for _ in circuit.each_subcircuit()):
+        raise LvsError(f"{path}: the .subckt {cell} holds no devices, as xschem writes it for a symbol whose "
+                       f"schematic it did not find")
     for other in [c for c in netlist.each_circuit() if c.name != circuit.name]:
         netlist.remove(other)
     return netlist, circuit
@@ -394,7 +411,9 @@ def check(cell: str, layout_path: str, schematic_path: str, joined: list[str] | 
 
 def main(argv: list[str] | None = None) -> int:
     command = argparse.ArgumentParser(prog="python -m arnside.lvs",
-                                      description="Compares a layout netlist with the schematic netlist.")
+                                      description="Compares a layout netlist with the schematic netlist.",
+                                      epilog=f"Exit status is 0 for a match, {EXIT_MISMATCH} for a mismatch and "
+                                             f"{EXIT_REFUSED} for a refused input (cell name, port or file).")
     command.add_argument("cell", metavar="CELL")
     command.add_argument("layout", metavar="LAYOUT_CIR", help="the netlist kpex's LVS deck extracted")
     command.add_argument("schematic", metavar="SCHEMATIC", help="the cell's xschem netlist")
@@ -403,17 +422,20 @@ def main(argv: list[str] | None = None) -> int:
     args = command.parse_args(argv)
 
     try:
+        tech.require_name("cell", args.cell)
+        for port in args.joined:
+            tech.require_name("--joined port", port)
         same, lines, devices, nets = check(args.cell, args.layout, args.schematic, args.joined)
-    except LvsError as error:
+    except (LvsError, tech.RuleError) as error:
         print(f"lvs {args.cell}: {error}", file=sys.stderr)
-        return 2
+        return EXIT_REFUSED
     if same:
         print(f"lvs {args.cell}: match, {devices} devices, {nets} nets")
         return 0
     for line in lines:
         print(f"lvs {args.cell}: {line}")
     print(f"lvs {args.cell}: mismatch")
-    return 1
+    return EXIT_MISMATCH
 
 
 if __name__ == "__main__":

@@ -1,23 +1,32 @@
 # ==============================================================================
 # schematic.py
-# Writes xschem views of switch FETs and ESD strings.
+# Writes xschem views of the generators' cells.
 # ==============================================================================
 from __future__ import annotations
 
 import argparse
+import errno
 import os
 import sys
+import tempfile
 
 from arnside import netlist, pex, tech
-from arnside.draw import esd, swfet
-from arnside.draw.common import OutputPathError, check_output, write_text
+from arnside.draw import cmim, esd, fet, swfet
+from arnside.draw.common import OutputPathError, WriteError, check_output
 
 # Every device of the layout stands here with the layout's own values, from the device list that
 # arnside.netlist reads off the floor plan, so the netlist and the GDS come from one set of parameters.
 
-HEADER   = "v {xschem version=3.4.6 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
-STEP     = 200                                       # xschem units between devices
-MOS_PINS = ((20, -30), (-20, 0), (20, 30), (20, 0))  # D G S B ends of the kit's sg13_lv_nmos symbol
+HEADER       = "v {xschem version=3.4.6 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
+STEP         = 200                                       # xschem units between devices
+MOS_PINS     = ((20, -30), (-20, 0), (20, 30), (20, 0))  # D G S B ends of the kit's sg13_lv_nmos symbol
+CMIM_PINS    = ((0, -30), (0, 30))                       # top and bottom plate ends of the kit's cap_cmim
+L_NAMED      = 0.13                                      # um, the gate length of every named cell
+
+COMMAND      = "python -m arnside.schematic"             # the writer the named cells' views credit
+
+EXIT_REFUSED = 2                                         # arnside.build's statuses
+EXIT_FAILED  = 1
 
 
 # -- Parameters of the named cells ---------------------------------------------
@@ -38,15 +47,21 @@ def _banner(name: str, about: str, x: int, y: int, hidden: bool = False) -> str:
     return f"T {{{rule}\n{name}\n{about}\n{rule}}} {x} {y} 0 0 0.3 0.3 {attrs}\n"
 
 
+def _credit(by: str) -> str:
+    return f"T {{Written by {by} from the floor plan that draws the layout.}} -200 -250 0 0 0.2 0.2 {{}}\n"
+
+
 def _label(net: str, x: float, y: float, k: int, flip: bool = False) -> str:
     return f"C {{lab_pin.sym}} {x:g} {y:g} 0 {1 if flip else 0} {{name=l{k} sig_type=std_logic lab={net}}}\n"
 
 
-def swfet_schematic(name: str, cells: int, nf: int, wf: float, rows: int) -> str:
-    p = swfet.check_params(cells, nf, wf, rows)
-    lines = [HEADER, _banner(f"{name}.sch", f"Switch FET, {cells} cells of {nf} x {wf:g} um, generated.", -200, -400)]
-    lines.append("T {Written by python -m arnside.schematic from the floor plan that draws the layout.} "
-                 "-200 -250 0 0 0.2 0.2 {}\n")
+def swfet_schematic(name: str, cells: int, nf: int, wf: float, rows: int, l: float = L_NAMED,
+                    by: str = COMMAND) -> str:
+    p = swfet.check_params(cells, nf, wf, rows, l)
+    length = "" if l == L_NAMED else f", L = {l:g} um"
+    lines = [HEADER, _banner(f"{name}.sch", f"Switch FET, {cells} cells of {nf} x {wf:g} um{length}, generated.",
+                             -200, -400)]
+    lines.append(_credit(by))
     labels = 0
 
     # ports
@@ -130,17 +145,21 @@ def _part(device: netlist.Device, x: int, y: int) -> tuple[str, list[tuple[int, 
         line = (f"C {{sg13g2_pr/isolbox.sym}} {x} {y} 0 0 {{name={device.name}\nmodel={device.model}\n"
                 f"l={value['l']}\nw={value['w']}\nspiceprefix=X\n}}\n")
         return line, [(x + dx, y + dy, False) for dx, dy in ISOLBOX_PINS]
-    line = (f"C {{{ESD_SYMBOL}}} {x} {y} 0 0 {{name={device.name}\nmodel={device.model}\nspiceprefix=X\n"
-            f"area={value['area']}\nperimeter={value['perimeter']}\n}}\n")
-    return line, [(x + dx, y + dy, dx < 0) for dx, dy in ESD_PINS]
+    if device.model == netlist.CMIM:
+        line = (f"C {{sg13g2_pr/cap_cmim.sym}} {x} {y} 0 0 {{name={device.name}\nmodel={device.model}\n"
+                f"w={value['w']}\nl={value['l']}\nm={value['m']}\nspiceprefix=X\n}}\n")
+        return line, [(x + dx, y + dy, False) for dx, dy in CMIM_PINS]
+    if device.model == netlist.ESD:
+        line = (f"C {{{ESD_SYMBOL}}} {x} {y} 0 0 {{name={device.name}\nmodel={device.model}\nspiceprefix=X\n"
+                f"area={value['area']}\nperimeter={value['perimeter']}\n}}\n")
+        return line, [(x + dx, y + dy, dx < 0) for dx, dy in ESD_PINS]
+    raise ValueError(f"device {device.name} is a {device.model}, which has no xschem symbol here")
 
 
 def devices_schematic(name: str, about: str, ports: tuple[tuple[str, str], ...],
-                      devices: list[netlist.Device]) -> str:
+                      devices: list[netlist.Device], by: str = COMMAND) -> str:
     """A schematic of the devices, one column per group: the diode or FET, its box, its string."""
-    lines = [HEADER, _banner(f"{name}.sch", about, -200, -400)]
-    lines.append("T {Written by python -m arnside.schematic from the floor plan that draws the layout.} "
-                 "-200 -250 0 0 0.2 0.2 {}\n")
+    lines = [HEADER, _banner(f"{name}.sch", about, -200, -400), _credit(by)]
     for i, (port, way) in enumerate(ports):
         symbol = "ipin.sym" if way == "I" else "iopin.sym"
         lines.append(f"C {{{symbol}}} {-200} {i * 40} 0 0 {{name=p{i + 1} lab={port}}}\n")
@@ -165,21 +184,22 @@ def devices_schematic(name: str, about: str, ports: tuple[tuple[str, str], ...],
     return "".join(lines)
 
 
-def esd_schematic(name: str, test: bool, k: int, perimeter: float) -> str:
+def esd_schematic(name: str, test: bool, k: int, perimeter: float, by: str = COMMAND) -> str:
     p = esd.check_params(k, perimeter)
     if test:
         about = f"ESD test structure, the string and a {esd.TEST_NF} x {esd.TEST_WF:g} um series cell, generated."
-        return devices_schematic(name, about, netlist.ESD_TEST_PORTS, netlist.esd_test_devices(p))
+        return devices_schematic(name, about, netlist.ESD_TEST_PORTS, netlist.esd_test_devices(p), by)
     about = f"ESD string, two stacks of {p.k} diodes of {p.drawn_perimeter:g} um, generated."
-    return devices_schematic(name, about, netlist.ESD_PORTS, netlist.esd_devices(p))
+    return devices_schematic(name, about, netlist.ESD_PORTS, netlist.esd_devices(p), by)
 
 
-def esd_views(name: str) -> tuple[str, str]:
-    """The schematic and symbol of a named ESD cell."""
-    test = ESD_CELLS[name][0]
+def esd_views(name: str, test: bool, k: int, perimeter: float, by: str = COMMAND) -> dict[str, str]:
+    """The schematic and symbol of an ESD cell, and the diode's symbol that the schematic places."""
     ports = netlist.ESD_TEST_PORTS if test else netlist.ESD_PORTS
     about = "ESD test structure symbol, generated." if test else "ESD string symbol, generated."
-    return esd_schematic(name, *ESD_CELLS[name]), ports_symbol(name, about, ports)
+    return {ESD_SYMBOL:     esd_symbol(),
+            f"{name}.sym":  ports_symbol(name, about, ports),
+            f"{name}.sch":  esd_schematic(name, test, k, perimeter, by)}
 
 
 # -- ESD diode symbol ----------------------------------------------------------
@@ -237,40 +257,140 @@ def ports_symbol(name: str, about: str, ports: tuple[tuple[str, str], ...]) -> s
     return "".join(lines)
 
 
+# -- Views of a cell -----------------------------------------------------------
+
+def swfet_views(name: str, cells: int, nf: int, wf: float, rows: int, l: float = L_NAMED,
+                by: str = COMMAND) -> dict[str, str]:
+    return {f"{name}.sym": swfet_symbol(name),
+            f"{name}.sch": swfet_schematic(name, cells, nf, wf, rows, l, by)}
+
+
+def sw_unit_views(name: str, nf: int, wf: float, l: float = L_NAMED, by: str = COMMAND) -> dict[str, str]:
+    fet.check_params(nf, wf, l)
+    about = f"Switch unit cell, {nf} fingers of {wf:g} um, L = {l:g} um, generated."
+    ports = netlist.SW_UNIT_PORTS
+    return {f"{name}.sym": ports_symbol(name, "Switch unit cell symbol, generated.", ports),
+            f"{name}.sch": devices_schematic(name, about, ports, netlist.sw_unit_devices(nf, wf, l), by)}
+
+
+def rppd_views(name: str, r: float, w: float, nseg: int, by: str = COMMAND) -> dict[str, str]:
+    devices = netlist.rppd_devices(r, w, nseg)
+    about = f"rppd string, {r:g} Ohm in {nseg} segments of {w:g} um, generated."
+    ports = netlist.RPPD_PORTS
+    return {f"{name}.sym": ports_symbol(name, "rppd string symbol, generated.", ports),
+            f"{name}.sch": devices_schematic(name, about, ports, devices, by)}
+
+
+def cmim_views(name: str, c: float | None, w: float | None, l: float | None,
+               by: str = COMMAND) -> dict[str, str]:
+    side_w, side_l = cmim.plate(c, w, l)
+    about = f"cap_cmim, {side_w:g} x {side_l:g} um of MIM, top plate at T, generated."
+    devices = netlist.cmim_devices(c, w, l)
+    ports = netlist.CMIM_PORTS
+    return {f"{name}.sym": ports_symbol(name, "cap_cmim symbol, generated.", ports),
+            f"{name}.sch": devices_schematic(name, about, ports, devices, by)}
+
+
+def named_views(cell: str) -> dict[str, str]:
+    """The views of a named switch FET or ESD cell, by file name."""
+    tech.require_name("cell", cell)
+    if cell in CELLS:
+        return swfet_views(cell, *CELLS[cell])
+    if cell in ESD_CELLS:
+        return esd_views(cell, *ESD_CELLS[cell])
+    raise tech.RuleError(f"unknown cell {cell!r}, known cells are {', '.join([*CELLS, *ESD_CELLS])}; "
+                         f"python -m arnside.build writes the views of a generator's size")
+
+
+# -- Writer --------------------------------------------------------------------
+
+# A folder that exists can still refuse a new file: /proc answers ENOENT, a read-only mount EROFS. A probe
+# file finds out before anything is written, since root passes os.access everywhere.
+REFUSING = {errno.EACCES: "it is not writable", errno.EPERM: "it is not writable",
+            errno.EROFS:  "it is on a read-only file system"}
+FAILING  = {errno.ENOSPC, errno.EDQUOT, errno.EIO, errno.EFBIG}
+
+
+def check_folder(folder: str) -> str:
+    """The folder, if it exists, is a folder and takes a new file."""
+    if not folder:
+        raise OutputPathError("the folder is empty (. names the current folder)")
+    if not os.path.lexists(folder):
+        raise OutputPathError(f"cannot write into the folder {folder} because it does not exist")
+    if not os.path.isdir(folder):
+        raise OutputPathError(f"cannot write into {folder} because it is not a folder")
+
+    # probe
+    try:
+        descriptor, probe = tempfile.mkstemp(prefix=".arnside.", suffix=".probe", dir=folder)
+    except OSError as error:
+        reason = error.strerror or str(error)
+        if error.errno in FAILING:
+            raise WriteError(f"cannot write into the folder {folder} ({reason})") from None
+        why = REFUSING.get(error.errno, "it takes no new file")
+        raise OutputPathError(f"cannot write into the folder {folder} because {why} ({reason})") from None
+    os.close(descriptor)
+    os.unlink(probe)
+    return folder
+
+
+def write_views(folder: str, views: dict[str, str]) -> list[str]:
+    """Writes each text to FOLDER/FILE, all or none; returns the paths."""
+    check_folder(folder)
+    paths = {check_output(os.path.join(folder, file)): text for file, text in views.items()}
+
+    # every temporary first, then the renames, so a failed write leaves the old files
+    temporaries: dict[str, str] = {}
+    renamed: list[str] = []
+    try:
+        for path, text in paths.items():
+            temporary = os.path.join(folder, f".{os.path.basename(path)}.{os.getpid()}.tmp")
+            descriptor = os.open(temporary, os.O_WRONLY | os.O_CREAT | os.O_EXCL, 0o666)
+            temporaries[path] = temporary
+            with os.fdopen(descriptor, "w", encoding="ascii") as stream:
+                stream.write(text)
+        for path, temporary in temporaries.items():
+            os.replace(temporary, path)
+            renamed.append(path)
+    except BaseException as error:
+        for path, temporary in temporaries.items():
+            _remove(path if path in renamed else temporary)
+        if not isinstance(error, OSError):
+            raise
+        removed = f", and the new {', '.join(map(os.path.basename, renamed))} removed again" if renamed else ""
+        raise WriteError(f"could not write into {folder} ({error.strerror or error}), so no view was "
+                         f"written{removed}") from error
+    return list(paths)
+
+
+def _remove(path: str) -> None:
+    try:
+        os.unlink(path)
+    except FileNotFoundError:
+        pass
+
+
 # -- Command line --------------------------------------------------------------
 
 def main(argv: list[str] | None = None) -> int:
     command = argparse.ArgumentParser(
         prog="python -m arnside.schematic",
-        description="Writes CELL.sch and CELL.sym of a named switch FET or ESD cell into a folder, "
-                    "and for an ESD cell its diode's symbol idiodevss_2kv.sym.")
+        description="Writes CELL.sch and CELL.sym of a named switch FET or ESD cell into a folder that exists, "
+                    "and for an ESD cell its diode's symbol idiodevss_2kv.sym.",
+        epilog=f"Exit status is 0 when written, {EXIT_REFUSED} for a refused input (cell name or folder) and "
+               f"{EXIT_FAILED} for a failed write.")
     command.add_argument("cell", metavar="CELL", help=", ".join([*CELLS, *ESD_CELLS]))
     command.add_argument("folder", metavar="FOLDER")
     args = command.parse_args(argv)
     try:
-        tech.require_name("cell", args.cell)
-        views: dict[str, str] = {}
-        if args.cell in CELLS:
-            views[f"{args.cell}.sym"] = swfet_symbol(args.cell)
-            views[f"{args.cell}.sch"] = swfet_schematic(args.cell, *CELLS[args.cell])
-        elif args.cell in ESD_CELLS:
-            text, symbol = esd_views(args.cell)
-            views[ESD_SYMBOL] = esd_symbol()
-            views[f"{args.cell}.sym"] = symbol
-            views[f"{args.cell}.sch"] = text
-        else:
-            raise tech.RuleError(f"unknown cell {args.cell!r}, known cells are {', '.join([*CELLS, *ESD_CELLS])}")
-        paths = {os.path.join(args.folder, file): text for file, text in views.items()}
-        for path in paths:
-            check_output(path)
-        for path, text in paths.items():
-            write_text(path, text)
+        write_views(args.folder, named_views(args.cell))
     except (tech.RuleError, OutputPathError, pex.PexError) as error:
         print(f"arnside.schematic: {args.cell}: {error}", file=sys.stderr)
-        return 2
+        return EXIT_REFUSED
     except OSError as error:
-        print(f"arnside.schematic: {args.cell}: could not write ({error.strerror or error})", file=sys.stderr)
-        return 1
+        reason = str(error) if isinstance(error, WriteError) else f"could not write ({error.strerror or error})"
+        print(f"arnside.schematic: {args.cell}: {reason}", file=sys.stderr)
+        return EXIT_FAILED
     return 0
 
 

@@ -14,7 +14,7 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from arnside import build
+from arnside import build, schematic
 from arnside.draw import common, fet
 
 SIZE_LIMIT = 8 * 1024   # bytes, as `ulimit -f 8`
@@ -136,6 +136,10 @@ def make_folder(path: Path) -> None:
     path.mkdir()
 
 
+def make_parent(path: Path) -> None:
+    path.parent.mkdir()
+
+
 @pytest.mark.parametrize("target, setup, words", [
     ("missing/out.gds", None,             ["missing/out.gds", "its folder missing does not exist"]),
     ("out.gds",         make_folder,      ["out.gds", "is a folder"]),
@@ -143,6 +147,15 @@ def make_folder(path: Path) -> None:
     ("",                None,             ["output path is empty"]),
     ("plain/out.gds",   make_parent_file, ["plain/out.gds", "plain is not a folder"]),
     ("out.gds",         make_fifo,        ["out.gds", "not a regular file"]),
+    ("cells=4",         None,             ["cells=4 is no output of a named cell", "ends in .gds",
+                                           "swfet, sw_unit"]),
+    ("out.oas",         None,             ["cannot write out.oas", "must end in .gds"]),
+    ("out.gd",          None,             ["cannot write out.gd", "must end in .gds"]),
+    ("out.GDS",         None,             ["cannot write out.GDS", "must end in .gds"]),
+    ("out.gds.tmp",     None,             ["cannot write out.gds.tmp", "must end in .gds"]),
+    (".gds",            None,             ["cannot write .gds", "nothing before .gds"]),
+    ("sub/.gds",        make_parent,      ["cannot write sub/.gds", "nothing before .gds"]),
+    ("/proc/out.gds",   None,             ["cannot write into the folder /proc", "takes no new file"]),
 ])
 def test_bad_output_path_is_refused(tmp_path, target, setup, words):
     if setup:
@@ -159,6 +172,47 @@ def test_bad_output_path_is_refused(tmp_path, target, setup, words):
     assert sorted(os.listdir(tmp_path)) == before
     if setup is make_folder:
         assert not list((tmp_path / target).iterdir())
+    if setup is make_parent:
+        assert not list((tmp_path / target).parent.iterdir())
+
+
+@pytest.mark.parametrize("out", ["a.gds", "sub/b.gds", "x=y.gds", "..gds"])
+def test_output_just_inside_the_rule_is_written(tmp_path, out):
+    (tmp_path / "sub").mkdir()
+    p = run_build("sw_unit_1x2", out, cwd=tmp_path)
+    assert (p.returncode, p.stderr) == (0, "")
+    assert (tmp_path / out).is_file()
+
+
+@pytest.mark.parametrize("words", [["cells=4", "nf=12"], ["out.gds", "nf=12"], ["nf=12", "out.gds"]])
+def test_named_cell_with_keys_is_refused_naming_the_key(tmp_path, words):
+    p = run_build("swfet_4", *words, cwd=tmp_path)
+    assert p.returncode == 2
+    line = one_line(p.stderr)
+    key = next(w for w in words if "=" in w)
+    assert line.startswith(f"arnside.build: swfet_4: {key} is no output of a named cell"), line
+    assert not list(tmp_path.iterdir())
+
+
+@pytest.mark.parametrize("code, reason, words, status", [
+    (errno.EROFS,  "Read-only file system",   "because it is on a read-only file system", 2),
+    (errno.EACCES, "Permission denied",       "because it is not writable",               2),
+    (errno.ENOENT, "No such file or directory", "because it takes no new file",           2),
+    (errno.ENOSPC, "No space left on device", "(No space left on device)",                1),
+])
+def test_folder_that_takes_no_file_is_named(tmp_path, monkeypatch, capsys, code, reason, words, status):
+    def refuse(*args, **kwargs):
+        raise OSError(code, reason)
+
+    monkeypatch.setattr(schematic.tempfile, "mkstemp", refuse)
+    assert build.main(["sw_unit_1x2", str(tmp_path / "out.gds")]) == status
+    line = one_line(capsys.readouterr().err)
+    assert f"cannot write into the folder {tmp_path} " in line and words in line, line
+    assert not list(tmp_path.iterdir())
+
+
+def test_statuses_are_one_set():
+    assert (build.EXIT_REFUSED, build.EXIT_FAILED) == (schematic.EXIT_REFUSED, schematic.EXIT_FAILED) == (2, 1)
 
 
 # -- Failed writes, exit 1 -----------------------------------------------------

@@ -267,7 +267,7 @@ def test_size_route_writes_the_plate_and_its_device(monkeypatch, capsys, tmp_pat
     monkeypatch.chdir(tmp_path)
     assert build.main(["cmim", "w=10", "l=20.5", "--out", "."]) == 0
     assert capsys.readouterr().err == ""
-    assert sorted(p.name for p in tmp_path.iterdir()) == ["cmim_10x20p5.gds", "cmim_10x20p5.spice"]
+    assert sorted(p.name for p in tmp_path.iterdir()) == ["cmim_10x20p5.gds", "cmim_10x20p5.sch", "cmim_10x20p5.spice", "cmim_10x20p5.sym"]
 
     # layout
     ly = kdb.Layout()

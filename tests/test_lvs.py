@@ -218,15 +218,68 @@ def test_missing_cell_is_refused(capsys):
     assert refusal(capsys, LAYOUT, cell="fet3").endswith("there is no .subckt fet3")
 
 
+# -- Files of another kind -----------------------------------------------------
+
+NOT_A_NETLIST = "not a SPICE netlist of the expected kind, since it holds no .subckt line"
+
+
+@pytest.mark.parametrize("side", ["layout", "schematic"])
+@pytest.mark.parametrize("content, words", [
+    ("hello\n",                                        NOT_A_NETLIST),
+    ("",                                               NOT_A_NETLIST),
+    ("* comments alone\n* .subckt fet2 G\n",           NOT_A_NETLIST),
+    ("v {xschem version=3.4.6 file_version=1.2}\nG {}\n", NOT_A_NETLIST),
+    ("Xdut d s g vdd 0 fet2\n.tran 1p 1n\n.end\n",     NOT_A_NETLIST),
+    ("\x00\x06\x00\x02\x02X",                          "a binary file, not a SPICE netlist"),
+    (".subckt fet2 G S D VDD VSS\n.ends\n",             "the .subckt fet2 holds no devices"),
+], ids=["text", "empty", "comments", "xschem schematic", "bench", "binary", "empty subckt"])
+def test_file_of_another_kind_is_refused(capsys, tmp_path, side, content, words):
+    path = tmp_path / "other.cir"
+    path.write_text(content)
+    line = refusal(capsys, path, **{side: path})
+    assert words in line, line
+    assert "kpex's LVS netlist or xschem's netlist" in line or "holds no devices" in line, line
+
+
+def test_a_subckt_line_makes_a_netlist_of_the_expected_kind(capsys, tmp_path):
+    # the least the check reads, one device in the cell, passes the kind test and fails on the devices
+    path = tmp_path / "one.cir"
+    path.write_text(".subckt fet2 G S D VDD VSS\nXM0 D G S VSS sg13_lv_nmos w=4u l=0.13u ng=2 m=1\n.ends\n")
+    assert mismatch(capsys, schematic=path)
+
+
+def test_parasitic_netlist_is_refused_by_its_kind(capsys, tmp_path):
+    layout = edited(tmp_path, LAYOUT, ("R$7 nwell", "C$8 nwell VDD 0.0012573f\nR$7 nwell"))
+    line = refusal(capsys, layout, layout=layout)
+    assert "line 15: C element of 0.0012573f" in line and "parasitic capacitor" in line, line
+
+
+@pytest.mark.parametrize("cell, joined, words", [
+    ("",       [],           "cell '' is not an identifier"),
+    ("../x",   [],           "cell '../x' is not an identifier"),
+    ("fet2",   [""],         "--joined port '' is not an identifier"),
+    ("fet2",   ["VSS", "a b"], "--joined port 'a b' is not an identifier"),
+])
+def test_refused_name_exits_2(capsys, cell, joined, words):
+    argv = [cell, str(LAYOUT), str(SCHEMATIC)] + [f"--joined={port}" for port in joined]
+    assert lvs.main(argv) == lvs.EXIT_REFUSED == 2
+    out, err = capsys.readouterr()
+    assert out == "" and err.count("\n") == 1 and words in err, err
+
+
+def test_a_joined_port_that_is_a_name_but_no_net_is_refused(capsys):
+    assert lvs.main(["fet2", str(LAYOUT), str(SCHEMATIC), "--joined", "VSSX"]) == 2
+    assert "the joined port VSSX is no net of the layout" in capsys.readouterr().err
+
+
 # -- Built cell ----------------------------------------------------------------
 
 @pytest.mark.slow
 def test_swfet_4_from_kpex():
     layout = ROOT / "build" / "pex" / "swfet_4" / "swfet_4__swfet_4" / "swfet_4_extracted.cir"
     schematic = ROOT / "build" / "netlist" / "swfet_4.spice"
-    if not (ROOT / "build" / "pex" / "swfet_4").is_dir():
-        pytest.skip("build/pex/swfet_4 is absent; python -m arnside.pex swfet_4 build/gds/swfet_4.gds "
-                    "build/netlist/swfet_4.spice build/pex/swfet_4.spice makes it")
+    assert layout.is_file(), (f"{layout} is absent; python -m arnside.pex swfet_4 build/gds/swfet_4.gds "
+                              "build/netlist/swfet_4.spice build/pex/swfet_4.spice makes it")
     command = [sys.executable, "-m", "arnside.lvs", "swfet_4", str(layout), str(schematic)]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=120)
     assert result.returncode == 0, result.stdout + result.stderr

@@ -1,17 +1,20 @@
 # ==============================================================================
 # test_schematic.py
-# Tests of the switch FETs' generated xschem views.
+# Tests of the generated xschem views and their writer.
 # ==============================================================================
 from __future__ import annotations
 
+import errno
+import os
 import re
 from dataclasses import dataclass
 from pathlib import Path
 
 import pytest
 
-from arnside import schematic
+from arnside import netlist, schematic
 from arnside.draw import swfet
+from arnside.draw.common import OutputPathError, WriteError
 
 ROOT   = Path(__file__).resolve().parent.parent
 XSCHEM = ROOT / "xschem"
@@ -144,6 +147,8 @@ def test_each_gate_reaches_g_through_its_own_string(cell):
 
 @pytest.mark.parametrize("cell, words", [
     ("swfet_3",      ["swfet_3", "unknown cell", "swfet_4"]),
+    ("sw_unit_1x2",  ["sw_unit_1x2", "unknown cell", "python -m arnside.build writes the views of a generator"]),
+    ("",             ["cell ''", "not an identifier"]),
     ("../swfet_4",   ["'../swfet_4'", "not an identifier"]),
     ("xschem/sw",    ["'xschem/sw'", "not an identifier"]),
 ])
@@ -156,26 +161,116 @@ def test_refused_cell_exits_2_and_writes_nothing(cell, words, tmp_path, capsys):
     assert not list(tmp_path.iterdir())
 
 
-def test_missing_folder_exits_2_and_writes_nothing(tmp_path, capsys):
-    missing = tmp_path / "none"
-    assert schematic.main(["swfet_1", str(missing)]) == 2
+def make_file(path: Path) -> None:
+    path.write_text("a file where the folder goes\n")
+
+
+@pytest.mark.parametrize("folder, setup, words", [
+    ("none",     None,      ["cannot write into the folder", "none because it does not exist"]),
+    ("plain",    make_file, ["cannot write into", "plain because it is not a folder"]),
+    ("/proc",    None,      ["cannot write into the folder /proc because it takes no new file"]),
+    ("",         None,      ["the folder is empty", ". names the current folder"]),
+])
+def test_folder_that_takes_no_view_exits_2_and_writes_nothing(tmp_path, capsys, monkeypatch, folder, setup, words):
+    monkeypatch.chdir(tmp_path)
+    if setup:
+        setup(tmp_path / folder)
+    before = sorted(os.listdir(tmp_path))
+    assert schematic.main(["swfet_1", folder]) == schematic.EXIT_REFUSED
     err = capsys.readouterr().err
-    assert "does not exist" in err and str(missing) in err, err
+    assert err.count("\n") == 1 and err.startswith("arnside.schematic: swfet_1: "), err
+    for w in words:
+        assert w in err, (w, err)
+    assert sorted(os.listdir(tmp_path)) == before
+
+
+def test_current_folder_is_dot(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    assert schematic.main(["swfet_1", "."]) == 0
+    assert sorted(p.name for p in tmp_path.iterdir()) == ["swfet_1.sch", "swfet_1.sym"]
+
+
+@pytest.mark.parametrize("code, reason, words, status", [
+    (errno.EROFS,  "Read-only file system",   "because it is on a read-only file system", 2),
+    (errno.EPERM,  "Operation not permitted", "because it is not writable",               2),
+    (errno.EIO,    "Input/output error",      "(Input/output error)",                     1),
+])
+def test_folder_probe_names_the_reason(tmp_path, capsys, monkeypatch, code, reason, words, status):
+    def refuse(*args, **kwargs):
+        raise OSError(code, reason)
+
+    monkeypatch.setattr(schematic.tempfile, "mkstemp", refuse)
+    assert schematic.main(["esd_ant", str(tmp_path)]) == status
+    err = capsys.readouterr().err
+    assert f"cannot write into the folder {tmp_path} " in err and words in err, err
     assert not list(tmp_path.iterdir())
 
 
-def test_failed_write_leaves_no_temporary_and_keeps_the_old_file(tmp_path):
-    target = tmp_path / "swfet_1.sch"
-    target.write_text("old\n")
+# -- Writer --------------------------------------------------------------------
+
+def test_failed_write_leaves_no_temporary_and_keeps_the_old_files(tmp_path):
+    for name in ("a.sch", "b.sch"):
+        (tmp_path / name).write_text("old\n")
     with pytest.raises(UnicodeEncodeError):
-        schematic.write_text(str(target), "v {xschem}\nT {\u00b5m} 0 0 0 0 0.2 0.2 {}\n")
-    assert [p.name for p in tmp_path.iterdir()] == ["swfet_1.sch"]
-    assert target.read_text() == "old\n"
+        schematic.write_views(str(tmp_path), {"a.sch": "new\n", "b.sch": "T {\u00b5m} 0 0 0 0 0.2 0.2 {}\n"})
+    assert sorted(p.name for p in tmp_path.iterdir()) == ["a.sch", "b.sch"]
+    assert [(tmp_path / n).read_text() for n in ("a.sch", "b.sch")] == ["old\n", "old\n"]
+
+
+def test_failed_rename_removes_the_views_renamed_before(tmp_path, monkeypatch):
+    (tmp_path / "b.sch").write_text("old\n")
+    real = os.replace
+
+    def fail_b(source, target):
+        if str(target).endswith("b.sch"):
+            raise OSError(errno.EIO, "Input/output error")
+        real(source, target)
+
+    monkeypatch.setattr(schematic.os, "replace", fail_b)
+    with pytest.raises(WriteError) as error:
+        schematic.write_views(str(tmp_path), {"a.sch": "new\n", "b.sch": "new\n", "c.sch": "new\n"})
+    assert "Input/output error" in str(error.value) and "new a.sch removed again" in str(error.value)
+    assert [p.name for p in tmp_path.iterdir()] == ["b.sch"]
+    assert (tmp_path / "b.sch").read_text() == "old\n"
 
 
 def test_write_replaces_whole(tmp_path):
     target = tmp_path / "swfet_1.sch"
     target.write_text("old and longer\n")
-    schematic.write_text(str(target), "new\n")
+    assert schematic.write_views(str(tmp_path), {"swfet_1.sch": "new\n"}) == [str(target)]
     assert [p.name for p in tmp_path.iterdir()] == ["swfet_1.sch"]
     assert target.read_text() == "new\n"
+
+
+def test_a_view_that_is_a_folder_is_refused_before_any_write(tmp_path):
+    (tmp_path / "b.sch").mkdir()
+    with pytest.raises(OutputPathError) as error:
+        schematic.write_views(str(tmp_path), {"a.sch": "new\n", "b.sch": "new\n"})
+    assert "b.sch because it is a folder" in str(error.value)
+    assert [p.name for p in tmp_path.iterdir()] == ["b.sch"]
+
+
+# -- Parts of the generators' views ---------------------------------------------
+
+def test_cmim_part_has_its_pins_at_the_plates():
+    text = schematic.cmim_views("cap_a", 100.0, None, None)["cap_a.sch"]
+    (part,) = [q for q in parts(text) if q.symbol == "sg13g2_pr/cap_cmim.sym"]
+    labels = {(q.x, q.y): q.attrs["lab"] for q in parts(text) if q.symbol == "lab_pin.sym"}
+    assert labels[(part.x, part.y - 30)] == "T" and labels[(part.x, part.y + 30)] == "B"
+    (device,) = netlist.cmim_devices(100.0)
+    assert (part.attrs["w"], part.attrs["l"]) == (dict(device.values)["w"], dict(device.values)["l"])
+
+
+def test_a_device_without_a_symbol_is_refused():
+    other = netlist.Device("Q1", "npn13G2", ("c", "b", "e"), ())
+    with pytest.raises(ValueError) as error:
+        schematic.devices_schematic("x", "x", (("c", "B"),), [other])
+    assert "npn13G2, which has no xschem symbol" in str(error.value)
+
+
+@pytest.mark.parametrize("l, about", [(0.13, "2 cells of 3 x 2 um, generated."),
+                                      (0.135, "2 cells of 3 x 2 um, L = 0.135 um, generated.")])
+def test_swfet_schematic_names_a_gate_length_other_than_the_named_cells(l, about):
+    text = schematic.swfet_schematic("s", 2, 3, 2.0, 2, l)
+    assert f"Switch FET, {about}" in text
+    assert {q.attrs["l"] for q in parts(text) if q.symbol == "sg13g2_pr/sg13_lv_nmos.sym"} == {f"{l:g}u"}

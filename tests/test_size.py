@@ -4,6 +4,7 @@
 # ==============================================================================
 from __future__ import annotations
 
+import errno
 import os
 import re
 import subprocess
@@ -13,7 +14,7 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from arnside import build, lvs, pex
+from arnside import build, lvs, pex, schematic
 from arnside.draw import cmim, rppd
 from arnside.draw.common import write_gds
 
@@ -46,6 +47,13 @@ def refused(monkeypatch, capsys, folder: Path, words: str | list[str]) -> str:
 
 def written(folder: Path) -> list[str]:
     return sorted(str(p.relative_to(folder)) for p in folder.rglob("*") if p.is_file())
+
+
+def files(name: str, folder: str = "", diode: bool = False) -> list[str]:
+    """What the size route writes for a cell: layout, netlist, symbol and schematic, and the ESD diode's symbol."""
+    names = [f"{name}.{suffix}" for suffix in ("gds", "spice", "sym", "sch")]
+    names += [schematic.ESD_SYMBOL] if diode else []
+    return sorted(os.path.join(folder, n) for n in names)
 
 
 Device = tuple[str, str, tuple[str, ...], tuple[tuple[str, str], ...]]
@@ -104,7 +112,7 @@ def test_named_sizes_have_xschems_devices_and_the_named_layout(monkeypatch, caps
     folder.mkdir()
     code, out, err = run(monkeypatch, capsys, tmp_path, f"{words} name={cell} --out size")
     assert (code, err) == (0, ""), err
-    assert written(folder) == [f"{cell}.gds", f"{cell}.spice"]
+    assert written(folder) == files(cell)
 
     # same ports and devices, value spelling and node names included
     name, ports, devices = parse((folder / f"{cell}.spice").read_text(encoding="ascii"))
@@ -132,12 +140,17 @@ def test_named_sizes_have_xschems_devices_and_the_named_layout(monkeypatch, caps
     ("cmim c=2e2",                               "cmim_200f"),
     ("cmim w=10 l=20.5",                         "cmim_10x20p5"),
     ("cmim l=20 w=10",                           "cmim_10x20"),
+    ("sw_unit nf=4 wf=1 l=0.13",                 "sw_unit_4x1"),
+    ("sw_unit nf=4 wf=1 l=0.5",                  "sw_unit_4x1_l0p5"),
+    ("swfet cells=2 nf=4 wf=1 l=0.135",          "swfet_2_4x1_l0p135"),
+    ("swfet cells=2 nf=4 wf=1 rows=1 l=1",       "swfet_2_4x1_rows1_l1"),
 ])
 def test_default_folder_and_name(monkeypatch, capsys, tmp_path, words, name):
     code, out, err = run(monkeypatch, capsys, tmp_path, words)
     assert (code, err) == (0, ""), err
-    assert written(tmp_path) == [f"build/size/{name}.gds", f"build/size/{name}.spice"]
-    assert out == f"arnside.build: {name}: wrote build/size/{name}.gds and build/size/{name}.spice\n"
+    assert written(tmp_path) == files(name, "build/size")
+    paths = [f"build/size/{name}.{suffix}" for suffix in ("gds", "spice", "sym", "sch")]
+    assert out == f"arnside.build: {name}: wrote {', '.join(paths[:3])} and {paths[3]}\n"
 
     # one name in both files
     ly = kdb.Layout()
@@ -181,6 +194,12 @@ LIMITS = [
      ["cells = 3 ", "rows = 2 ", "equal rows"]),
     ("swfet columns",      "swfet cells=4 nf=4 wf=1 rows=2",      "swfet cells=4 nf=4 wf=1 rows=1",
      ["rows = 1 ", "4 columns, more than 2"]),
+    ("swfet l low",        "swfet cells=2 nf=4 wf=1 l=0.13",      "swfet cells=2 nf=4 wf=1 l=0.125",
+     ["l = 0.125 um", "Gat.a1", "0.13 um", "1.2 V NFET"]),
+    ("swfet l high",       "swfet cells=2 nf=4 wf=1 l=1",         "swfet cells=2 nf=4 wf=1 l=1.005",
+     ["l = 1.005 um", "at most 1 um"]),
+    ("swfet l grid",       "swfet cells=2 nf=4 wf=1 l=0.135",     "swfet cells=2 nf=4 wf=1 l=0.1325",
+     ["l = 0.1325 um", "5 nm drawing grid"]),
 
     # sw_unit: nf 1..64, wf 0.45..10 on 5 nm
     ("sw_unit nf low",     "sw_unit nf=1 wf=1",                   "sw_unit nf=0 wf=1",
@@ -193,6 +212,12 @@ LIMITS = [
      ["wf = 10.005 um", "at most 10 um"]),
     ("sw_unit wf grid",    "sw_unit nf=4 wf=1.005",               "sw_unit nf=4 wf=1.001",
      ["wf = 1.001 um", "5 nm drawing grid"]),
+    ("sw_unit l low",      "sw_unit nf=2 wf=2 l=0.13",            "sw_unit nf=2 wf=2 l=0.125",
+     ["l = 0.125 um", "Gat.a1", "0.13 um", "1.2 V NFET"]),
+    ("sw_unit l high",     "sw_unit nf=2 wf=2 l=1",               "sw_unit nf=2 wf=2 l=1.005",
+     ["l = 1.005 um", "at most 1 um"]),
+    ("sw_unit l grid",     "sw_unit nf=2 wf=2 l=0.135",           "sw_unit nf=2 wf=2 l=0.1325",
+     ["l = 0.1325 um", "5 nm drawing grid"]),
 
     # rppd_string: r whose segments are 0.5..50 um long, w 0.5..10 on 5 nm, nseg 1..64
     ("rppd r low",         f"rppd_string r={r_for(0.5)}",        f"rppd_string r={r_for(0.495)}",
@@ -240,7 +265,7 @@ def test_value_past_each_rule_is_refused(monkeypatch, capsys, tmp_path, at, past
     built.mkdir()
     code, _, err = run(monkeypatch, capsys, built, at)
     assert (code, err) == (0, ""), err
-    assert len(written(built)) == 2
+    assert len(written(built)) == 4
 
     empty = tmp_path / "past"
     empty.mkdir()
@@ -254,7 +279,22 @@ def test_value_past_each_rule_is_refused(monkeypatch, capsys, tmp_path, at, past
 
 @pytest.mark.parametrize("words, expected", [
     ("nokit cells=2 nf=4 wf=1",            ["unknown generator 'nokit'", "swfet, sw_unit, rppd_string"]),
-    ("sw_unit nf=4 wf=1 l=0.2",            ["no key 'l'", "nf, wf and name"]),
+    ("sw_unit nf=4 wf=1 rows=2",           ["no key 'rows'", "nf, wf, l and name"]),
+    ("rppd_string r=2000 l=4",             ["no key 'l'", "r, w, nseg and name"]),
+    ("sw_unit nf=4 wf=1 l=abc",            ["l = 'abc' is not a finite number"]),
+    ("sw_unit nf=4 wf=1 l=",               ["l = '' is not a finite number"]),
+    ("swfet cells=2 nf=4 wf=1 l=1e400",    ["l = '1e400' is not a finite number"]),
+    ("sw_unit nf=4 wf=1 l=-0.13",          ["l = -0.13 um", "Gat.a1"]),
+    ("sw_unit nf=4 wf=1 l=0.2 l=0.3",      ["key 'l' is given twice"]),
+    ("sw_unit nf=abc wf=1",                ["nf = 'abc' is not a whole number"]),
+    ("sw_unit nf=1e400 wf=1",              ["nf = '1e400' is not a whole number"]),
+    ("sw_unit nf=-4 wf=1",                 ["nf = -4 ", "1..64"]),
+    ("sw_unit nf=4 wf=-1",                 ["wf = -1 um", "below 0.45 um"]),
+    ("rppd_string r=-5000",                ["r = -5000.0", "not a positive resistance"]),
+    ("sw_unit nf=4 wf=1 name=rppd",        ["name 'rppd' is taken", "sg13_lv_nmos, rppd"]),
+    ("sw_unit nf=4 wf=1 name=ISOLBOX",     ["name 'ISOLBOX' is taken", "in any case"]),
+    ("esd k=3 perimeter=100 name=idiodevss_2kv", ["name 'idiodevss_2kv' is taken"]),
+    ("cmim c=200 name=lab_pin",            ["name 'lab_pin' is taken"]),
     ("sw_unit nf=4 wf=1 nf=5",             ["key 'nf' is given twice"]),
     ("sw_unit nf=4 wf=1 name=a name=b",    ["key 'name' is given twice"]),
     ("sw_unit nf=4",                       ["the key wf is missing"]),
@@ -282,6 +322,7 @@ def test_value_past_each_rule_is_refused(monkeypatch, capsys, tmp_path, at, past
     ("sw_unit nf=4 wf=1 --out",            ["--out needs a folder"]),
     ("sw_unit nf=4 wf=1 --out= ",          ["--out names an empty folder"]),
     ("sw_unit nf=4 wf=1 --out a --out b",  ["--out is given twice"]),
+    ("sw_unit nf=4 wf=1 --out /proc",      ["cannot write into the folder /proc", "takes no new file"]),
 ])
 def test_garbled_input_is_refused(monkeypatch, capsys, tmp_path, words, expected):
     line = refused(monkeypatch, capsys, tmp_path, words)
@@ -301,13 +342,13 @@ def test_a_refusal_and_a_build_exit_as_processes(tmp_path):
     p = subprocess.run(command + ["sw_unit", "nf=2", "wf=1"], cwd=tmp_path, capture_output=True, text=True,
                        timeout=60, env=env)
     assert (p.returncode, p.stderr) == (0, "")
-    assert written(tmp_path) == ["build/size/sw_unit_2x1.gds", "build/size/sw_unit_2x1.spice"]
+    assert written(tmp_path) == files("sw_unit_2x1", "build/size")
 
 
 # -- Output paths --------------------------------------------------------------
 
-@pytest.mark.parametrize("blocked", ["sw_unit_4x1.gds", "sw_unit_4x1.spice"])
-def test_both_paths_are_checked_before_either_is_written(monkeypatch, capsys, tmp_path, blocked):
+@pytest.mark.parametrize("blocked", files("sw_unit_4x1"))
+def test_every_path_is_checked_before_any_is_written(monkeypatch, capsys, tmp_path, blocked):
     (tmp_path / blocked).mkdir()
     code, out, err = run(monkeypatch, capsys, tmp_path, "sw_unit nf=4 wf=1 --out .")
     assert (code, out) == (2, "")
@@ -317,13 +358,61 @@ def test_both_paths_are_checked_before_either_is_written(monkeypatch, capsys, tm
 
 
 def test_failed_netlist_write_leaves_no_gds(monkeypatch, capsys, tmp_path):
-    def fail(path, text):
-        raise OSError(28, "No space left on device")
+    real = os.fdopen
 
-    monkeypatch.setattr(build, "write_text", fail)
+    def fail(descriptor, *args, **kwargs):
+        stream = real(descriptor, *args, **kwargs)
+        if "b" not in (args[0] if args else kwargs.get("mode", "r")):
+            stream.close()
+            raise OSError(errno.ENOSPC, "No space left on device")
+        return stream
+
+    monkeypatch.setattr(schematic.os, "fdopen", fail)
     code, out, err = run(monkeypatch, capsys, tmp_path, "sw_unit nf=4 wf=1 --out .")
     assert (code, out) == (1, "")
-    assert "sw_unit_4x1.spice (No space left on device)" in err and "sw_unit_4x1.gds was removed" in err, err
+    assert "(No space left on device)" in err and "sw_unit_4x1.gds was removed" in err, err
+    assert not list(tmp_path.iterdir())
+
+
+@pytest.mark.parametrize("stale", [False, True], ids=["no old views", "old views"])
+def test_failed_rename_of_a_view_leaves_no_half_set(monkeypatch, capsys, tmp_path, stale):
+    if stale:
+        for file in files("sw_unit_4x1")[1:]:
+            (tmp_path / file).write_text("an earlier build\n")
+    real = os.replace
+
+    # the views are renamed netlist, symbol, schematic; the symbol's fails
+    def fail_symbol(source, target):
+        if str(target).endswith(".sym"):
+            raise OSError(errno.EIO, "Input/output error")
+        real(source, target)
+
+    monkeypatch.setattr(schematic.os, "replace", fail_symbol)
+    code, out, err = run(monkeypatch, capsys, tmp_path, "sw_unit nf=4 wf=1 --out .")
+    assert (code, out) == (1, "")
+    assert "Input/output error" in err and "sw_unit_4x1.spice removed again" in err, err
+    assert "sw_unit_4x1.gds was removed" in err, err
+
+    # the new netlist is removed again, and the old symbol and schematic are left as they were
+    left = sorted(p.name for p in tmp_path.iterdir())
+    assert left == (["sw_unit_4x1.sch", "sw_unit_4x1.sym"] if stale else []), left
+    for name in left:
+        assert (tmp_path / name).read_text() == "an earlier build\n"
+
+
+@pytest.mark.parametrize("code, reason, words, status", [
+    (errno.EROFS,  "Read-only file system", "because it is on a read-only file system", 2),
+    (errno.EACCES, "Permission denied",     "because it is not writable",               2),
+    (errno.ENOSPC, "No space left on device", "(No space left on device)",                1),
+])
+def test_folder_that_takes_no_file_writes_nothing(monkeypatch, capsys, tmp_path, code, reason, words, status):
+    def refuse(*args, **kwargs):
+        raise OSError(code, reason)
+
+    monkeypatch.setattr(schematic.tempfile, "mkstemp", refuse)
+    status_, out, err = run(monkeypatch, capsys, tmp_path, "sw_unit nf=4 wf=1 --out .")
+    assert (status_, out) == (status, "")
+    assert "cannot write into the folder ." in err and words in err, err
     assert not list(tmp_path.iterdir())
 
 
@@ -358,16 +447,18 @@ def test_named_cell_route_takes_a_cell_before_key_words(monkeypatch, capsys, tmp
 
 # Each size is one that no named cell has; the neighbour differs in one value and must not match.
 SIZES = [
-    ("swfet cells=2 nf=4 wf=1 rows=2", "swfet cells=2 nf=5 wf=1 rows=2", "swfet_2_4x1"),
-    ("sw_unit nf=4 wf=1",              "sw_unit nf=5 wf=1",              "sw_unit_4x1"),
-    ("rppd_string r=2000 nseg=3",      "rppd_string r=2500 nseg=3",      "rppd_2000_nseg3"),
+    ("swfet cells=2 nf=4 wf=1 rows=2",        "swfet cells=2 nf=5 wf=1 rows=2",        "swfet_2_4x1"),
+    ("sw_unit nf=4 wf=1",                     "sw_unit nf=5 wf=1",                     "sw_unit_4x1"),
+    ("rppd_string r=2000 nseg=3",             "rppd_string r=2500 nseg=3",             "rppd_2000_nseg3"),
+    ("sw_unit nf=4 wf=1 l=0.5",               "sw_unit nf=4 wf=1 l=0.52",              "sw_unit_4x1_l0p5"),
+    ("swfet cells=2 nf=4 wf=1 rows=2 l=0.3",  "swfet cells=2 nf=4 wf=1 rows=2 l=0.305", "swfet_2_4x1_l0p3"),
 ]
 
 
 @pytest.mark.slow
-@pytest.mark.skipif(not KPEX.is_file(), reason=NO_KPEX)
 @pytest.mark.parametrize("words, neighbour, name", SIZES, ids=[s[2] for s in SIZES])
 def test_built_size_matches_its_netlist_in_lvs(monkeypatch, capsys, tmp_path, words, neighbour, name):
+    assert KPEX.is_file(), NO_KPEX
     assert run(monkeypatch, capsys, tmp_path, f"{words} --out .")[0] == 0
     gds, spice = tmp_path / f"{name}.gds", tmp_path / f"{name}.spice"
 
