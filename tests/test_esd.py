@@ -24,6 +24,12 @@ NO_KPEX = "build/venv312/bin/kpex is absent, so no size is extracted; make setup
 
 # -- Helpers -------------------------------------------------------------------
 
+def need_kpex() -> None:
+    """A missing kpex fails the test with its make target."""
+    if not KPEX.is_file():
+        pytest.fail(NO_KPEX, pytrace=False)
+
+
 def region(ly: kdb.Layout, top: kdb.Cell, name: str) -> kdb.Region:
     index = ly.find_layer(*tech.LAYERS[name])
     assert index is not None, name
@@ -359,9 +365,15 @@ def test_further_pieces_of_a_joined_port_join_it():
 
 # -- Size route through kpex ---------------------------------------------------
 
+def test_missing_kpex_fails_naming_its_make_target(monkeypatch, tmp_path):
+    monkeypatch.setitem(globals(), "KPEX", tmp_path / "kpex")
+    with pytest.raises(pytest.fail.Exception, match="kpex is absent.*make setup-kpex"):
+        need_kpex()
+
+
 @pytest.mark.slow
-@pytest.mark.skipif(not KPEX.is_file(), reason=NO_KPEX)
 def test_built_size_matches_its_netlist_in_lvs(monkeypatch, capsys, tmp_path):
+    need_kpex()
     name = "esd_3_70"
     assert run_build(monkeypatch, capsys, tmp_path, "esd k=3 perimeter=70 --out .")[0] == 0
     gds, spice = tmp_path / f"{name}.gds", tmp_path / f"{name}.spice"

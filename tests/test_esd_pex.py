@@ -425,6 +425,12 @@ def test_kpexs_netlist_holds_one_block_and_the_drawn_size(cell):
 
 # -- Size route through kpex ---------------------------------------------------
 
+def need_kpex() -> None:
+    """A missing kpex fails the test with its make target."""
+    if not KPEX.is_file():
+        pytest.fail(NO_KPEX, pytrace=False)
+
+
 def extract(capsys, tmp_path: Path, name: str, gds: Path, spice: Path) -> str:
     """kpex's simulation netlist of the cell, as the Makefile runs it."""
     out = tmp_path / f"{name}.pex.spice"
@@ -442,9 +448,15 @@ def build_size(monkeypatch, capsys, folder: Path, words: str) -> None:
     assert (code, err) == (0, ""), err
 
 
+def test_missing_kpex_fails_naming_its_make_target(monkeypatch, tmp_path):
+    monkeypatch.setitem(globals(), "KPEX", tmp_path / "kpex")
+    with pytest.raises(pytest.fail.Exception, match="kpex is absent.*make setup-kpex"):
+        need_kpex()
+
+
 @pytest.mark.slow
-@pytest.mark.skipif(not KPEX.is_file(), reason=NO_KPEX)
 def test_size_route_string_extracts_at_its_drawn_size(monkeypatch, capsys, tmp_path):
+    need_kpex()
     name = "esd_3_120"
     build_size(monkeypatch, capsys, tmp_path, "esd k=3 perimeter=120 --out .")
     text = extract(capsys, tmp_path, name, tmp_path / f"{name}.gds", tmp_path / f"{name}.spice")
@@ -461,8 +473,8 @@ def test_size_route_string_extracts_at_its_drawn_size(monkeypatch, capsys, tmp_p
 
 
 @pytest.mark.slow
-@pytest.mark.skipif(not KPEX.is_file(), reason=NO_KPEX)
 def test_a_longer_stripe_extracts_at_its_own_size(monkeypatch, capsys, tmp_path):
+    need_kpex()
     name = "esd_3_70"
     build_size(monkeypatch, capsys, tmp_path, "esd k=3 perimeter=70 --out .")
     p = esd.check_params(3, 70)

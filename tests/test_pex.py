@@ -36,6 +36,12 @@ C3 gate0 body 1e-15
 
 # -- Helpers -------------------------------------------------------------------
 
+def need(path: Path, target: str) -> None:
+    """A missing built file fails the test with its make target."""
+    if not path.is_file():
+        pytest.fail(f"{path.relative_to(ROOT)} is absent; {target} writes it", pytrace=False)
+
+
 def gds_with_texts(path: Path, cell: str, texts: list[tuple[str, tuple[int, int]]]) -> Path:
     ly = new_layout()
     top = ly.create_cell(cell)
@@ -229,9 +235,15 @@ def test_command_without_kpex_exits_1_in_one_line(tmp_path, capsys):
 
 # -- The extracted switch FET --------------------------------------------------
 
+def test_missing_built_file_fails_naming_its_make_target():
+    with pytest.raises(pytest.fail.Exception) as caught:
+        need(ROOT / "build" / "pex" / "nocell.spice", "make pex")
+    assert str(caught.value) == "build/pex/nocell.spice is absent; make pex writes it"
+
+
 @pytest.mark.slow
-@pytest.mark.skipif(not NETLIST.is_file(), reason="build/pex/swfet_4.spice is absent; make pex writes it")
 def test_swfet_4_netlist_holds_its_ports_and_devices():
+    need(NETLIST, "make pex")
     text = NETLIST.read_text()
     assert ".subckt swfet_4 D S G VDD VSS" in text.splitlines()
     boxes = [n for n in text.splitlines() if n[:1] in "Xx" and "isolbox" in n.split()]
@@ -241,15 +253,17 @@ def test_swfet_4_netlist_holds_its_ports_and_devices():
     assert summary.devices["isolbox"] == 1
 
 
+# signoff leaves Magic's netlist in build/signoff, so make test runs signoff
+# before pytest. Only the ratio's assertion is the listed miss; a missing file
+# or an unread netlist fails.
 @pytest.mark.slow
-@pytest.mark.skipif(not (NETLIST.is_file() and MAGIC.is_file()),
-                    reason="build/pex/swfet_4.spice or signoff's flat.spice of swfet_4 is absent; "
-                           "make pex and make signoff write them")
-@pytest.mark.xfail(strict=True, reason="listed miss: kpex finds 0.695 of Magic's wiring capacitance on swfet_4; "
-                                       "Magic extracts each rppd body as its own net and counts its 29.1 fF to the "
-                                       "substrate and to each other as wiring, and without those nets the ratio "
-                                       "is 0.988")
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="listed miss: kpex finds 0.695 of Magic's wiring capacitance on swfet_4; Magic extracts "
+                          "each rppd body as its own net and counts its 29.1 fF to the substrate and to each other "
+                          "as wiring, and without those nets the ratio is 0.988")
 def test_kpex_holds_at_least_magics_wiring_capacitance():
+    need(NETLIST, "make pex")
+    need(MAGIC, "make signoff")
     ratio = pex.wiring_ratio(NETLIST.read_text(), MAGIC.read_text())
     print(f"swfet_4 wiring capacitance, kpex over Magic: {ratio:.3f}")
     assert ratio >= 1.0, f"kpex holds {ratio:.3f} of the wiring capacitance Magic finds"

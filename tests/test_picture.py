@@ -5,6 +5,7 @@
 from __future__ import annotations
 
 import os
+import stat
 import subprocess
 import sys
 from pathlib import Path
@@ -17,7 +18,6 @@ from arnside.draw import fet
 from arnside.draw.common import new_layout, write_gds
 
 PNG_SIGNATURE = b"\x89PNG\r\n\x1a\n"
-AS_ROOT       = os.geteuid() == 0
 
 
 @pytest.fixture()
@@ -44,6 +44,16 @@ def run(outdir: Path, *gds: Path, capsys) -> tuple[int, str]:
 
 def files_under(folder: Path) -> set[Path]:
     return {path for path in folder.rglob("*")}
+
+
+def owner_access(path, mode, **_) -> bool:
+    """os.access as the owner of path sees it, from the mode bits alone."""
+    try:
+        bits = os.stat(path).st_mode
+    except OSError:
+        return False
+    wanted = ((os.R_OK, stat.S_IRUSR), (os.W_OK, stat.S_IWUSR), (os.X_OK, stat.S_IXUSR))
+    return all(bits & bit for flag, bit in wanted if mode & flag)
 
 
 # -- Good input ----------------------------------------------------------------
@@ -223,21 +233,32 @@ def test_folder_that_is_a_file(tmp_path, good_gds, capsys):
     assert out.read_text() == "a file\n"
 
 
-@pytest.mark.skipif(AS_ROOT, reason="runs as root, for whom chmod 0o500 does not stop writes")
+# Root writes through any mode bits, as CI runs, so the folder's access is read
+# from its owner bits instead of asked of the kernel.
 @pytest.mark.parametrize("missing", [False, True])
-def test_folder_without_write_permission(tmp_path, good_gds, capsys, missing):
+def test_folder_without_write_permission(tmp_path, good_gds, capsys, monkeypatch, missing):
     locked = tmp_path / "locked"
     locked.mkdir()
     out = locked / "img" if missing else locked
     before = files_under(tmp_path)
+
+    # owner bits decide, both ways
+    locked.chmod(0o700)
+    assert owner_access(locked, os.W_OK | os.X_OK)
     locked.chmod(0o500)
+    assert not owner_access(locked, os.W_OK | os.X_OK)
+
+    monkeypatch.setattr(picture.os, "access", owner_access)
     try:
         status, err = run(out, good_gds, capsys=capsys)
     finally:
         locked.chmod(0o700)
     assert status == 1
-    lines = err.splitlines()
-    assert len(lines) == 1 and str(out) in lines[0] and "no write permission" in lines[0]
+    if missing:
+        expected = f"output folder {out} cannot be made because {locked} is not writable (no write permission)"
+    else:
+        expected = f"output folder {out} is not writable (no write permission)"
+    assert err.splitlines() == [f"arnside.picture: {expected}"]
     assert files_under(tmp_path) == before
 
 

@@ -123,7 +123,7 @@ The extracted esd_ant has 130.6 fF at ANT at tt against the schematic's 98.8 fF,
 
 `make esd-data` draws strings of K = 3 and 4 with 58.3, 100, 150 and 200 um per diode through the size route,
 extracts each with arnside.pex and runs the three benches at every corner into data/esd.csv (run D1). The HBM bench
-runs at tt into data/esd_hbm.csv. The sizing model is to read both.
+runs at tt into data/esd_hbm.csv. The sizing model of issue 19 is to read both.
 
 The first table gives each size at ss_hot, the corner with the most C and the most leakage, and its C at tt. "no
 solution" marks a run whose operating point ngspice did not find within 10 minutes, which data/esd.csv records with

@@ -6,8 +6,9 @@ layout. No release has been cut yet, and milestone 1 is open.
 ## 1 Cells
 
 The library holds three sizes of the switch unit cell, one rppd resistor string and one MIM capacitor. The switch
-FETs built from the unit cell, swfet_4, swfet_8, swfet_1 and swfet_2_3x2, have their own datasheet, doc/swfet.md. The
-table below gives each cell of this sheet with its device, its ports in subcircuit order and its drawn size.
+FETs built from the unit cell, swfet_4, swfet_8, swfet_1 and swfet_2_3x2, have their own datasheet, doc/swfet.md, and
+the ESD string esd_ant and its test structure esd_test have theirs, doc/esd.md. The table below gives each cell of this
+sheet with its device, its ports in subcircuit order and its drawn size.
 
 | cell | device | W, R or C | ports (subckt order) | drawn size |
 |---|---|---|---|---|
@@ -500,14 +501,15 @@ The checks of the switch FET are described in doc/swfet.md, in its section on ha
 
 ## 7 Not built yet
 
-The switch FETs and their isolated p-well, with gate, body and NWell resistors, are built now and have their own
+The switch FETs and their isolated p-well, with gate, body and NWell resistors, are built and have their own
 datasheet, doc/swfet.md, which also gives the guard-ring check, the two layout faults and the characterisation over
-sizes and corner crossings. The MIM capacitor is built now and has section 4 of this sheet. The parts of the plan that
-are not built yet are listed below with the open issue that builds each. Their items stand on signoff/pending.
+sizes and corner crossings. The MIM capacitor is built and has section 4 of this sheet. The ESD string esd_ant and its
+test structure esd_test are built, extracted with klayout-pex (kpex) and characterised over sizes, and doc/esd.md is
+their datasheet. The one primitive not built yet is listed below with the issue that builds it, and its items stand on
+signoff/pending.
 
 | part | what | issue | state |
 |---|---|---|---|
-| esd (esd_ant) | two anti-parallel stacks of n+/p-well diodes at ANT, each in its own isolated well | 12 | There is no generator, layout or esd bench (rows esd_onset and esd_leak). |
-| ind (ind_1n) | octagonal TopMetal2 spiral with a TopMetal1 underpass, lumped model computed in code | none filed yet | There is no generator, schematic, kpex extraction or model. |
+| ind (ind_1n) | octagonal TopMetal2 spiral with a TopMetal1 underpass, lumped model computed in code | 18 | There is no generator, schematic, kpex extraction or model. |
 
-The ESD string and the inductor will be extracted with klayout-pex (kpex), as the switch FETs are.
+The inductor is to be extracted with kpex, as the switch FETs and the ESD string are.

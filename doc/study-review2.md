@@ -1,6 +1,6 @@
-# Study: cases of the second plan review (issue 7)
+# Study: cases of the second design review (issue 7)
 
-This study tests the three cases of the second plan review on a pre-layout, lumped model with the kit's models only,
+This study tests the three cases of the second design review on a pre-layout, lumped model with the kit's models only,
 since no SPDT layout, sizing or ESD cell exists yet. Every figure names its deck. All runs were made on 2026-12-23
 with ngspice 45, one thread, `set rndseed=1` and the tt models (`mos_tt`, `res_typ`, `dio_tt`), at 27 C unless stated.
 The review table doc/design_review.rst carries each case's state.
@@ -30,9 +30,10 @@ The model and the three decks are listed below with the run time of each.
 
 ### 1.3 What the model holds
 
-The lumped model leaves out the FETs' isolated-well junctions, the feed-forward branch, the wiring and the pads. It
-reproduces the plan's pre-layout point of 8 series cells, a 24 um shunt and 100 fF at ANT, with 0.86 dB, 30.4 dB and
-16.8 dB against the plan's 0.86, 30.2 and 17. The two decks agree on the small-signal loss at 2.45 GHz, DC-coupled.
+The lumped model leaves out the FETs' isolated-well junctions, the feed-forward branch, the wiring and the pads. With
+8 series cells, a 24 um shunt and 100 fF at ANT it gives 0.86 dB of loss, 30.4 dB of isolation and 16.8 dB of return
+loss, against the architecture document's pre-layout 0.86, 30.2 and 17 dB for the same point. The two decks agree on
+the small-signal loss at 2.45 GHz, DC-coupled.
 The `.tran` fundamental of case 2 gives 0.752 dB and the `.sp` of case 1 gives 0.742 dB.
 
 ## 2 Case 1: a TX-only objective shrinks S_RX and H_TX
@@ -140,8 +141,8 @@ The rules for `spdt` follow.
   the block is not specified with series blocking capacitors.
 - `p1db` runs at 0.1 GHz as well as 2.45 GHz, and once with 10 pF blocking caps and the bleed. It prints the line's DC
   level and the peak drain-source and gate-drain voltages of every FET.
-- The compression at 0.1 GHz needs a circuit change that the plan does not hold, such as stacked off devices or a
-  biased line with higher gate drive. The P1dB study takes it as a fourth attempt.
+- The compression at 0.1 GHz needs a circuit change, such as stacked off devices or a biased line with higher gate
+  drive, that the design does not hold yet. The P1dB study takes it as a fourth attempt.
 
 ## 4 Case 3: nothing sets the ESD strength
 
