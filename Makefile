@@ -16,13 +16,19 @@ PYTHON   := $(VENV)/bin/python
 STAMP    := build/.setup
 TOOLS    := xschem ngspice magic netgen klayout signoff
 
-# Cells with an isolated well are extracted by klayout-pex, which needs Python 3.12.
-WELLS    := swfet_4 swfet_8 swfet_1 swfet_2_3x2 esd_ant esd_test
-CELLS    := sw_unit_12x2 sw_unit_3x2 sw_unit_1x2 rppd_5k cmim_200f $(WELLS)
+# cells, by the generator module that draws them
+UNITS    := sw_unit_12x2 sw_unit_3x2 sw_unit_1x2
+FETS     := swfet_4 swfet_8 swfet_1 swfet_2_3x2
+ESDS     := esd_ant esd_test
+CELLS    := $(UNITS) rppd_5k cmim_200f $(FETS) $(ESDS)
 GDS      := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-SRC      := arnside/tech.py arnside/build.py $(wildcard arnside/draw/*.py)
 
+# what every layout follows: the rules, the command and the drawing helpers
+DRAW     := arnside/tech.py arnside/build.py arnside/draw/common.py arnside/draw/__init__.py
+
+# Cells with an isolated well are extracted by klayout-pex, which needs Python 3.12.
+WELLS    := $(FETS) $(ESDS)
 PEX      := $(WELLS:%=build/pex/%.spice)
 KPEX_VER := 0.11.1
 
@@ -88,9 +94,18 @@ gds: $(GDS)
 netlists: $(NETLISTS)
 pex: $(PEX)
 
-build/gds/%.gds: $(SRC) | $(STAMP) tools
+build/gds/%.gds: $(DRAW) | $(STAMP) tools
 	@mkdir -p $(@D)
 	$(PYTHON) -m arnside.build $* $@
+
+# Each cell's layout follows only the generator modules that draw it, so that a
+# fault copy remakes and re-extracts only the cells its patch touches. A test
+# holds these lists to the modules' imports.
+$(UNITS:%=build/gds/%.gds):  arnside/draw/fet.py
+build/gds/rppd_5k.gds:       arnside/draw/rppd.py
+build/gds/cmim_200f.gds:     arnside/draw/cmim.py
+$(FETS:%=build/gds/%.gds):   arnside/draw/swfet.py arnside/draw/well.py arnside/draw/fet.py arnside/draw/rppd.py
+$(ESDS:%=build/gds/%.gds):   arnside/draw/esd.py arnside/draw/well.py arnside/draw/fet.py arnside/draw/rppd.py
 
 # xschem exits non-zero or leaves a netlist without the cell when a symbol or the
 # kit's set-up is missing; its own log then says why.
@@ -151,7 +166,7 @@ test: signoff pytest lvs-kpex check-rings
 
 # Each isolated well's body and n+ rings are closed loops around its devices.
 check-rings: $(GDS) | $(STAMP)
-	$(PYTHON) -m arnside.checks.rings $(GDS)
+	$(PYTHON) -m arnside.checks.rings $(GDS) --wells $(WELLS)
 
 # -- Characterisation ----------------------------------------------------------
 
@@ -182,3 +197,7 @@ pictures: $(GDS) build/gds/swfet_4_straps.gds | tools
 
 clean:
 	rm -rf build
+
+# make print-CELLS prints a variable, for the tests.
+print-%:
+	@echo $($*)

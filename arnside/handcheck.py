@@ -172,6 +172,45 @@ def bench_figure(bench: str, figure: str, out: str | Path, root: Path = ROOT, co
     return bench_figures(bench, (figure,), out, root, corner, timeout_s)[figure]
 
 
+# -- Figures of the sign-off's own run -----------------------------------------
+
+# signoff run leaves each bench's ngspice log at spec/BENCH/CORNER/run.log under its folder. A test reads the
+# figures there instead of simulating the bench again.
+SIGNOFF_RUNS = Path("build") / "signoff" / "primitives" / "spec"
+ECHOED       = re.compile(r"^(\w+) = (\S+)\s*$")
+
+
+def logged_figures(bench: str, figures: tuple[str, ...] | list[str], corner: str = CORNER, root: Path = ROOT,
+                   newer_than: tuple[Path, ...] = ()) -> dict[str, float]:
+    """Figures that signoff run's bench printed at a corner, each once, from a log newer than every input."""
+    log = root / SIGNOFF_RUNS / bench / corner / "run.log"
+    if not log.is_file():
+        raise HandCheckError(f"{log} is absent; make signoff writes it")
+    for source in newer_than:
+        if not source.is_file():
+            raise HandCheckError(f"{source} is absent; make views writes it")
+        if source.stat().st_mtime > log.stat().st_mtime:
+            raise HandCheckError(f"{log} is older than {source}; make signoff runs the bench again")
+
+    found: dict[str, list[str]] = {}
+    for line in log.read_text(errors="replace").splitlines():
+        match = ECHOED.match(line.strip())
+        if match and match.group(1) in figures:
+            found.setdefault(match.group(1), []).append(match.group(2))
+    values = {}
+    for figure in figures:
+        given = found.get(figure, [])
+        if len(given) != 1:
+            raise HandCheckError(f"{log} prints {figure} {len(given)} times, not once")
+        try:
+            values[figure] = float(given[0])
+        except ValueError:
+            raise HandCheckError(f"{log} gives {figure} = {given[0]!r}, not a number") from None
+        if not math.isfinite(values[figure]):
+            raise HandCheckError(f"{log} gives {figure} = {given[0]}")
+    return values
+
+
 def sim_figures(text: str, bench: str, corner: str) -> dict[str, float]:
     """The figures on the line `BENCH CORNER: a=1, b=2` of signoff sim's output."""
     head = f"{bench} {corner}:"
@@ -403,9 +442,8 @@ def rise_vs_rc(workdir: str | Path, root: Path = ROOT) -> tuple[float, float, fl
     Cg and the rise come from one unit run at tt. R is the gate string as drawn, GATE_NSEG segments of
     RES_W x Floor.gate_l at the res_typ sheet resistance, the kit section that run loads, so that R, C and the
     rise share a corner. The res bench's r_ohm is a separate run on another cell's extraction, and is not used.
-    At tt, 2 x 2501 Ohm and 1.96 fF/um x 24 um give 516 ps against a rise of 544 ps (+5 %). The single RC
-    with the average Cg leaves out the string's own capacitance and the larger Cg once the channel forms, and
-    both make the edge slower.
+    The single RC with the average Cg leaves out the string's own capacitance and the larger Cg once the channel
+    forms, and both make the edge slower than the reference (doc/swfet.md section 6.4 gives the run).
     """
     _need(root / "build" / "gds" / f"{SWFET_CELL}.gds", "the layout")
     _need(root / "build" / "pex" / f"{SWFET_CELL}.spice", "the extracted netlist")
@@ -578,7 +616,7 @@ def coff_vs_op(workdir: str | Path, root: Path = ROOT) -> tuple[float, float, fl
     device, so the schematic's one ng = 12 device per cell has less overlap capacitance than its 12 extracted
     fingers. The reference of the schematic's devices is printed beside, and not judged. The sum leaves out the
     extracted wiring from D and S to gate and body, so the bench's figure lies about 10 % above it (doc/swfet.md,
-    section 5, gives the run's figures).
+    section 6.4, gives the run's figures).
     """
     schematic = schematic_netlist(SWFET_CELL, root)
     extracted = _need(root / "build" / "pex" / f"{SWFET_CELL}.spice", "the extracted netlist")

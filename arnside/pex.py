@@ -213,7 +213,7 @@ KNOWN = ("sg13_lv_nmos", "rppd", "isolbox", "idiodevss_2kv")
 
 # -- MOS lines -----------------------------------------------------------------
 
-# The kit's MOS models add their own overlap and fringe estimate unless pre_layout=0. An extracted
+# The kit's MOS models add their own estimate of the gate's overlap unless pre_layout=0. An extracted
 # netlist already holds that wiring, so each MOS line passed on carries pre_layout=0 (T3-6).
 MOS        = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 PRE_LAYOUT = re.compile(r"(?i)\bpre_layout\s*=\s*\S+")

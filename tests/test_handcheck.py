@@ -783,9 +783,70 @@ def test_extracted_op_reads_all_48_devices(tmp_path):
     assert "fet47_sdint = " in (tmp_path / "run.log").read_text()
 
 
+# -- Figures of the sign-off's own run -----------------------------------------
+
+def signoff_log(root: Path, bench: str, corner: str, text: str) -> Path:
+    log = root / handcheck.SIGNOFF_RUNS / bench / corner / "run.log"
+    log.parent.mkdir(parents=True, exist_ok=True)
+    log.write_text(text)
+    return log
+
+
+def test_logged_figures_read_the_echoed_lines(tmp_path):
+    signoff_log(tmp_path, "unit", "tt", "Doing analysis at TEMP = 27.000000\nrise_ps = 421.053\n"
+                                        "qg                  =  -1.7e-13 from=  0\ncg_ff_per_um = 1.54475\n")
+    assert handcheck.logged_figures("unit", ("rise_ps", "cg_ff_per_um"), "tt", tmp_path) == \
+        {"rise_ps": 421.053, "cg_ff_per_um": 1.54475}
+
+
+@pytest.mark.parametrize("text, says", [
+    ("rise_ps = 421\nrise_ps = 422\n", "prints rise_ps 2 times"),
+    ("cg_ff_per_um = 1.5\n", "prints rise_ps 0 times"),
+    ("rise_ps = 4x1\n", "not a number"),
+    ("rise_ps = nan\n", "rise_ps = nan"),
+])
+def test_logged_figures_refuse(tmp_path, text, says):
+    signoff_log(tmp_path, "unit", "tt", text)
+    with pytest.raises(HandCheckError, match=says):
+        handcheck.logged_figures("unit", ("rise_ps",), "tt", tmp_path)
+
+
+def test_logged_figures_without_the_log_or_older_than_a_view(tmp_path):
+    with pytest.raises(HandCheckError, match="absent; make signoff writes it"):
+        handcheck.logged_figures("unit", ("rise_ps",), "ss_hot", tmp_path)
+    log = signoff_log(tmp_path, "unit", "tt", "rise_ps = 421\n")
+    view = tmp_path / "swfet_4.spice"
+    view.write_text("* newer\n")
+    os.utime(log, (1000, 1000))
+    with pytest.raises(HandCheckError, match="is older than"):
+        handcheck.logged_figures("unit", ("rise_ps",), "tt", tmp_path, newer_than=(view,))
+    with pytest.raises(HandCheckError, match="absent; make views writes it"):
+        handcheck.logged_figures("unit", ("rise_ps",), "tt", tmp_path, newer_than=(tmp_path / "none.spice",))
+
+
+# The unit bench's figures come from the sign-off's own run of the same netlist, which make test runs
+# before pytest; the other benches (lone, cmim) have no row and are simulated here.
+LOGGED = {"unit": ("build/pex/swfet_4.spice", "benches/unit.sp"),
+          "res":  ("build/gds/rppd_5k.gds", "benches/res.sp")}
+
+
+@pytest.fixture()
+def from_signoff(monkeypatch):
+    simulate = handcheck.bench_figures
+
+    def figures(bench, names, out, root=handcheck.ROOT, corner="tt", timeout_s=600.0, config=handcheck.CONFIG):
+        if bench in LOGGED and config == handcheck.CONFIG:
+            inputs = tuple(root / path for path in LOGGED[bench])
+            return handcheck.logged_figures(bench, names, corner, root, newer_than=inputs)
+        return simulate(bench, names, out, root, corner, timeout_s, config)
+
+    monkeypatch.setattr(handcheck, "bench_figures", figures)
+
+
 # -- Real checks ---------------------------------------------------------------
 
-# These call `signoff sim` and ngspice on the views in build/gds and build/netlist.
+# These call ngspice, and `signoff sim` for the benches that have no row, on the views in build/gds and
+# build/netlist.
 
 @pytest.mark.slow
 def test_ron_extracted_vs_schematic(tmp_path):
@@ -796,7 +857,7 @@ def test_ron_extracted_vs_schematic(tmp_path):
 
 
 @pytest.mark.slow
-def test_rppd_vs_sheet(tmp_path):
+def test_rppd_vs_sheet(from_signoff, tmp_path):
     figure, reference, error = handcheck.rppd_vs_sheet(tmp_path)
     assert error == pytest.approx(error_pct(figure, reference))
     assert abs(error) <= handcheck.RPPD_TOL_PCT, (figure, reference, error)
@@ -804,7 +865,7 @@ def test_rppd_vs_sheet(tmp_path):
 
 
 @pytest.mark.slow
-def test_rise_vs_rc(tmp_path):
+def test_rise_vs_rc(from_signoff, tmp_path):
     figure, reference, error = handcheck.rise_vs_rc(tmp_path)
     assert error == pytest.approx(error_pct(figure, reference))
     assert abs(error) <= handcheck.RISE_TOL_PCT, (figure, reference, error)
@@ -812,7 +873,7 @@ def test_rise_vs_rc(tmp_path):
 
 
 @pytest.mark.slow
-def test_coff_vs_op(tmp_path):
+def test_coff_vs_op(from_signoff, tmp_path):
     figure, reference, error, note = handcheck.coff_vs_op(tmp_path)
     assert error == pytest.approx(error_pct(figure, reference))
     assert 0.1 < reference < 2 and 0.1 < figure < 2         # fF/um, not a unit slip
@@ -834,7 +895,7 @@ def test_sp_port_capacitances_of_swfet_4(tmp_path):
 
 
 @pytest.mark.slow
-def test_port_c_vs_sp(tmp_path):
+def test_port_c_vs_sp(from_signoff, tmp_path):
     figure, reference, error, note = handcheck.port_c_vs_sp(tmp_path)
     assert error == pytest.approx(error_pct(figure, reference))
     assert 0.05 < reference < 1 and 0.05 < figure < 1       # fF/um, not a unit slip
@@ -850,7 +911,7 @@ def test_cmim_vs_area(tmp_path):
 
 
 @pytest.mark.slow
-def test_cli_on_the_real_views(tmp_path, capsys):
+def test_cli_on_the_real_views(from_signoff, tmp_path, capsys):
     assert handcheck.main(["--workdir", str(tmp_path)]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert [line.split(":")[0] for line in lines] == [check.name for check in handcheck.CHECKS]

@@ -11,7 +11,7 @@ from dataclasses import dataclass
 import klayout.db as kdb
 
 from arnside import tech
-from arnside.draw import fet, rppd, swfet
+from arnside.draw import fet, rppd, well
 from arnside.draw.common import Canvas, name_number, new_layout
 
 R = tech.rule
@@ -39,11 +39,11 @@ ANODE_SIDE  = 4.23                                   # stripe's side to the anod
 ANODE_END   = 4.635                                  # stripe's end to the anode ring's outer edge
 
 # isolated well (um), as the switch FET's
-WELL_GAP    = swfet.WELL_GAP                         # 0.60, anode ring to the NWell ring
-WELL_W      = swfet.WELL_W                           # 1.05, NWell ring
-NTAP_IN     = swfet.NTAP_IN                          # 0.24, NWell enclosure of the n+ ring
-RECOG_W     = swfet.RECOG_W                          # 0.50, isolation-box recognition
-NBL_IN      = swfet.NBL_IN                           # 0.40, nBuLay edge inside the NWell ring
+WELL_GAP    = well.WELL_GAP                          # 0.60, anode ring to the NWell ring
+WELL_W      = well.WELL_W                            # 1.05, NWell ring
+NTAP_IN     = well.NTAP_IN                           # 0.24, NWell enclosure of the n+ ring
+RECOG_W     = well.RECOG_W                           # 0.50, isolation-box recognition
+NBL_IN      = well.NBL_IN                            # 0.40, nBuLay edge inside the NWell ring
 TAP_W       = fet.TAP_W                              # 0.30, substrate bars
 
 # Every well's NWell is a net of its own, so neighbours stand NBL.c apart on nBuLay.
@@ -65,9 +65,9 @@ WIRE_W      = VIA_PAD                                # 0.29, NWell wires on Meta
 PORT_W      = 1.00                                   # substrate port on Metal1
 
 # NWell strings (um, Ohm)
-RES_GAP     = swfet.RES_GAP                          # 1.00, substrate grid to a string
-RES_W       = swfet.RES_W                            # 0.50
-NWELL_OHM   = swfet.NWELL_OHM                        # 100 kOhm, so each NWell floats at RF
+RES_GAP     = well.RES_GAP                           # 1.00, substrate grid to a string
+RES_W       = well.RES_W                             # 0.50
+NWELL_OHM   = well.NWELL_OHM                         # 100 kOhm, so each NWell floats at RF
 NWELL_NSEG  = 15                                     # odd, so the ends lie on opposite sides
 NWELL_TAP   = 1.00                                   # NWell ring's outer corner to its wire
 
@@ -446,9 +446,9 @@ def esd(k: int, perimeter: float, name: str | None = None) -> tuple[kdb.Layout, 
 # series cell and its gate string (um, Ohm), as one cell of the switch FET
 TEST_NF     = 12
 TEST_WF     = 2.0
-GATE_OHM    = swfet.GATE_OHM                         # 5 kOhm
-GATE_NSEG   = swfet.GATE_NSEG                        # 2
-HEAD_DY     = swfet.HEAD_DY                          # 0.28, a string's y to its lower heads' centre
+GATE_OHM    = well.GATE_OHM                          # 5 kOhm
+GATE_NSEG   = well.GATE_NSEG                         # 2
+HEAD_DY     = well.HEAD_DY                           # 0.28, a string's y to its lower heads' centre
 FET_GAP     = 2.00                                   # series cell's tie ring to the ANT bus
 RES_SPACE   = 1.00                                   # gate string to the tie ring
 S_WIRE_W    = 1.00                                   # S to the RF2 pad on Metal2

@@ -12,6 +12,8 @@ import klayout.db as kdb
 
 from arnside import tech
 from arnside.draw import fet, rppd
+from arnside.draw.well import (GATE_NSEG, GATE_OHM, HEAD_DY, NBL_IN, NTAP_IN, NWELL_OHM, RECOG_W, RES_GAP,
+                                RES_W, WELL_GAP, WELL_W)
 from arnside.draw.common import Canvas, new_layout
 
 R = tech.rule
@@ -29,28 +31,17 @@ EXIT_W      = fet.M1_STRAP                           # 0.26, gate exit on Metal1
 CUT_GAP     = 0.20                                   # strap cuts to a bus's edge (>= V2.b less enclosures)
 EXIT_GAP    = 0.30                                   # gate exit's Via1 pad to a bus (>= Mn.e)
 
-# isolated well (um)
+# isolated well (um), beside the rings of well.py
 TAP_GAP     = fet.TAP_GAP                            # 0.30, content to the p+ body ring
 TAP_W       = fet.TAP_W                              # 0.30, p+ body and substrate rings
-WELL_GAP    = 0.60                                   # body ring to the NWell ring (nmosi.b: 1.24 inside nBuLay)
-WELL_W      = 1.05                                   # NWell ring, the kit's isolation-box well width
-NTAP_IN     = R("NW.e")                              # 0.24, NWell enclosure of the n+ ring
-RECOG_W     = 0.50                                   # isolation-box recognition, from the ring's outer edge
-NBL_IN      = 0.40                                   # nBuLay edge inside the NWell ring's outer edge
 SUB_GAP     = 0.40                                   # NWell ring to the substrate ring (>= NW.f, NBL.f)
 
-# resistors (um, Ohm)
-RES_GAP     = 1.00                                   # substrate ring to a resistor
+# resistors (um, Ohm), beside the strings of well.py
 RES_SPACE   = 0.60                                   # resistor to resistor
-RES_W       = 0.50                                   # rppd segment width (Rppd.a)
 G_W         = WIRE_W                                 # control net on Metal2
 PORT_W      = 0.50                                   # VDD port pad on Metal2 (M2.d)
-HEAD_DY     = (rppd.HEAD + R("Rppd.c") - 0.07) / 2   # 0.28, a string's y to its lower heads' centre
-GATE_OHM    = 5000.0
-GATE_NSEG   = 2
 BODY_OHM    = 10000.0
 BODY_NSEG   = 4
-NWELL_OHM   = 100000.0                               # large, so the NWell floats at RF
 NWELL_NSEG  = 20
 
 # generator ranges
