@@ -1,25 +1,27 @@
 Design review: cases that held
 ===============================
 
-This is the project's one review table. It holds each case raised against the plan that held when it was checked,
-with what guards it in this repository and its state.
+This is the project's one review table. It holds each case raised against the architecture document that held when
+it was checked, with what guards it in this repository and its state.
 
 1 Scope
 -------
 
-The plan had three reviews, and each has its own section. In the plan's design review, three reviewers read the
-requirements and the plan side by side, each looking for one kind of failure, in ordinary operation, at limits, errors
-and mode changes, or against the budgets. Each of its findings, D1 to D13 in section 2, was checked against the plan,
-the kit and signoff's help before it was taken. The second review raised three cases, and the project's study of them
-found two more, R2-1 to R2-5 in section 3. One reviewer then read the plan as the second review had changed it, and
-a measurement made at the same review is entered as M1. Both are in section 4. The third review read the landed switch
-FET and ESD string, re-simulated parts of them and drew ring breaks at random (T3-1 to T3-7), and one reviewer then
-read the plan for the SPDT as those findings changed it (R4-1 to R4-3). Both are in section 5.
+The architecture document had three reviews, and each has its own section. In the first, three reviewers read the
+requirements and the architecture document side by side, each looking for one kind of failure, in ordinary operation,
+at limits, errors and mode changes, or against the budgets. Each of its findings, D1 to D13 in section 2, was checked
+against the architecture, the kit and signoff's help before it was taken. The second review raised three cases, and
+the project's study of them found two more, R2-1 to R2-5 in section 3. One reviewer then read the architecture
+document as the second review had changed it, and a measurement made at the same review is entered as M1. Both are in
+section 4. The third review read the landed switch FET and ESD string, re-simulated parts of them and drew ring breaks
+at random (T3-1 to T3-7), and one reviewer then read the SPDT's architecture as those findings changed it (R4-1 to
+R4-3). Both are in section 5.
 
 In sections 2, 4 and 5 each row gives the failing case and what guards it now. A guard is named as a test file and its
 test function, a bench and its row in a signoff configuration, a make target or a datasheet section. Where the part
-that will guard a case is not built, the row names that part and says that it is not built yet. In section 3 each row
-gives what the study showed and the rule that follows from it. The table below gives the states of all rows.
+that will guard a case is not built, the row names that part, with the issue that is to build it where one is filed,
+and says that it is not built yet. In section 3 each
+row gives what the study showed and the rule that follows from it. The table below gives the states of all rows.
 
 .. list-table::
    :header-rows: 1
@@ -28,21 +30,21 @@ gives what the study showed and the rule that follows from it. The table below g
    * - state
      - meaning
    * - fixed
-     - The plan's fix is built, and the guard that the row names holds it.
+     - The fix is built, and the guard that the row names holds it.
    * - already handled
-     - The plan's rules and the project's files hold the case, and nothing is left to build for it.
+     - The architecture's rules and the project's files hold the case, and nothing is left to build for it.
    * - not built yet
-     - The plan holds a fix, but the part that carries or guards it is not built.
+     - The architecture document holds a fix, but the part that carries or guards it is not built.
    * - still open
-     - No fix in the plan meets the row yet, or the case waits on a study or a measurement.
+     - No fix in the architecture document meets the row yet, or the case waits on a study or a measurement.
 
 The figures of sections 2 and 4 are those of the reviews. The figures of section 3 are pre-layout, lumped, from the
 kit's models at tt. They come from the study ``doc/study-review2.md``, whose decks are in ``studies/review2/``.
 
-2 Findings of the plan's first review
--------------------------------------
+2 Findings of the first review
+------------------------------
 
-The table gives each finding of the plan's design review, the test, run or part that guards it, and its state.
+The table gives each finding of the first review, the test, run or part that guards it, and its state.
 
 .. list-table::
    :header-rows: 1
@@ -53,14 +55,15 @@ The table gives each finding of the plan's design review, the test, run or part 
      - what guards it
      - state
    * - D1
-     - The plan counted the width faults in whole unit cells. A one-cell shunt cut to a quarter is not a whole cell,
-       so the patch either changes nothing or removes the device, and the fault cannot fail on the row it names.
+     - The architecture document counted the width faults in whole unit cells. A one-cell shunt cut to a quarter
+       is not a whole cell, so the patch either changes nothing or removes the device, and the fault cannot fail on
+       the row it names.
      - The faults series_quarter_width and shunt_quarter_width of signoff/spdt.limits.toml will patch NF in
-       design/spdt.sizing.json, and they are not built yet. The generators draw NF down to 1, which
-       ``test_accepts_just_inside`` and ``test_refuses_out_of_rule`` hold in tests/test_fet.py and in
-       tests/test_swfet.py. swfet_2_3x2, of NF = 3, is drawn, netlisted, extracted and matched by ``make lvs-kpex``.
-       The size route of arnside/build.py builds a cell of any NF with its schematic netlist, and
-       ``test_value_past_each_rule_is_refused`` and ``test_built_size_matches_its_netlist_in_lvs`` in
+       design/spdt.sizing.json, which arnside/sizing.py of issue 19 is to write, and they are not built yet. The
+       generators draw NF down to 1, which ``test_accepts_just_inside`` and ``test_refuses_out_of_rule`` hold in
+       tests/test_fet.py and in tests/test_swfet.py. swfet_2_3x2, of NF = 3, is drawn, netlisted, extracted and
+       matched by ``make lvs-kpex``. The size route of arnside/build.py builds a cell of any NF with its schematic
+       netlist, and ``test_value_past_each_rule_is_refused`` and ``test_built_size_matches_its_netlist_in_lvs`` in
        tests/test_size.py hold its refusals and its LVS.
      - not built yet
    * - D2
@@ -69,8 +72,8 @@ The table gives each finding of the plan's design review, the test, run or part 
      - ``make views`` now builds the GDS, the schematic netlists and the kpex netlists (the Makefile's targets gds,
        netlists and pex), so a fault copy of a switch FET is judged on its own extraction. The faults
        body_resistor_short and guard_ring_break of signoff/primitives.toml build with ``make views``. The SPDT's
-       views in ``make views`` (spdt, spdt_noesd and the inductor model) and a test that a changed sizing file changes
-       the kpex netlist are not built yet.
+       views in ``make views`` (spdt and spdt_noesd, issue 20, and the inductor model, issue 18) and a test that a
+       changed sizing file changes the kpex netlist are not built yet.
      - not built yet
    * - D3
      - Magic's IHP extraction holds no well junction capacitance and reads the spiral as a wire. The switch bodies
@@ -84,26 +87,28 @@ The table gives each finding of the plan's design review, the test, run or part 
        tests/test_rings.py) with the fault guard_ring_break. A short across its body resistor is the fault
        body_resistor_short, which signoff's LVS cannot catch while it refuses the isolbox (a ``tool:`` row on
        signoff/pending), and the fault body_resistor_short_kpex catches the same patch through ``make lvs-kpex``.
-       esd_ant and ind_1n, to be extracted the same way, are not built yet.
+       esd_ant and esd_test are extracted the same way, with an isolbox beside each diode, and signoff's pex passes
+       both (doc/esd.md section 3). The spiral ind_1n, to be extracted the same way, is not built yet (issue 18).
      - fixed
    * - D4
      - Magic's "rc" extraction fails on a cell that holds no MOS, as signoff's help says, so rppd, cmim and esd would
        end in FAIL.
-     - rppd_5k is extracted with parasitics "c" in signoff/primitives.toml and passes that file's signoff run.
-       cmim_200f stands there with "c", and esd_ant is to go through kpex as in D3. Both are not built yet.
+     - rppd_5k and cmim_200f are extracted with parasitics "c" in signoff/primitives.toml, and both pass drc, lvs
+       and pex in that file's signoff run (doc/primitives.md section 5). esd_ant and esd_test go through kpex
+       as in D3, and signoff's pex passes both.
      - fixed
    * - D5
      - The scikit-rf check ran in pytest before any bench had written Touchstone, so it could only fail or not run.
-     - The sp_tx bench of signoff/spdt.toml names arnside/touchstone.py as its post script. The script, the goals
-       that hold each bench and scikit-rf pair together at every run, and its tests on a committed Touchstone file
-       (swapped ports, 10 log against 20 log, a garbled file) are not built yet.
+     - The sp_tx bench of signoff/spdt.toml names arnside/touchstone.py as its post script, and its deck comes with
+       issue 19. The script, the goals that hold each bench and scikit-rf pair together at every run, and its tests
+       on a committed Touchstone file (swapped ports, 10 log against 20 log, a garbled file) are not built yet.
      - not built yet
    * - D6
      - The benches drove a fixed 1.2 V while the corners set vdd to 1.08 V and 1.32 V. The 90 % point was then never
        reached, or the slow corners ran at full drive and read Ron about 18 % low.
      - benches/unit.sp and benches/lone.sp drive the gate and VDD from ``{vdd}``, and the unit bench's rise is
        10-90 % of ``{vdd}``. The rows ron_w and rise of signoff/primitives.toml hold it at ss_hot and ss_cold. The
-       SPDT's rise and sp_tx benches are not built yet.
+       SPDT's rise and sp_tx benches, of issue 19, are not built yet.
      - fixed
    * - D7
      - The pending list holds next-release rows, so a rule of no release while pending holds a row blocked the first
@@ -127,12 +132,12 @@ The table gives each finding of the plan's design review, the test, run or part 
        from a measured run, is not built yet, and doc/runtime.md section 3 lists the SPDT's benches as not measured.
      - fixed
    * - D10
-     - The plan took 100 fF of ESD capacitance at ANT. Each diode's isolated well adds its junction capacitance,
-       150-450 fF at ANT, which costs 0.16-0.41 dB at 5 GHz and puts rl_ant near 10 dB.
+     - The architecture document took 100 fF of ESD capacitance at ANT. Each diode's isolated well adds its
+       junction capacitance, 150-450 fF at ANT, which costs 0.16-0.41 dB at 5 GHz and puts rl_ant near 10 dB.
      - The extracted esd_ant puts 130.6 fF at ANT at 0 V and tt, and data/esd.csv gives the capacitance of every
        string size at each corner and bias for the sizing model (doc/esd.md section 5). Each well's NWell floats
-       at RF behind its own 100 kOhm rppd string, as the swfet cells' do. arnside/sizing.py, which is to read
-       data/esd.csv, is not built yet.
+       at RF behind its own 100 kOhm rppd string, as the swfet cells' do. arnside/sizing.py of issue 19, which is to
+       read data/esd.csv, is not built yet.
      - not built yet
    * - D11
      - Off FETs with their gates at 0 V conduct near 2 Vth of swing, and a body held at RF ground by its well
@@ -148,18 +153,18 @@ The table gives each finding of the plan's design review, the test, run or part 
        signoff/primitives.toml, whose results are in doc/swfet.md section 6.1. ``make data`` runs the same bench on
        extracted swfets of every NF and WF the sizing chooses from into data/unit_cell.csv (doc/swfet.md section
        6.5, read by ``arnside.unitcell.read``). doc/swfet.md has the picture of the strap plan in section 2.2
-       and the lone cell on bench lone in section 6.2. The check of the sizing model against the extracted SPDT is
-       not built yet.
+       and the lone cell on bench lone in section 6.2. The check of the sizing model, arnside/model.py of issue 19,
+       against the extracted SPDT of issue 20 is not built yet.
      - fixed
    * - D13
      - A quarter-width shunt costs about 5 dB of isolation, so the shunt fault is caught only when the worst corner
        lies within about 5 dB of the 25 dB row.
-     - The fault shunt_quarter_width of signoff/spdt.limits.toml and the sizing's quarter-width rows per corner are
-       not built yet. The shunt is the smallest that meets 25 dB plus 3 dB, the 3 dB being the gap between
-       simulated and measured isolation in section 3 of "A novel loss compensation technique analysis and design for
-       60 GHz CMOS SPDT switch". The reviewer's wider shunt was turned down, since it would leave the fault nothing
-       to catch. If the extracted design still passes at quarter width, the fault stays listed, unmet, with its
-       figures.
+     - The fault shunt_quarter_width of signoff/spdt.limits.toml and the sizing's quarter-width rows per corner
+       (issue 19) are not built yet. The shunt is the smallest that meets 25 dB plus 3 dB, the 3 dB being the gap
+       between simulated and measured isolation in section 3 of "A novel loss compensation technique analysis and
+       design for 60 GHz CMOS SPDT switch". The reviewer's wider shunt was turned down, since it would leave the
+       fault nothing to catch. If the extracted design still passes at quarter width, the fault stays listed, unmet,
+       with its figures.
      - not built yet
 
 3 Cases of the second review
@@ -183,7 +188,8 @@ The table gives each case, what the study showed with the rule that follows from
        to 48.5 dB and the return loss by 3 dB, and raises the RX loss from 0.86 to 2.44 dB. The rule is that
        sizing.py sizes the series pair and the shunt pair (and their branches) as pairs and evaluates both modes,
        and that an RX-mode S-parameter bench runs in the first release. The rows il_rx, iso_rx_tx, rl_rx and
-       rl_ant_rx, with the limits of TX mode, stand in signoff/spdt.toml and on signoff/pending until built.
+       rl_ant_rx, with the limits of TX mode, stand in signoff/spdt.toml and on signoff/pending until the sizing and
+       the sp_rx bench of issue 19 are built.
      - not built yet
    * - R2-2
      - The block does not hold "RF ports at 0 V DC". With blocking capacitors at the ports the TX-ANT line has no
@@ -193,8 +199,8 @@ The table gives each case, what the study showed with the rule that follows from
        2.45 GHz it sits at +0.32 V. A 30 kOhm rppd bleed only fixes the small-signal level (0.19 V -> 0 V), and
        at power the block rectifies 1-5 mA. The rule is that the RF ports get bleed resistors, that the
        datasheet requires an external DC return at each port, and that p1db also runs at 0.1 GHz and once with
-       blocking caps. The plan has no fix for the compression at 0.1 GHz. The rows in signoff/spdt.toml are
-       vdc_line (<= 10 mV, blocking caps, -7 dBm) and the stretch row ip1db_0g1.
+       blocking caps. The architecture document holds no fix for the compression at 0.1 GHz. The rows in
+       signoff/spdt.toml are vdc_line (<= 10 mV, blocking caps, -7 dBm) and the stretch row ip1db_0g1.
      - still open
    * - R2-3
      - No ESD level, diode current or clamp voltage is specified. Every RF row rewards a smaller string, so a
@@ -228,11 +234,11 @@ The table gives each case, what the study showed with the rule that follows from
 4 Findings of the second review's reviewer, and M1
 --------------------------------------------------
 
-One reviewer read the plan as the second review had changed it, looking for faults at limits, mode changes and
-budgets. The reviewer also checked the gate rise at ss_hot, the two quarter-width faults, the body-resistor short in
-LVS, the port bleeds, the string's leakage and the device stress at 13 dBm, and found that each held. The
-body-resistor short is now the fault body_resistor_short of signoff/primitives.toml, caught through ``make lvs-kpex``
-as D3 gives.
+One reviewer read the architecture document as the second review had changed it, looking for faults at limits, mode
+changes and budgets. The reviewer also checked the gate rise at ss_hot, the two quarter-width faults, the
+body-resistor short in LVS, the port bleeds, the string's leakage and the device stress at 13 dBm, and found that each
+held. The body-resistor short is now the fault body_resistor_short of signoff/primitives.toml, caught through
+``make lvs-kpex`` as D3 gives.
 
 The table gives each of the reviewer's findings and the measurement M1, what guards each, and its state.
 
@@ -260,7 +266,8 @@ The table gives each of the reviewer's findings and the measurement M1, what gua
        junctions and the corners.
      - The sizing model gives ANT a capacitance budget of string, off series pair, pad and branch, and a series
        spiral from ind_1n joins the string to the switches. The sizing output per corner and the rows rl_ant and
-       il_tx of the sp_tx bench guard it. arnside/sizing.py, ind_1n and sp_tx are not built yet.
+       il_tx of the sp_tx bench guard it. arnside/sizing.py and sp_tx (issue 19) and ind_1n (issue 18) are not built
+       yet.
      - not built yet
    * - R3-3
      - A diode string drawn with the kit's ESD recognition extracts as idiodevss_2kv or idiodevss_4kv, which the
@@ -291,13 +298,13 @@ The table gives each of the reviewer's findings and the measurement M1, what gua
      - vdc_line is a lone max of a signed level. With the bleeds the level reads -0.000 V, and signoff fails a lone
        max that only a negative value meets.
      - The dcfloat bench prints vdc_max_mv as the largest magnitude of the DC level of TX, ANT or RX, against the
-       row vdc_line of signoff/spdt.toml. benches/dcfloat.sp is not built yet.
+       row vdc_line of signoff/spdt.toml. benches/dcfloat.sp, of issue 19, is not built yet.
      - not built yet
    * - R3-6
      - A width fault patches NF in the sizing file. NF = 10 has no quarter, and a patch goes stale when the sizing
        runs again.
-     - arnside/sizing.py keeps NF a multiple of 4, and a stale patch fails to apply and so fails CI. The sizing and
-       the faults series_quarter_width and shunt_quarter_width are not built yet. The characterisation of
+     - arnside/sizing.py keeps NF a multiple of 4, and a stale patch fails to apply and so fails CI. The sizing
+       (issue 19) and the faults series_quarter_width and shunt_quarter_width are not built yet. The characterisation of
        data/unit_cell.csv holds only NF of 4, 8, 12 and 16 (``test_sizes_keep_nf_a_multiple_of_four`` in
        tests/test_unitcell.py), and the generators draw every NF from 1, as D1 gives.
      - not built yet
@@ -315,8 +322,12 @@ The table gives each of the reviewer's findings and the measurement M1, what gua
 --------------
 
 The third review read what had landed as an RF designer would, re-simulated parts of it, compared the swfet's
-extraction with the kit's PCell device and drew 80 ring breaks with seed 20261223. One reviewer then read the plan
-for the SPDT as these findings changed it. The table gives each finding, what guards it and its state.
+extraction with the kit's PCell device and drew 80 ring breaks with seed 20261223. One reviewer then read the SPDT's
+architecture as these findings changed it. That reviewer also checked the series and shunt quarter-width faults at
+ss_hot, the string's added loss at 2.45 GHz and the CI time, and found that each held. Whether kpex turns the gate
+labels in the SPDT's top cell into extra ports was not shown, and can be shown only on the SPDT's layout (issue 20).
+
+The table gives each finding, what guards it and its state.
 
 .. list-table::
    :header-rows: 1
@@ -331,61 +342,75 @@ for the SPDT as these findings changed it. The table gives each finding, what gu
        times the perimeter carries 0.99. Extracted, esd_ant puts only 131 fF at ANT.
      - data/esd.csv gives the capacitance of strings of K = 3 and 4 and 58.3 to 200 um (doc/esd.md section 5), and
        data/esd_hbm.csv their HBM response, for the sizing to choose the string by the row hbm_share. Only one zap
-       of sixteen found a solution on the extracted strings (doc/esd.md section 6.2). arnside/sizing.py and the
-       esd_hbm bench are not built yet.
+       of sixteen found a solution on the extracted strings (doc/esd.md section 6.2). arnside/sizing.py (issue 19)
+       and the esd_hbm bench on the SPDT are not built yet.
      - not built yet
    * - T3-2
      - idiodevss_2kv fixed 35 um2 and 58.08 um, and kpex wrote m = 1, so a 200 um stripe simulated at a third of
        its junction.
      - arnside.pex writes each extracted diode's drawn area and perimeter on its call and refuses a call left with
-       m= or without a size. tests/test_esd_pex.py extracts esd(3, 120) through the size route and holds every
-       call within 1 % of the drawing.
+       m= or without a size (``test_call_with_m_or_without_area_and_perimeter_fails``). On a string built by the
+       size route, ``test_size_route_string_extracts_at_its_drawn_size`` in tests/test_esd_pex.py extracts
+       esd(3, 120) through kpex and holds every call within 1 % of the drawing, and
+       ``test_a_longer_stripe_extracts_at_its_own_size`` holds one lengthened stripe to its own size.
      - fixed
    * - T3-3
      - On the extracted swfet_1 off at 13 dBm and 2.45 GHz, the p-well to nBuLay junction holds the body at a fifth
        of the drain swing, and the drain-body junction is forward by 0.88 V.
-     - The P1dB study on the extracted SPDT, trying stacked off devices, the body resistor and bootstrapping in
-       that order, is not built yet. The row stands on signoff/pending as ``stretch:ip1db``.
+     - The p1db bench on the extracted SPDT and the P1dB study, trying stacked off devices, the body resistor and
+       bootstrapping in that order, are not built yet. The row stands on signoff/pending as ``stretch:ip1db``.
      - not built yet
    * - T3-4
      - The unit rise bench steps the gate from an ideal source, while the arm's gate load of about 450 fF at
        ff_cold leaves a 170 Ohm driver no margin at ff_cold_wcs.
-     - The SPDT's rise bench, driven through 100 Ohm, and the datasheet's largest driver resistance are not built
-       yet.
+     - The rise bench of issue 19, which drives VCTX and VCRX through 100 Ohm against the row gate_rise, is not
+       built yet, nor is the datasheet's largest driver resistance for which the row holds at the slowest crossing.
      - not built yet
    * - T3-5
-     - Bench unit prints only the D-S capacitance, while the off swfet_4 also holds 18.3 fF from D and 22.7 fF from
-       S to VSS, and a model from D-S alone is 0.08 dB optimistic at 5 GHz.
-     - Issue 17 adds each port's capacitance to VSS to bench unit and data/unit_cell.csv. It is not built yet.
+     - Bench unit printed only the D-S capacitance, while the off swfet_4 also holds 18.3 fF from D and 22.7 fF
+       from S to VSS, and a model from D-S alone is 0.08 dB optimistic at 5 GHz.
+     - Bench unit prints each port's capacitance to VSS in both states (cd_off_ff_per_um, cs_off_ff_per_um,
+       cd_on_ff_per_um and cs_on_ff_per_um) and Ron at 5 GHz, and data/unit_cell.csv carries them for every size
+       and corner (doc/swfet.md section 6). The hand check port_c_vs_sp holds cd_off and cs_off to the Y matrix of
+       an sp run on the same netlist (tests/test_handcheck.py::test_port_c_vs_sp). The sizing model
+       arnside/model.py, which is to read them and be checked against an SPDT assembled from extracted parts, is
+       issue 19's and not built yet.
      - not built yet
    * - T3-6
-     - kpex's netlists carry no pre_layout flag, so the kit's model adds its own overlap and fringe estimate on top
-       of the extracted wiring.
-     - Issue 17 makes arnside.pex write pre_layout=0 on every MOS line and re-runs every figure read from kpex
-       netlists. It is not built yet, and the swfet figures of doc/swfet.md still carry the double count.
-     - not built yet
+     - kpex's netlists carried no pre_layout flag, so the kit's model added its own overlap and fringe estimate on
+       top of the extracted wiring.
+     - arnside.pex writes pre_layout=0 on every MOS line and refuses a netlist with a MOS line that lacks it
+       (tests/test_pex_mos.py). The unit rows, data/unit_cell.csv, data/crossings.csv and the hand checks are
+       re-run on the new netlists (doc/swfet.md section 8).
+     - fixed
    * - T3-7
      - 15 of 70 seeded ring breaks that must fail passed the ring check, through corner-touching pieces, nSD.block
        over the n+ ring and a gate across the n+ ring.
-     - Issue 17 makes the check read rings as the kit's LVS does, with a case for each class in tests/cases. It is
-       not built yet, and arnside/checks/rings.py is unchanged since the draw.
-     - not built yet
+     - The check reads rings as the kit's LVS does (minimum-coherence merge, n+ as Activ minus pSD and
+       nSD.block, ring diffusion as Activ minus GatPoly) and fails a cell named in ``--wells`` that has no
+       isolated well. The ring cases in tests/cases/rings/, with each class of break in corner and straight
+       forms, hold it (tests/test_rings.py). The seeded draw itself is not in the repository and was not run
+       again.
+     - fixed
    * - R4-1
      - esd(3, about 200) puts an estimated 400-500 fF at ANT. With 8 series cells, 1 shunt cell and 0.7 nH, 450 fF
        gives 1.43 dB of loss at ss_hot and 5 GHz, so il_tx fails.
      - The string's perimeter is a variable of the sizing, bounded below by a +2 kV share of 0.92, and its drawn
-       capacitance from data/esd.csv enters the RF model with the spiral. arnside/sizing.py and ind_1n are not
-       built yet.
+       capacitance from data/esd.csv enters the RF model with the spiral. The sizing output and the rows il_tx and
+       rl_ant of the sp_tx bench are to guard it. arnside/sizing.py, arnside/model.py and sp_tx (issue 19) and
+       ind_1n (issue 18) are not built yet.
      - not built yet
    * - R4-2
      - hbm_share, the smaller polarity, cannot reach 0.9 on the negative zap at any string size, so SIGNOFF PASS is
        out of reach as the milestone reads.
-     - The row is not redefined. The ESD study is to record at least three design attempts on the negative zap,
-       and if they fail the row is written as out_of_reach with its best figure. No attempt is made yet.
+     - The row is not redefined. The esd_hbm bench on the SPDT, on both polarities, and the ESD study's record of at
+       least three design attempts on the negative zap are to guard it. If the attempts fail, the row is written as
+       out_of_reach with its best figure. No attempt is made yet.
      - still open
    * - R4-3
      - With 11 cells switching on through 100 Ohm, a 32 um cell rises in about 681 ps at tt and 770 ps at the
        slowest crossing, and a 24 um cell in 511 and 575 ps.
-     - data/unit_cell.csv and data/crossings.csv give the rise per size and at the crossings. The sizing's rise
-       constraint with the driver and the slowest crossing is not built yet.
+     - data/unit_cell.csv and data/crossings.csv give the rise per size and at the crossings. The rise bench at
+       ff_cold_wcs and the sizing's rise constraint with the driver and the slowest crossing, both of issue 19, are
+       not built yet.
      - not built yet
