@@ -50,8 +50,9 @@ The SPDT's benches have no measured time yet.
 ## 4 CI runs
 
 Each run of the whole `.ci/run` on a clean clone with an empty HOME is a row of the table below, in the order the
-runs were made. The plan's budget is 30 minutes on 2 cores, and CI must end within 60 minutes. A new CI run is added
-as a row at the end of this table, under its own run name.
+runs were made. Issue 17 sets the budget: CI must end within 60 minutes on 2 cores, and aims at 20 minutes. The
+architecture document reads "CI must end within 60 minutes; the target is 30 minutes on 8 cores". A new CI run is
+added as a row at the end of this table, under its own run name.
 
 | run | made | what ran | tests | time |
 |---|---|---|---|---|
@@ -66,11 +67,12 @@ as a row at the end of this table, under its own run name.
 | R10 | 2026-12-23, commit fdfdc2d (issue 12) | `bash .ci/run` alone on the machine, both configurations ending in `SIGNOFF OPEN` | 964 passed, 2 skipped, 1 expected failure | 1291 s |
 
 In R3 pytest took 16.4 s, in R5 205 s and in R6 243 s. In R6 the faults took 83 s in signoff/primitives.toml (three
-copies, each rebuilding the views with kpex) and 85 s in signoff/spdt.toml. In R7 the two ESD cells add about a minute of kpex each to every
-build, and the faults took 191 s and 226 s. An earlier start of R7 at beab74a was stopped during its faults and is not
-counted. The expected failure in R5 is the listed miss of doc/swfet.md section 5,
-kpex's wiring capacitance against Magic's. The two skipped tests check an output folder without write permission, which does not stop
-a process running as root, as CI does.
+copies, each rebuilding the views with kpex) and 85 s in signoff/spdt.toml. In R7 the two ESD cells add about a minute
+of kpex each to every build, and the faults took 191 s and 226 s. An earlier start of R7 at beab74a was stopped during
+its faults and is not counted. The expected failure in R5 is the listed miss of doc/swfet.md section 5, kpex's wiring
+capacitance against Magic's. The two tests skipped in R5 to R10 checked an output folder without write permission,
+which does not stop a process running as root, as CI runs. Since issue 17 they read the folder's owner bits instead
+and run as root too.
 
 R8 and R9 ran while `make esd-data` held five cores with ngspice and kpex runs, so their times are longer than the
 machine alone would give. In R9 the spec group, now with the ESD benches at their
