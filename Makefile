@@ -69,13 +69,16 @@ $(STAMP): pyproject.toml | tools
 	$(PYTHON) -m pip install --quiet -e '.[test]'
 	@touch $@
 
-# Python 3.12 from PATH, else the newest 3.12 that pyenv holds.
+# Python 3.12 from PATH, else the newest 3.12 that pyenv holds. Without
+# PYENV_ROOT, as under CI's empty HOME, pyenv would look in HOME; its root is
+# then taken from where the pyenv command lies.
 setup-kpex: $(STAMP312)
 
 $(STAMP312): | tools
 	@mkdir -p build
 	@py=$$(command -v python3.12 >/dev/null && python3.12 -c "" 2>/dev/null && echo python3.12); \
 	if [ -z "$$py" ] && command -v pyenv >/dev/null; then \
+	  export PYENV_ROOT="$${PYENV_ROOT:-$$(dirname "$$(dirname "$$(readlink -f "$$(command -v pyenv)")")")}"; \
 	  v=$$(pyenv versions --bare | grep -E '^3\.12(\.[0-9]+)?$$' | tail -1); \
 	  [ -n "$$v" ] && py="$$(pyenv prefix $$v)/bin/python3.12"; \
 	fi; \
