@@ -12,36 +12,43 @@ are the `seconds` of build/signoff/primitives/report.json.
 
 ## 2 Stage times
 
-Run R4 timed each stage from the lines of its log (section 4), on a clean clone at commit a5fec49. The table gives
-the time of each stage. The signoff groups run side by side, and their times are the `seconds` of
-build/signoff/primitives/report.json.
+Runs R11 and R12 (section 4) timed the stages of one whole `.ci/run` each, on a clean clone at commit e78fe8d with an
+empty HOME. R11 had the machine's 8 cores and R12 two of them (`taskset -c 0,1`). The times of the build stages come
+from the files' modification times, and those of the sign-off groups are the `seconds` of
+build/signoff/NAME/report.json. The table gives each stage in both runs.
+
+| stage | command | R11, 8 cores | R12, 2 cores | notes |
+|---|---|---|---|---|
+| set-up | `make setup` (venv, pip install of klayout, numpy, scikit-rf, pytest) | 22 s | 20 s | once per clean clone |
+| kpex set-up | `make setup-kpex` (Python 3.12 venv, pip install of klayout-pex 0.11.1) | 20 s | 21 s | once per clean clone |
+| views | `make views`, 11 GDS, 11 xschem netlists, 6 kpex extractions one after another | 204 s | 203 s | kpex: swfet_4 23 s, swfet_8 37 s, swfet_1 11 s, swfet_2_3x2 10 s, esd_ant 58 s, esd_test 64 s (R11) |
+| sign-off of the primitives | `signoff run signoff/primitives.toml`, its groups side by side | 170 s | 374 s | |
+| sign-off, drc | the kit's KLayout deck, 11 cells | 14 s | 16 s | |
+| sign-off, lvs | Magic and netgen, and the kit's KLayout deck for the isolation boxes | 2 s | 3 s | |
+| sign-off, extraction | Magic, and the check of kpex's netlists | 8 s | 67 s | |
+| sign-off, spec | benches unit, res, esd and esd_leak at their corners | 79 s | 209 s | one unit run takes about 60 s of one core |
+| sign-off, faults | 3 fault copies, each remaking only the views its patch touches | 91 s | 165 s | |
+| sign-off of the SPDT | `signoff run signoff/spdt.toml`, its two swfet faults | 86 s | 91 s | nothing of the SPDT is built |
+| tests | `pytest -q` (1173 passed, 1 expected failure) | 300 s | 317 s | the three kpex runs of tests/test_esd_pex.py and tests/test_esd.py take about 4 minutes |
+| LVS stand-in and ring check | `make lvs-kpex`, `make check-rings` | under 5 s | under 5 s | |
+| whole | `bash .ci/run` | 802 s | 1032 s | |
+
+Since issue 17 each cell's layout follows only the generator modules that draw it (the Makefile's per-cell
+prerequisites, held by tests/test_makefile.py). A fault patch of arnside/draw/swfet.py therefore remakes and
+re-extracts the four switch FETs alone, where every view was remade before, and the faults of the primitives took
+91 s in R11 against 222 s in R10. The tests that need a figure of bench unit or res read it from the sign-off's own
+run, build/signoff/primitives/spec/BENCH/CORNER/run.log (`arnside.handcheck.logged_figures`), instead of running
+`signoff sim` again.
+
+The table gives the stages that run apart from CI, from the runs named.
 
 | stage | command | time | notes |
 |---|---|---|---|
-| set-up | `make setup` (venv, pip install of klayout, numpy, scikit-rf, pytest) | 18 s | once per clean clone |
-| kpex set-up | `make setup-kpex` (Python 3.12 venv, pip install of klayout-pex 0.11.1) | 20 s | once per clean clone |
-| GDS | `make gds` (8 cells) | 1 s | klayout.db generators |
-| schematic netlists | `make netlists` (8 cells, xschem batch) | 1 s | |
-| kpex extraction | `make pex`, one thread each | 62 s | swfet_4 17 s, swfet_8 30 s, swfet_1 8 s, swfet_2_3x2 7 s |
-| tests | `pytest -q` (481 passed, 3 skipped) | 222 s | 13 slow hand-check tests run `signoff sim` and ngspice on the extracted swfet_4 |
-| LVS stand-in | `make lvs-kpex`, 4 cells | 1 s | |
-| sign-off, whole | `signoff run signoff/primitives.toml` | 53 s | |
-| sign-off, drc | the kit's KLayout deck, 8 cells | 6.9 s | |
-| sign-off, lvs | Magic and netgen, and the kit's KLayout deck for the isolation boxes | 1.2 s | |
-| sign-off, extraction | Magic, "rc" for the FETs, "c" for rppd, and the check of kpex's netlists | 2.1 s | |
-| sign-off, spec | benches unit (swfet_4) and res, 4 corners each | 50.6 s | one unit run takes about 50 s of one core |
-| sign-off, faults | 3 faults, each a copy of the project whose views `make views` rebuilds (R6) | 83 s | the SPDT's configuration plants 2 more, 85 s |
-| ring check | `make check-rings`, 8 cells (R6) | under 1 s | |
-| characterisation over sizes | `make data`, 12 sizes at 4 corners, 4 runs at once (run C1, not in CI) | about 22 min | |
-| crossings | `make crossings`, 4 corners at once (run X1, not in CI) | 50 s | |
-| ESD sizes | `make esd-data`, 8 strings, 3 benches at 4 corners and 2 HBM zaps at tt, 5 runs at once (run D1, not in CI) | 101 min | each run at most 10 minutes, HBM 15 |
-| sign-off of the SPDT | `signoff run signoff/spdt.toml` (nothing built) | 4 s | |
-| characterisation | `make data`, bench unit at 4 corners one after another (not in CI) | 3 min 45 s | the first `make data`, at commit ea79a19 |
-| issue 7 study | `make -C studies/review2` (not in CI) | about 3 min | one core, from doc/study-review2.md |
-
-In R4 pytest ran before the sign-off, so the test that compares kpex's netlist with Magic's extraction found no
-Magic netlist and was skipped with its reason. `make test` now runs the sign-off first, and R5 (section 4) is the run
-of that order.
+| characterisation over sizes | `make data`, 12 sizes at 4 corners, 4 runs at once (run C2) | 18 min 23 s | |
+| crossings | `make crossings`, 4 crossings at once (run X2) | 60 s | |
+| ESD sizes | `make esd-data`, 8 strings, 3 benches at 4 corners and 2 HBM zaps at tt, 5 runs at once (run D1) | 101 min | each run at most 10 minutes, HBM 15 |
+| hand checks | `python -m arnside.handcheck` (run H3) | 176 s | one core |
+| issue 7 study | `make -C studies/review2` | about 3 min | one core, from doc/study-review2.md |
 
 ## 3 Not measured yet
 
@@ -65,6 +72,8 @@ added as a row at the end of this table, under its own run name.
 | R8 | 2026-12-23, commit 5d9092c (issue 12) | `bash .ci/run`, with the ESD benches esd and esd_leak, both configurations ending in `SIGNOFF OPEN`; exit 2 | 958 passed, 1 failed, 2 skipped, 1 expected failure | 1463 s |
 | R9 | 2026-12-23, commit 9c727cc (issue 12) | `bash .ci/run`, as R8 with the failing test mended, both configurations ending in `SIGNOFF OPEN` | 963 passed, 2 skipped, 1 expected failure | 1401 s |
 | R10 | 2026-12-23, commit fdfdc2d (issue 12) | `bash .ci/run` alone on the machine, both configurations ending in `SIGNOFF OPEN` | 964 passed, 2 skipped, 1 expected failure | 1291 s |
+| R11 | 2026-12-23, commit e78fe8d (issue 17) | `bash .ci/run` alone on the machine, 8 cores, both configurations ending in `SIGNOFF OPEN` | 1173 passed, 1 expected failure | 802 s |
+| R12 | 2026-12-23, commit e78fe8d (issue 17) | `taskset -c 0,1 bash .ci/run`, 2 cores, both configurations ending in `SIGNOFF OPEN` | 1173 passed, 1 expected failure | 1032 s |
 
 In R3 pytest took 16.4 s, in R5 205 s and in R6 243 s. In R6 the faults took 83 s in signoff/primitives.toml (three
 copies, each rebuilding the views with kpex) and 85 s in signoff/spdt.toml. In R7 the two ESD cells add about a minute
@@ -79,3 +88,7 @@ machine alone would give. In R9 the spec group, now with the ESD benches at thei
 corners, took 176 s, and the faults took 230 s and 229 s. R8 failed
 test_named_cell_is_the_size_routes_and_xschems, which had not followed the size route's netlist taking the diode's
 subcircuit. R9 is the run of the mended test.
+
+R11 ran alone on the machine. R12 ran on cores 0 and 1 while other work, held to cores 2 to 7, ran beside it. Both
+began with `env -i`, so that neither HOME nor PYENV_ROOT was set, and `make setup-kpex` found Python 3.12 through the
+pyenv command's own root. In R10 and before, PYENV_ROOT came from the calling shell.
