@@ -20,16 +20,20 @@ TOOLS    := xschem ngspice magic netgen klayout signoff
 UNITS    := sw_unit_12x2 sw_unit_3x2 sw_unit_1x2
 FETS     := swfet_4 swfet_8 swfet_1 swfet_2_3x2
 ESDS     := esd_ant esd_test
-CELLS    := $(UNITS) rppd_5k cmim_200f $(FETS) $(ESDS)
+INDS     := ind_0n8 ind_1n
+CELLS    := $(UNITS) rppd_5k cmim_200f $(FETS) $(ESDS) $(INDS)
 GDS      := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 # what every layout follows: the rules, the command and the drawing helpers
 DRAW     := arnside/tech.py arnside/build.py arnside/draw/common.py arnside/draw/__init__.py
 
-# Cells with an isolated well are extracted by klayout-pex, which needs Python 3.12.
+# Cells with an isolated well or a spiral are extracted by klayout-pex, which
+# needs Python 3.12. A spiral's model comes from its drawn polygons.
 WELLS    := $(FETS) $(ESDS)
-PEX      := $(WELLS:%=build/pex/%.spice)
+KPEXED   := $(WELLS) $(INDS)
+PEX      := $(KPEXED:%=build/pex/%.spice)
+MODELS   := build/ind/inductor.lib
 KPEX_VER := 0.11.1
 
 # Cells whose VSS is drawn in two labelled pieces, the string's return and the
@@ -45,7 +49,7 @@ XSCHEM   := HOME=$(XHOME) xschem -n -s -q -x --rcfile xschem/xschemrc \
             --tcl 'set undo_type memory; set top_is_subckt 1'
 
 .PHONY: all tools setup setup-kpex views gds netlists pex lvs-kpex schematics signoff test pytest check-rings \
-        pictures data crossings esd-data clean
+        pictures data crossings esd-data ind-search models clean
 .DELETE_ON_ERROR:
 
 all: views lvs-kpex check-rings signoff
@@ -92,10 +96,11 @@ $(STAMP312): | tools
 
 # -- Views ---------------------------------------------------------------------
 
-views: gds netlists pex
+views: gds netlists pex models
 gds: $(GDS)
 netlists: $(NETLISTS)
 pex: $(PEX)
+models: $(MODELS)
 
 build/gds/%.gds: $(DRAW) | $(STAMP) tools
 	@mkdir -p $(@D)
@@ -109,6 +114,7 @@ build/gds/rppd_5k.gds:       arnside/draw/rppd.py
 build/gds/cmim_200f.gds:     arnside/draw/cmim.py
 $(FETS:%=build/gds/%.gds):   arnside/draw/swfet.py arnside/draw/well.py arnside/draw/fet.py arnside/draw/rppd.py
 $(ESDS:%=build/gds/%.gds):   arnside/draw/esd.py arnside/draw/well.py arnside/draw/fet.py arnside/draw/rppd.py
+$(INDS:%=build/gds/%.gds):   arnside/draw/ind.py
 
 # xschem exits non-zero or leaves a netlist without the cell when a symbol or the
 # kit's set-up is missing; its own log then says why.
@@ -125,11 +131,14 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc | $(STAMP) tools
 # The ESD diode's symbol carries its subcircuit from models/esd.lib into the netlist.
 build/netlist/esd_ant.spice build/netlist/esd_test.spice: xschem/idiodevss_2kv.sym
 
-# The switch FETs' and the ESD string's xschem views are written by
-# arnside.schematic from the floor plan that draws their layout, and committed;
-# a test holds them equal.
+# The spirals' schematics place the project's symbol of the kit device's call.
+$(INDS:%=build/netlist/%.spice): xschem/spiral_model.sym
+
+# The xschem views of the switch FETs, the ESD string and the spirals are
+# written by arnside.schematic from what draws their layout, and committed; a
+# test holds them equal.
 schematics: | $(STAMP)
-	for c in $(WELLS); do $(PYTHON) -m arnside.schematic $$c xschem || exit 1; done
+	for c in $(KPEXED); do $(PYTHON) -m arnside.schematic $$c xschem || exit 1; done
 
 build/pex/%.spice: build/gds/%.gds build/netlist/%.spice arnside/pex.py | $(STAMP) $(STAMP312)
 	@mkdir -p $(@D)
@@ -139,10 +148,19 @@ build/pex/%.spice: build/gds/%.gds build/netlist/%.spice arnside/pex.py | $(STAM
 # arnside.pex copies the ESD diodes' subcircuits from models/esd.lib.
 $(PEX): models/esd.lib
 
+# arnside.pex puts the drawn spiral's capacitances and substrate into its
+# extracted netlist, and build/ind/inductor.lib holds the series branch of each
+# spiral as the kit device's subcircuit, chosen by the call's w, s and d.
+$(INDS:%=build/pex/%.spice): arnside/indmodel.py
+
+$(MODELS): $(INDS:%=build/gds/%.gds) arnside/indmodel.py | $(STAMP)
+	@mkdir -p $(@D)
+	$(PYTHON) -m arnside.indmodel --library $@ $(foreach c,$(INDS),build/gds/$(c).gds $(c))
+
 # signoff's LVS refuses the isolbox (signoff/pending, tool: row), so the netlist
 # of kpex's LVS stage is compared with the schematic here.
 lvs-kpex: $(PEX) | $(STAMP)
-	@status=0; for c in $(WELLS); do \
+	@status=0; for c in $(KPEXED); do \
 	  j=; case " $(JOINED) " in *" $$c "*) j="--joined VSS";; esac; \
 	  $(PYTHON) -m arnside.lvs $$c build/pex/$$c/$${c}__$$c/$${c}_extracted.cir build/netlist/$$c.spice $$j \
 	    || status=1; \
@@ -188,6 +206,12 @@ data: views | $(STAMP312) tools
 crossings: views | tools
 	@mkdir -p data
 	$(PYTHON) -m arnside.unitcell --crossings data/crossings.csv --work build/crossings
+
+# data/ind_search.csv: the spirals' geometries within each target's L band, and
+# the choice of ind_0n8 and ind_1n, from the model of each drawn geometry.
+ind-search: | $(STAMP)
+	@mkdir -p data
+	$(PYTHON) -m arnside.indsearch data/ind_search.csv --jobs 4
 
 esd-data: | $(STAMP) $(STAMP312) tools
 	@mkdir -p data

@@ -13,8 +13,8 @@ from typing import Callable, NamedTuple
 
 import klayout.db as kdb
 
-from arnside import netlist, pex, schematic, tech
-from arnside.draw import cmim, esd, fet, rppd, swfet
+from arnside import indmodel, netlist, pex, schematic, tech
+from arnside.draw import cmim, esd, fet, ind, rppd, swfet
 from arnside.draw.common import OutputPathError, WriteError, check_output, write_gds
 from arnside.schematic import L_NAMED, check_folder, write_views
 
@@ -51,6 +51,25 @@ CELLS.update({
                            lambda name: esd.esd(4, 58.3, name=name)),
     "esd_test":     Recipe("esd_ant's string and a 12 x 2 um series cell, TopMetal2 pads",
                            lambda name: esd.esd_test(4, 58.3, name=name)),
+})
+
+# The spirals of issue 18, each the best Q at 5 GHz within 150 x 150 um for its L. The geometries are the
+# choice of python -m arnside.indsearch, recorded in data/ind_search.csv.
+IND_CELLS: dict[str, tuple[float, float, float, float]] = {
+    #            turns  w (um)  s (um)  d (um)
+    "ind_0n8": (  2.5,   8.0,    2.0,   55.49),
+    "ind_1n":  (  3.0,   6.0,    2.0,   49.83),
+}
+
+
+def _spiral(cell: str, about: str) -> Recipe:
+    turns, w = IND_CELLS[cell][:2]
+    return Recipe(f"{about}, {turns:g} turns of {w:g} um", lambda name: ind.ind(*IND_CELLS[cell], name=name))
+
+
+CELLS.update({
+    "ind_0n8":      _spiral("ind_0n8", "0.8 nH spiral of the ANT pi-section"),
+    "ind_1n":       _spiral("ind_1n",  "1 nH spiral of the feed-forward branch"),
 })
 
 EXIT_REFUSED = 2
@@ -97,6 +116,8 @@ class Generator(NamedTuple):
     make: Callable[[dict, str], tuple[kdb.Layout, kdb.Cell]]
     netlist: Callable[[dict, str], str]
     views: Callable[[dict, str], dict[str, str]]     # the xschem views by file name
+    model: Callable[[str, str], dict[str, str]] | None = None    # texts read off the written GDS, by file name
+    model_files: Callable[[str], list[str]] | None = None        # their file names, checked before any write
 
 
 def size_number(value: float) -> str:
@@ -278,6 +299,51 @@ GENERATORS.update({
 })
 
 
+# -- Generator of the spiral inductor ------------------------------------------
+
+def _ind_values(values: dict) -> tuple[float, float, float, float]:
+    return values["turns"], values["w"], values["s"], values["d"]
+
+
+def _ind_name(values: dict) -> str:
+    turns, w, s, d = _ind_values(values)
+    return f"ind_{size_number(turns)}t_{size_number(w)}w_{size_number(s)}s_{size_number(d)}d"
+
+
+def _ind_make(values: dict, name: str) -> tuple[kdb.Layout, kdb.Cell]:
+    return ind.ind(*_ind_values(values), name=name)
+
+
+def _ind_netlist(values: dict, name: str) -> str:
+    p = ind.check_params(*_ind_values(values))
+    about = f"Spiral inductor, {p.turns:g} turns of {p.w:g} um at {p.s:g} um, drawn d = {p.d:g} um."
+    return netlist.subckt(name, about, netlist.IND_PORTS, netlist.ind_devices(p, name))
+
+
+def _ind_views(values: dict, name: str) -> dict[str, str]:
+    return schematic.ind_views(name, *_ind_values(values), BY)
+
+
+def _ind_model(gds: str, name: str) -> dict[str, str]:
+    # The model is read off the polygons just written, not computed from the parameters.
+    try:
+        model = indmodel.model(indmodel.read_spiral(gds, name))
+        return {f"{name}.lib": indmodel.subckt(model, netlist.spiral_model(name))}
+    except (indmodel.SpiralError, indmodel.ModelError, tech.RuleError) as error:
+        raise WriteError(f"cannot make the model {netlist.spiral_model(name)} of the drawn spiral ({error})") from None
+
+
+GENERATORS.update({
+    "ind": Generator(
+        "octagonal spiral, TURNS turns of W um at S um, inner diameter D um",
+        {"turns": Key(float, None),
+         "w":     Key(float, None),
+         "s":     Key(float, None),
+         "d":     Key(float, None)},
+        _ind_name, _ind_make, _ind_netlist, _ind_views, _ind_model, lambda name: [f"{name}.lib"]),
+})
+
+
 # -- Size route ----------------------------------------------------------------
 
 SIZE_FOLDER = os.path.join("build", "size")
@@ -286,8 +352,8 @@ REAL        = re.compile(r"[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?")
 
 # A cell of one of these names would shadow the kit's model in a netlist, which SPICE reads without case,
 # or an xschem symbol of the views.
-TAKEN       = (netlist.MOS, netlist.RPPD, netlist.ISOLBOX, netlist.CMIM, netlist.ESD, "ipin", "iopin", "lab_pin")
-
+TAKEN       = (netlist.MOS, netlist.RPPD, netlist.ISOLBOX, netlist.CMIM, netlist.ESD, "ipin", "iopin", "lab_pin",
+               netlist.SPIRAL, schematic.SPIRAL_SYMBOL.removesuffix(".sym"))
 
 class Size(NamedTuple):
     generator: str
@@ -368,7 +434,7 @@ def size(argv: list[str]) -> Size:
 
 
 def build_size(plan: Size) -> list[str]:
-    """Writes FOLDER/NAME.gds, its netlist NAME.spice and its xschem views; returns their paths."""
+    """Writes FOLDER/NAME.gds, its netlist NAME.spice, its xschem views and a spiral's model; returns their paths."""
     generator = GENERATORS[plan.generator]
 
     # layout, netlist and views in memory, so a refused value writes nothing
@@ -383,11 +449,14 @@ def build_size(plan: Size) -> list[str]:
         except OSError as error:
             raise OutputPathError(f"cannot make the folder {plan.folder} ({error.strerror or error})") from None
     gds = gds_path(os.path.join(plan.folder, f"{plan.name}.gds"))
-    for file in texts:
+    for file in [*texts, *(generator.model_files(plan.name) if generator.model_files else [])]:
         check_output(os.path.join(plan.folder, file))
 
+    # the layout, then what is read off it, then the rest all or none
     write_gds(ly, top, gds)
     try:
+        if generator.model:
+            texts.update(generator.model(gds, plan.name))
         others = write_views(plan.folder, texts)
     except OSError as error:
         try:
@@ -397,6 +466,13 @@ def build_size(plan: Size) -> list[str]:
             outcome = f"and {gds} could not be removed ({kept.strerror or kept})"
         reason = str(error) if isinstance(error, WriteError) else f"could not write ({error.strerror or error})"
         raise WriteError(f"{reason}, {outcome}") from error
+    except BaseException:
+        # a crash still takes the layout with it, and keeps its traceback
+        try:
+            os.unlink(gds)
+        except OSError:
+            pass
+        raise
     return [gds, *others]
 
 
@@ -427,9 +503,11 @@ def size_help() -> str:
              for name, generator in GENERATORS.items()]
     return ("usage: python -m arnside.build GENERATOR KEY=VALUE ... [--out FOLDER]\n\n"
             "Writes the layout FOLDER/NAME.gds, its netlist NAME.spice and its xschem symbol NAME.sym and\n"
-            f"schematic NAME.sch, and for esd the diode's symbol {schematic.ESD_SYMBOL}. FOLDER is {SIZE_FOLDER},\n"
-            "made if missing, unless --out names a folder that exists. NAME follows from the values unless\n"
-            "name= gives it.\n\n"
+            f"schematic NAME.sch, for esd the diode's symbol {schematic.ESD_SYMBOL}, and for ind the model\n"
+            f"call's symbol {schematic.SPIRAL_SYMBOL} and the model NAME.lib, read off the written layout, whose\n"
+            f"subcircuit {netlist.SPIRAL} the netlist calls. A model that cannot be made fails as a\n"
+            f"write does. FOLDER is {SIZE_FOLDER}, made if missing, unless --out names a folder that exists.\n"
+            "NAME follows from the values unless name= gives it.\n\n"
             "generators:\n" + "\n".join(lines))
 
 

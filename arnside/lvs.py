@@ -24,10 +24,11 @@ MOS       = "sg13_lv_nmos"
 RPPD      = "rppd"
 ISOLBOX   = "isolbox"
 ESD       = "idiodevss_2kv"                          # the kit deck's isolated ESD diode, C B E
-KINDS     = (MOS, RPPD, ISOLBOX, ESD)
-TERMINALS = {MOS: 4, RPPD: 3, ISOLBOX: 3, ESD: 3}
-COMPARED  = {MOS: ("W", "L"), RPPD: ("L", "W"), ISOLBOX: ("A", "P"), ESD: ()}
-UNITS     = {"W": "um", "L": "um", "A": "um2", "P": "um"}
+INDUCTOR  = "inductor"                               # the kit deck's spiral, LA LB and substrate
+KINDS     = (MOS, RPPD, ISOLBOX, ESD, INDUCTOR)
+TERMINALS = {MOS: 4, RPPD: 3, ISOLBOX: 3, ESD: 3, INDUCTOR: 3}
+COMPARED  = {MOS: ("W", "L"), RPPD: ("L", "W"), ISOLBOX: ("A", "P"), ESD: (), INDUCTOR: ("W", "S", "D")}
+UNITS     = {"W": "um", "L": "um", "A": "um2", "P": "um", "S": "um", "D": "um"}
 
 EXIT_REFUSED  = 2                                    # arnside.build's status for a refused input
 EXIT_MISMATCH = 1
@@ -83,6 +84,11 @@ class SeriesRppd(kdb.GenericDeviceCombiner):
         return False
 
 
+def kind_of(model: str) -> str:
+    """The device kind of a model name, as SPICE reads names, without case."""
+    return model.lower()
+
+
 def device_class(netlist: kdb.Netlist, kind: str) -> kdb.DeviceClass:
     """The netlist's class for kind, made on first use."""
     # by_name misses a lower-case name in a netlist read as case-blind
@@ -102,6 +108,14 @@ def device_class(netlist: kdb.Netlist, kind: str) -> kdb.DeviceClass:
         cls = kdb.DeviceClass()
         for terminal in ("C", "B", "E"):
             cls.add_terminal(kdb.DeviceTerminalDefinition(terminal, f"ESD diode terminal {terminal}"))
+    elif kind == INDUCTOR:
+        # The deck numbers the spiral's ports by their x, so LA and LB may swap between the two netlists.
+        cls = kdb.DeviceClass()
+        for terminal in ("LA", "LB", "SUB"):
+            cls.add_terminal(kdb.DeviceTerminalDefinition(terminal, f"inductor terminal {terminal}"))
+        for key, about in (("W", "width (um)"), ("S", "space (um)"), ("D", "inner diameter (um)")):
+            cls.add_parameter(kdb.DeviceParameterDefinition(key, about, 0.0, True))
+        cls.equivalent_terminal_id(1, 0)
     else:
         cls = kdb.DeviceClass()
         for terminal in ("S", "I", "Bn"):
@@ -134,7 +148,7 @@ class Reader(kdb.NetlistSpiceReaderDelegate):
     # KLayout's reader skips the body of a wanted subcircuit, so the ESD diode's .subckt that xschem
     # copies from models/esd.lib into the schematic is not read.
     def wants_subcircuit(self, name: str) -> bool:
-        return name.lower() in KINDS
+        return kind_of(name) in KINDS
 
     def control_statement(self, line: str) -> bool:
         self.error(f"cannot read the statement {line.strip()}")
@@ -148,7 +162,7 @@ class Reader(kdb.NetlistSpiceReaderDelegate):
         words = parts.strings
         if not words:
             self.error(f"{element} element without a model")
-        model = words[-1].lower()
+        model = kind_of(words[-1])
         if model not in KINDS and element == "C" and model[:1].isdigit():
             self.error(f"{element} element of {model}, which is none of {', '.join(KINDS)}, but a parasitic "
                        f"capacitor of a simulation netlist. {KIND_READ}")
@@ -161,7 +175,7 @@ class Reader(kdb.NetlistSpiceReaderDelegate):
         return data
 
     def element(self, circuit, element, name, model, value, nets, parameters) -> bool:
-        kind = model.lower()
+        kind = kind_of(model)
         label = f"{element}{name}"
         if len(nets) != TERMINALS[kind]:
             self.error(f"{label} ({kind}) has {len(nets)} nets, not {TERMINALS[kind]}")
@@ -186,6 +200,10 @@ class Reader(kdb.NetlistSpiceReaderDelegate):
             device.set_parameter(cls.PARAM_R, length / width)        # squares, not ohms
             terminals = (cls.TERMINAL_A, cls.TERMINAL_B, cls.TERMINAL_W)
         elif kind == ESD:
+            terminals = (0, 1, 2)
+        elif kind == INDUCTOR:
+            for key in COMPARED[INDUCTOR]:
+                device.set_parameter(cls.parameter_id(key), need(key) * UM)
             terminals = (0, 1, 2)
         else:
             # the layout gives a and p, the kit's symbol the outer l and w
@@ -381,8 +399,15 @@ def check(cell: str, layout_path: str, schematic_path: str, joined: list[str] | 
     schematic, reference = read(schematic_path, cell)
     join_pieces(top, joined or [])
 
-    # labelled inner nets are pins in the layout, kept as nets
+    # A pin the deck names by two labels, as A|LA where the spiral's lead carries LA, keeps the schematic's name.
     wanted = {p.name().lower() for p in reference.each_pin()}
+    for pin in list(top.each_pin()):
+        names = [n for n in re.split(r"[|,]", pin.name()) if n.lower() in wanted]
+        if len(names) == 1 and names[0] != pin.name():
+            top.rename_pin(pin.id(), names[0])
+            top.net_for_pin(pin.id()).name = names[0]
+
+    # labelled inner nets are pins in the layout, kept as nets
     for pin in [p for p in top.each_pin() if p.name().lower() not in wanted]:
         top.remove_pin(pin.id())
     have = {p.name().lower() for p in top.each_pin()}

@@ -6,7 +6,7 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
-from arnside.draw import cmim, esd, fet, rppd, swfet
+from arnside.draw import cmim, esd, fet, ind, rppd, swfet
 
 # Each device stands as xschem writes it from the project's views: the instance name without the spice
 # prefix X, the nets in the kit symbol's pin order, and the values as spelled in the netlist. The swfet
@@ -146,6 +146,30 @@ def esd_test_devices(p: esd.Esd) -> list[Device]:
     inner = [f"Rg_{i}" for i in range(1, esd.GATE_NSEG)]
     devices += _string("XRg", "G", "gate", "VSS", esd.RES_W, esd.gate_length(), inner, "cell")
     return devices
+
+
+# -- Devices of the spiral inductor --------------------------------------------
+
+SPIRAL    = "inductor"                               # the kit deck's spiral device, whose model each netlist gives
+IND_PORTS = (("A", "B"), ("B", "B"), ("VSS", "B"))   # winding's outer lead, underpass's pad, substrate tie
+
+
+def spiral_model(cell: str) -> str:
+    """The subcircuit a cell's spiral calls: the kit's device name, whose model the cell's own files give."""
+    return SPIRAL
+
+
+def is_spiral_model(model: str) -> bool:
+    return model == SPIRAL
+
+
+def ind_devices(p: ind.Ind, cell: str) -> list[Device]:
+    """The spiral as a call of the kit's device, with w, s, d and nr_r as the kit's LVS deck measures them."""
+    p = ind.check_params(p.turns, p.w, p.s, p.d)
+    deck = ind.deck_params(p)
+    values = (("w", f"{_number(deck['w'])}u"), ("s", f"{_number(deck['s'])}u"), ("d", f"{_number(deck['d'])}u"),
+              ("nr_r", str(deck["nr_r"])))
+    return [Device("L1", spiral_model(cell), ("A", "B", "VSS"), values)]
 
 
 # -- SPICE ---------------------------------------------------------------------

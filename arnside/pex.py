@@ -14,7 +14,7 @@ from dataclasses import dataclass, field
 
 import klayout.db as kdb
 
-from arnside import tech
+from arnside import indmodel, tech
 from arnside.draw.common import OutputPathError, ReadError, check_output, read_gds, write_text
 
 # kpex makes a port of every label in the top cell. The labels that name inner nets (gate0, body, nwell)
@@ -75,6 +75,7 @@ def labels(gds: str, cell: str) -> list[str]:
 def probe_schematic(netlist: str, cell: str, inner: list[str]) -> str:
     """The schematic with the inner labelled nets added to its .subckt line's ports."""
     lines = without_esd_blocks(re.sub(r"\n\+", " ", netlist).splitlines())
+
     for i, line in enumerate(lines):
         words = line.split()
         if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
@@ -201,6 +202,9 @@ def restrict_ports(netlist: str, cell: str, ports: list[str], joined: tuple[str,
                 devices[model] = devices.get(model, 0) + 1
             if model in MOS:
                 line = post_layout(line)
+            if model == INDUCTOR and devices[model] > 1:
+                raise PexError(f"{cell} holds more than one spiral, and each would need its own model; "
+                               f"only a cell of one spiral is extracted")
         out.append(line)
     if not found:
         raise PexError(f"kpex's netlist has no .subckt {cell}")
@@ -208,7 +212,53 @@ def restrict_ports(netlist: str, cell: str, ports: list[str], joined: tuple[str,
     return "\n".join(out) + "\n", Summary(ports, devices, wiring, resistors, joins, pieces)
 
 
-KNOWN = ("sg13_lv_nmos", "rppd", "isolbox", "idiodevss_2kv")
+KNOWN = ("sg13_lv_nmos", "rppd", "isolbox", "idiodevss_2kv", "inductor")
+
+
+# -- Spirals -------------------------------------------------------------------
+
+# kpex writes the kit deck's spiral as a call of `inductor`, the kit's device, which no library defines,
+# and extracts no wiring inside the inductor's recognition. The model of the drawn spiral
+# (arnside.indmodel) fills both: its capacitances and substrate become elements of the cell, and its
+# series branch is the kit device's subcircuit in build/ind/inductor.lib, chosen there by the call's w,
+# s and d.
+INDUCTOR = "inductor"
+SPIRAL_W = 0.01                                      # relative, the call's w, s and d against the model's
+
+
+def spiral_model(text: str, cell: str, gds: str) -> str:
+    """The netlist with the cell's spiral's model, read from the drawn polygons in gds."""
+    lines = text.splitlines()
+    calls = [i for i, line in enumerate(lines)
+             if line.split()[:1] and line.split()[0][0] in "Xx" and INDUCTOR in line.split()[1:]]
+    if not calls:
+        return text
+    words = lines[calls[0]].split()
+    nets = words[1:words.index(INDUCTOR)]
+    if len(nets) != 3:
+        raise PexError(f"kpex's spiral line {lines[calls[0]].strip()!r} of {cell} has {len(nets)} nets, not 3")
+    try:
+        model = indmodel.model(indmodel.read_spiral(gds, cell))
+    except (indmodel.SpiralError, indmodel.ModelError) as error:
+        raise PexError(f"{cell}: the drawn spiral gives no model ({error})") from None
+
+    # the call's sizes are the deck's measure of the same drawing
+    given = dict(w.split("=", 1) for w in words if "=" in w)
+    for key in ("w", "s", "d"):
+        found = spice_number(given.get(key, "nan")) * 1e6
+        drawn = getattr(model.lvs, key)
+        if not abs(found - drawn) <= SPIRAL_W * drawn:
+            raise PexError(f"kpex's spiral of {cell} has {key} = {found:g} um, where the model reads "
+                           f"{drawn:g} um from the drawing")
+
+    # elements in the cell, before its .ends
+    ends = [i for i, line in enumerate(lines) if line.split()[:2] and line.split()[0].lower() == ".ends"]
+    if not ends:
+        raise PexError(f"kpex's netlist of {cell} has no .ends")
+    tag = words[0][1:].replace("$", "")
+    inside = ["* the spiral's capacitances and substrate, from its drawn polygons (arnside.indmodel)",
+              *indmodel.shunt_lines(model, *nets, tag)]
+    return "\n".join(lines[:ends[-1]] + inside + lines[ends[-1]:]) + "\n"
 
 
 # -- MOS lines -----------------------------------------------------------------
@@ -501,9 +551,11 @@ def model_blocks(models: str, called: list[str]) -> str:
 
 def simulation_netlist(netlist: str, cell: str, ports: list[str], joined: tuple[str, ...] = (),
                        stripes: list[Stripe] | None = None, models: str = MODELS,
-                       lvsdb: str | None = None) -> tuple[str, Summary]:
+                       lvsdb: str | None = None, gds: str | None = None) -> tuple[str, Summary]:
     """kpex's netlist with the schematic's ports, sized ESD calls and their subcircuits."""
     text, summary = restrict_ports(netlist, cell, ports, joined)
+    if gds:
+        text = spiral_model(text, cell, gds)
     text = size_calls(text, cell, stripes or [], lvsdb)
     text += model_blocks(models, check_sized(text))
     check_post_layout(text)
@@ -586,7 +638,7 @@ def extract(kpex: str, gds: str, schematic: str, cell: str, work: str, out: str,
 
     # the netlist with the schematic's ports, sized ESD diodes and their subcircuits
     with open(netlist, encoding="utf-8", errors="replace") as stream:
-        text, summary = simulation_netlist(stream.read(), cell, ports, joined, stripes, models, lvsdb)
+        text, summary = simulation_netlist(stream.read(), cell, ports, joined, stripes, models, lvsdb, gds)
     header = (f"* {cell}: klayout-pex {' '.join(KPEX_ARGS)}, written by python -m arnside.pex\n"
               f"* inner labelled nets: {' '.join(inner) or 'none'}\n")
     if stripes:

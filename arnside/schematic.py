@@ -11,7 +11,7 @@ import sys
 import tempfile
 
 from arnside import netlist, pex, tech
-from arnside.draw import cmim, esd, fet, swfet
+from arnside.draw import cmim, esd, fet, ind, swfet
 from arnside.draw.common import OutputPathError, WriteError, check_output
 
 # Every device of the layout stands here with the layout's own values, from the device list that
@@ -127,6 +127,7 @@ ESD_CELLS: dict[str, tuple[bool, int, float]] = {
 ESD_SYMBOL   = "idiodevss_2kv.sym"                   # the project's, pins in the kit deck's order
 ESD_PINS     = ((-30, 0), (0, 30), (0, -30))         # nwell, anode, cathode ends of ESD_SYMBOL
 ISOLBOX_PINS = ((0, -60), (0, 0), (0, 60))          # isosub, nwell, sub! ends of the kit's isolbox
+SPIRAL_PINS  = ((0, -30), (0, 30), (30, 0))          # LA, LB, SUB ends of SPIRAL_SYMBOL
 
 
 def _part(device: netlist.Device, x: int, y: int) -> tuple[str, list[tuple[int, int, bool]]]:
@@ -153,6 +154,10 @@ def _part(device: netlist.Device, x: int, y: int) -> tuple[str, list[tuple[int, 
         line = (f"C {{{ESD_SYMBOL}}} {x} {y} 0 0 {{name={device.name}\nmodel={device.model}\nspiceprefix=X\n"
                 f"area={value['area']}\nperimeter={value['perimeter']}\n}}\n")
         return line, [(x + dx, y + dy, dx < 0) for dx, dy in ESD_PINS]
+    if netlist.is_spiral_model(device.model):
+        line = (f"C {{{SPIRAL_SYMBOL}}} {x} {y} 0 0 {{name={device.name}\nmodel={device.model}\nspiceprefix=X\n"
+                f"w={value['w']}\ns={value['s']}\nd={value['d']}\nnr_r={value['nr_r']}\n}}\n")
+        return line, [(x + dx, y + dy, dx < 0) for dx, dy in SPIRAL_PINS]
     raise ValueError(f"device {device.name} is a {device.model}, which has no xschem symbol here")
 
 
@@ -240,6 +245,45 @@ def esd_symbol(models: str = pex.MODELS) -> str:
     )
 
 
+# -- Spiral inductor -----------------------------------------------------------
+
+# The call of the kit's spiral device, inductor, with the values the kit's LVS deck measures. The kit's
+# inductor.sym would add m=1, which the deck's device does not take. The model itself is no part of the
+# netlist: the extracted netlist holds the drawn spiral's (arnside.pex), and a schematic bench includes
+# the .lib that python -m arnside.indmodel writes.
+SPIRAL_SYMBOL = "spiral_model.sym"
+
+
+def spiral_symbol() -> str:
+    return (
+        "v {xschem version=3.4.6 file_version=1.2}\nG {}\n"
+        "K {type=inductor\n"
+        "format=\"@spiceprefix@name @pinlist @model w=@w s=@s d=@d nr_r=@nr_r\"\n"
+        f"template=\"name=L1\nmodel={netlist.spiral_model('CELL')}\nspiceprefix=X\nw=8u\ns=2u\nd=60u\nnr_r=1\n\"\n}}\n"
+        "V {}\nS {}\nE {}\n"
+        "L 4 0 -30 0 -22.5 {}\nL 4 0 22.5 0 30 {}\nL 4 15 0 30 0 {}\nL 4 15 -22.5 15 22.5 {}\n"
+        "A 4 0 15 7.5 90 180 {}\nA 4 0 0 7.5 90 180 {}\nA 4 0 -15 7.5 90 180 {}\n"
+        "B 5 -2.5 -32.5 2.5 -27.5 {name=LA dir=inout sim_pinnumber=1}\n"
+        "B 5 -2.5 27.5 2.5 32.5 {name=LB dir=inout sim_pinnumber=2}\n"
+        "B 5 27.5 -2.5 32.5 2.5 {name=SUB dir=inout sim_pinnumber=3}\n"
+        "T {@name} 20 -37.5 0 0 0.2 0.2 {}\nT {@model} 20 -25 0 0 0.2 0.2 {}\n"
+        "T {w=@w s=@s} 20 7.5 0 0 0.2 0.2 {}\nT {d=@d nr_r=@nr_r} 20 20 0 0 0.2 0.2 {}\n"
+        "T {LA} 4 -42 0 1 0.15 0.15 {layer=7}\nT {LB} 4 30 0 1 0.15 0.15 {layer=7}\n"
+        "T {SUB} 24 -12.5 0 1 0.15 0.15 {layer=7}\n"
+        + _banner(SPIRAL_SYMBOL, "A call of the kit's spiral device, generated.", -60, -180, hidden=True)
+    )
+
+
+def ind_views(name: str, turns: float, w: float, s: float, d: float, by: str = COMMAND) -> dict[str, str]:
+    """The schematic and symbol of a spiral cell, and the model call's symbol that the schematic places."""
+    p = ind.check_params(turns, w, s, d)
+    about = f"Spiral inductor, {p.turns:g} turns of {p.w:g} um at {p.s:g} um, drawn d = {p.d:g} um, generated."
+    ports = netlist.IND_PORTS
+    return {SPIRAL_SYMBOL:  spiral_symbol(),
+            f"{name}.sym":  ports_symbol(name, "Spiral inductor symbol, generated.", ports),
+            f"{name}.sch":  devices_schematic(name, about, ports, netlist.ind_devices(p, name), by)}
+
+
 def ports_symbol(name: str, about: str, ports: tuple[tuple[str, str], ...]) -> str:
     """A box with the ports down its left side, in subcircuit order."""
     height = 40 * len(ports) + 20
@@ -292,14 +336,27 @@ def cmim_views(name: str, c: float | None, w: float | None, l: float | None,
 
 
 def named_views(cell: str) -> dict[str, str]:
-    """The views of a named switch FET or ESD cell, by file name."""
+    """The views of a named switch FET, ESD or spiral cell, by file name."""
     tech.require_name("cell", cell)
     if cell in CELLS:
         return swfet_views(cell, *CELLS[cell])
     if cell in ESD_CELLS:
         return esd_views(cell, *ESD_CELLS[cell])
-    raise tech.RuleError(f"unknown cell {cell!r}, known cells are {', '.join([*CELLS, *ESD_CELLS])}; "
+    if cell in ind_cells():
+        return ind_views(cell, *ind_cells()[cell])
+    raise tech.RuleError(f"unknown cell {cell!r}, known cells are {', '.join(named_cells())}; "
                          f"python -m arnside.build writes the views of a generator's size")
+
+
+def ind_cells() -> dict[str, tuple[float, float, float, float]]:
+    """The spirals' geometries, from arnside.build's table."""
+    # arnside.build imports this module, so its table is read at call time.
+    from arnside import build
+    return build.IND_CELLS
+
+
+def named_cells() -> list[str]:
+    return [*CELLS, *ESD_CELLS, *ind_cells()]
 
 
 # -- Writer --------------------------------------------------------------------
@@ -375,11 +432,12 @@ def _remove(path: str) -> None:
 def main(argv: list[str] | None = None) -> int:
     command = argparse.ArgumentParser(
         prog="python -m arnside.schematic",
-        description="Writes CELL.sch and CELL.sym of a named switch FET or ESD cell into a folder that exists, "
-                    "and for an ESD cell its diode's symbol idiodevss_2kv.sym.",
+        description="Writes CELL.sch and CELL.sym of a named switch FET, ESD or spiral cell into a folder that "
+                    f"exists, for an ESD cell its diode's symbol {ESD_SYMBOL} and for a spiral the model call's "
+                    f"symbol {SPIRAL_SYMBOL}.",
         epilog=f"Exit status is 0 when written, {EXIT_REFUSED} for a refused input (cell name or folder) and "
                f"{EXIT_FAILED} for a failed write.")
-    command.add_argument("cell", metavar="CELL", help=", ".join([*CELLS, *ESD_CELLS]))
+    command.add_argument("cell", metavar="CELL", help=", ".join(named_cells()))
     command.add_argument("folder", metavar="FOLDER")
     args = command.parse_args(argv)
     try:

@@ -231,6 +231,35 @@ RULES.update({r.name: r for r in [
 ]})
 
 
+# -- Layers and rules of the spiral inductor -----------------------------------
+
+# GDS layer and datatype (section 2). IND marks the inductor (section 6.12), and the nofill layers keep
+# the filler out from under it.
+LAYERS.update({
+    "Activ.nofill":     (1, 23),
+    "GatPoly.nofill":   (5, 23),
+    "Metal1.nofill":    (8, 23),
+    "Metal2.nofill":    (10, 23),
+    "IND":              (27, 0),
+    "IND.pin":          (27, 2),
+    "IND.text":         (27, 25),
+    "Metal3.nofill":    (30, 23),
+    "Metal4.nofill":    (50, 23),
+    "Metal5.nofill":    (67, 23),
+    "TopMetal1.nofill": (126, 23),
+    "TopMetal2.nofill": (134, 23),
+    "NoRCX":            (148, 0),
+})
+
+RULES.update({r.name: r for r in [
+    # GatPoly filler (5.9), checked on the larger side of each GatPoly.nofill shape's bounding box
+    _r("GFil.i", 400.0, "5.9", "max. GatPoly:nofill area, as the side of a square"),
+
+    # metal slits (7.3), which the kit's DRC deck checks inside IND too, although Slt.e2 waives them there
+    _r("Slt.c",  30.00, "7.3", "max. metal width without a slit"),
+]})
+
+
 # -- Checks --------------------------------------------------------------------
 
 class RuleError(ValueError):

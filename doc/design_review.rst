@@ -10,7 +10,10 @@ it was checked, with what guards it in this repository and its state.
 The architecture document had three reviews, and each has its own section. In the first, three reviewers read the
 requirements and the architecture document side by side, each looking for one kind of failure, in ordinary operation,
 at limits, errors and mode changes, or against the budgets. Each of its findings, D1 to D13 in section 2, was checked
-against the architecture, the kit and signoff's help before it was taken. The second review raised three cases, and
+against the architecture, the kit and signoff's help before it was taken. The first review also listed three
+suspicions that it had not confirmed by reading, each for the issue that builds the part. The one on the spiral, the
+second, is settled and stands in section 2 as S2. The other two, the gate nets' names in kpex's netlist and the series
+quarter-width fault at tt, wait for the SPDT (issues 19 and 20). The second review raised three cases, and
 the project's study of them found two more, R2-1 to R2-5 in section 3. One reviewer then read the architecture
 document as the second review had changed it, and a measurement made at the same review is entered as M1. Both are in
 section 4. The third review read the landed switch FET and ESD string, re-simulated parts of them and drew ring breaks
@@ -69,11 +72,13 @@ The table gives each finding of the first review, the test, run or part that gua
    * - D2
      - The SPDT is judged on the project's own kpex netlist, and ``make views`` did not run kpex again. A fault copy
        then simulated the clean netlist, and the width faults went unseen.
-     - ``make views`` now builds the GDS, the schematic netlists and the kpex netlists (the Makefile's targets gds,
-       netlists and pex), so a fault copy of a switch FET is judged on its own extraction. The faults
-       body_resistor_short and guard_ring_break of signoff/primitives.toml build with ``make views``. The SPDT's
-       views in ``make views`` (spdt and spdt_noesd, issue 20, and the inductor model, issue 18) and a test that a
-       changed sizing file changes the kpex netlist are not built yet.
+     - ``make views`` now builds the GDS, the schematic netlists, the kpex netlists and the spirals' model library
+       build/ind/inductor.lib (the Makefile's targets gds, netlists, pex and models), so a fault copy of a switch FET
+       or a spiral is judged on its own extraction and model. The faults body_resistor_short and guard_ring_break of
+       signoff/primitives.toml build with ``make views``. ``test_every_cell_follows_exactly_its_generator_modules``
+       in tests/test_makefile.py holds each cell's layout prerequisites, and no test holds the target models yet. The
+       SPDT's views in ``make views`` (spdt and spdt_noesd, issue 20) and a test that a changed sizing file changes
+       the kpex netlist are not built yet.
      - not built yet
    * - D3
      - Magic's IHP extraction holds no well junction capacitance and reads the spiral as a wire. The switch bodies
@@ -88,7 +93,13 @@ The table gives each finding of the first review, the test, run or part that gua
        body_resistor_short, which signoff's LVS cannot catch while it refuses the isolbox (a ``tool:`` row on
        signoff/pending), and the fault body_resistor_short_kpex catches the same patch through ``make lvs-kpex``.
        esd_ant and esd_test are extracted the same way, with an isolbox beside each diode, and signoff's pex passes
-       both (doc/esd.md section 3). The spiral ind_1n, to be extracted the same way, is not built yet (issue 18).
+       both (doc/esd.md section 3). The spirals ind_0n8 and ind_1n are extracted by kpex too, which reads each as the
+       kit deck's device inductor, and arnside.pex adds the spiral's capacitances and substrate, read off the
+       drawing, as elements of the cell (``test_a_spiral_gains_its_capacitances_and_substrate_inside_the_cell`` and
+       ``test_a_spiral_whose_call_differs_from_its_drawing_is_refused`` in tests/test_pex_mos.py). signoff's lvs
+       matches both through the kit's KLayout deck, its pex passes both, and ``make lvs-kpex`` matches both
+       (``test_spiral_matches_the_kits_device`` and ``test_spiral_size_at_the_tolerance`` in tests/test_lvs.py,
+       doc/ind.md section 3).
      - fixed
    * - D4
      - Magic's "rc" extraction fails on a cell that holds no MOS, as signoff's help says, so rppd, cmim and esd would
@@ -166,6 +177,27 @@ The table gives each finding of the first review, the test, run or part that gua
        fault nothing to catch. If the extracted design still passes at quarter width, the fault stays listed, unmet,
        with its figures.
      - not built yet
+   * - S2
+     - The kit's deck may read the spiral's turn count from the number of TopMetal2 polygons, so only the project's
+       own model should be simulated.
+     - The deck reads nr_r as the number of TopMetal2 polygons, and the project's continuous winding reads nr_r = 1
+       at any turn count (``test_kits_deck_measures_deck_params`` in tests/test_ind.py, through kpex). No simulation
+       reads nr_r. signoff's LVS and kpex take w, s and d, where d is the core's width less 2 w
+       (``test_deck_params_measure_the_drawn_core``), and the least d is the kit's for nr_r = 1
+       (``test_every_turn_count_takes_the_kits_least_for_one_winding``). The model is the project's own, computed by
+       arnside.indmodel from the drawn polygons and chosen by geometry. build/ind/inductor.lib gives each call the
+       series branch of the spiral whose w, s and d it carries, a call of another geometry stops ngspice, and two
+       spirals of the same w, s and d are refused (``test_each_call_runs_its_own_spirals_series_branch``,
+       ``test_a_call_just_past_the_match_limit_stops_ngspice`` and
+       ``test_library_refuses_two_spirals_of_the_same_w_s_and_d`` in tests/test_indmodel.py). Five listed misses
+       there show that a call one 5 nm step off a spiral's w, s or d, or between two spirals, still runs, which
+       touches neither named spiral (doc/ind.md section 8.4). The model's own checks are
+       ``test_bar_self_inductance_by_hand``, ``test_neumann_sum_against_current_sheet``, ``test_rdc_by_hand`` and
+       ``test_skin_factor_by_hand`` in tests/test_indmodel.py, and in tests/test_indsearch.py
+       ``test_l_two_ways_within_5_percent_on_drawn_spirals``, with two listed misses at 2.5 and 4.5 turns, and
+       ``test_bench_l_q_and_r_at_2g45_against_the_closed_form``. The generator's refusals are ``test_refuses`` in
+       tests/test_ind.py (doc/ind.md section 7).
+     - fixed
 
 3 Cases of the second review
 ----------------------------
@@ -264,10 +296,11 @@ The table gives each of the reviewer's findings and the measurement M1, what gua
      - On a positive zap a share of 0.9 needs a = 3 or 4, which puts 259-334 fF at ANT. With the off S_RX's strap
        capacitance, rl_ant falls to 9.3-10.7 dB and the loss rises to 1.22-1.37 dB at 5 GHz, before the well
        junctions and the corners.
-     - The sizing model gives ANT a capacitance budget of string, off series pair, pad and branch, and a series
-       spiral from ind_1n joins the string to the switches. The sizing output per corner and the rows rl_ant and
-       il_tx of the sp_tx bench guard it. arnside/sizing.py and sp_tx (issue 19) and ind_1n (issue 18) are not built
-       yet.
+     - The sizing model gives ANT a capacitance budget of string, off series pair, pad and branch, and the series
+       spiral ind_0n8 joins the string to the switches. ind_0n8 is built, but its series R at 5 GHz is 2.78 to 3.66
+       Ohm over the corners against the row's 1.2 Ohm (row ind_r_0n8 on signoff/pending, doc/ind.md section 5.2), so
+       the sizing must take the spiral's R from its model. The sizing output per corner and the rows rl_ant and
+       il_tx of the sp_tx bench guard it. arnside/sizing.py and sp_tx (issue 19) are not built yet.
      - not built yet
    * - R3-3
      - A diode string drawn with the kit's ESD recognition extracts as idiodevss_2kv or idiodevss_4kv, which the
@@ -396,9 +429,10 @@ The table gives each finding, what guards it and its state.
      - esd(3, about 200) puts an estimated 400-500 fF at ANT. With 8 series cells, 1 shunt cell and 0.7 nH, 450 fF
        gives 1.43 dB of loss at ss_hot and 5 GHz, so il_tx fails.
      - The string's perimeter is a variable of the sizing, bounded below by a +2 kV share of 0.92, and its drawn
-       capacitance from data/esd.csv enters the RF model with the spiral. The sizing output and the rows il_tx and
-       rl_ant of the sp_tx bench are to guard it. arnside/sizing.py, arnside/model.py and sp_tx (issue 19) and
-       ind_1n (issue 18) are not built yet.
+       capacitance from data/esd.csv enters the RF model with the spiral. The spiral ind_0n8 is built with 0.737 nH
+       and 3.66 Ohm at 5 GHz and ss_hot, where the case took 0.7 nH and 1 Ohm (doc/ind.md section 6). The sizing
+       output and the rows il_tx and rl_ant of the sp_tx bench are to guard it. arnside/sizing.py, arnside/model.py
+       and sp_tx (issue 19) are not built yet.
      - not built yet
    * - R4-2
      - hbm_share, the smaller polarity, cannot reach 0.9 on the negative zap at any string size, so SIGNOFF PASS is

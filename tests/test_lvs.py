@@ -284,3 +284,48 @@ def test_swfet_4_from_kpex():
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=120)
     assert result.returncode == 0, result.stdout + result.stderr
     assert result.stdout.startswith("lvs swfet_4: match, ")
+
+
+# -- The spiral inductor -------------------------------------------------------
+
+IND_LAYOUT    = CASES / "ind2.cir"
+IND_SCHEMATIC = CASES / "ind2.spice"
+
+
+def test_spiral_matches_the_kits_device(capsys):
+    assert run(capsys, IND_LAYOUT, IND_SCHEMATIC, "ind2") == (0, ["lvs ind2: match, 1 devices, 3 nets"], [])
+
+
+def test_spiral_with_its_ports_swapped_matches(capsys, tmp_path):
+    schematic = edited(tmp_path, IND_SCHEMATIC, ("XL1 A B VSS", "XL1 B A VSS"))
+    assert run(capsys, IND_LAYOUT, schematic, "ind2")[0] == 0
+
+
+@pytest.mark.parametrize("key, value, same", [("d", "84.3u", True), ("d", "85.4u", False), ("d", "83.2u", False),
+                                              ("w", "6.07u", False), ("s", "2.08u", True), ("s", "2.13u", False)])
+def test_spiral_size_at_the_tolerance(capsys, tmp_path, key, value, same):
+    old = {"d": "d=84.3u", "w": "w=6u", "s": "s=2.1u"}[key]
+    schematic = edited(tmp_path, IND_SCHEMATIC, (old, f"{key}={value}"))
+    code, out, err = run(capsys, IND_LAYOUT, schematic, "ind2")
+    assert code == (0 if same else 1), out
+    if not same:
+        assert any(f"{key.upper()} " in line for line in out), out
+
+
+def test_spiral_on_the_substrate_swapped_fails(capsys, tmp_path):
+    schematic = edited(tmp_path, IND_SCHEMATIC, ("XL1 A B VSS", "XL1 A VSS B"))
+    code, out, _ = run(capsys, IND_LAYOUT, schematic, "ind2")
+    assert code == 1 and out[-1] == "lvs ind2: mismatch"
+
+
+@pytest.mark.parametrize("model", ["inductor2", "inductorx", "inductor_ind2"])
+def test_spiral_of_another_model_is_refused(capsys, tmp_path, model):
+    schematic = edited(tmp_path, IND_SCHEMATIC, ("inductor w=", f"{model} w="))
+    code, out, err = run(capsys, IND_LAYOUT, schematic, "ind2")
+    assert (code, out) == (2, []) and f"X element of {model}" in err[0]
+
+
+def test_spiral_without_its_diameter_is_refused(capsys, tmp_path):
+    schematic = edited(tmp_path, IND_SCHEMATIC, (" d=84.3u", ""))
+    code, out, err = run(capsys, IND_LAYOUT, schematic, "ind2")
+    assert (code, out) == (2, []) and "has no d" in err[0]

@@ -71,7 +71,7 @@ def drawing_module(cell: str) -> str:
 
 def test_every_cell_follows_exactly_its_generator_modules():
     cells = make_variable("CELLS")
-    assert set(cells) <= set(build.CELLS) and len(cells) == 11
+    assert set(cells) <= set(build.CELLS) and len(cells) == 13
     found = prerequisites([f"build/gds/{cell}.gds" for cell in cells])
     for cell in cells:
         want = COMMON | draw_imports(drawing_module(cell))

@@ -100,3 +100,67 @@ def test_a_missing_output_folder_fails_before_kpex_runs(tmp_path):
                     str(tmp_path / "work"), str(out))
     assert str(out) in str(e.value) and "does not exist" in str(e.value)
     assert not (tmp_path / "work").exists()
+
+
+# -- Spirals -------------------------------------------------------------------
+
+SPIRAL_NETLIST = """\
+.subckt ind2 A B VSS
+XL1 A.P0.TopMetal2 B.P0.TopMetal1 VSS inductor w=6e-06 s=2e-06  d={d}e-06 nr_r=1
+Rext_1 A A.P0.TopMetal2 0.0128
+Rext_2 B B.P0.TopMetal1 1.1
+Cext_1 A VSS 0.6f
+.ends ind2
+"""
+
+
+@pytest.fixture()
+def spiral_gds(tmp_path):
+    from arnside.draw import ind
+    ly, top = ind.ind(1.5, 6.0, 2.0, 60.0, name="ind2")
+    write_gds(ly, top, tmp_path / "ind2.gds")
+    return str(tmp_path / "ind2.gds"), ind.deck_params(ind.check_params(1.5, 6.0, 2.0, 60.0))["d"]
+
+
+def test_a_spiral_keeps_the_kits_name():
+    text, summary = pex.restrict_ports(SPIRAL_NETLIST.format(d=76.1), "ind2", ["A", "B", "VSS"])
+    assert "XL1 A.P0.TopMetal2 B.P0.TopMetal1 VSS inductor w=6e-06 s=2e-06  d=76.1e-06 nr_r=1" in text
+    assert summary.devices == {"inductor": 1}
+
+
+def test_a_spiral_gains_its_capacitances_and_substrate_inside_the_cell(spiral_gds):
+    gds, d = spiral_gds
+    text, _ = pex.restrict_ports(SPIRAL_NETLIST.format(d=d), "ind2", ["A", "B", "VSS"])
+    lines = pex.spiral_model(text, "ind2", gds).splitlines()
+    assert lines[-1] == ".ends ind2"
+    added = lines[lines.index(next(l for l in lines if l.startswith("* the spiral's capacitances"))) + 1:-1]
+    assert [l.split()[0] for l in added] == ["Cs_L1", "Coxa_L1", "Rsia_L1", "Csia_L1", "Coxb_L1", "Rsib_L1", "Csib_L1"]
+    assert added[0].split()[1:3] == ["A.P0.TopMetal2", "B.P0.TopMetal1"]
+    assert added[2].split()[1:3] == ["L1_sa", "VSS"] and added[5].split()[1:3] == ["L1_sb", "VSS"]
+
+    # the call keeps the kit's device, whose series branch build/ind/inductor.lib gives
+    assert any(" VSS inductor w=6e-06 " in l for l in lines)
+    assert not any(l.lower().startswith(".subckt inductor") for l in lines)
+
+
+def test_a_spiral_whose_call_differs_from_its_drawing_is_refused(spiral_gds):
+    gds, d = spiral_gds
+    text, _ = pex.restrict_ports(SPIRAL_NETLIST.format(d=round(d * 1.02, 3)), "ind2", ["A", "B", "VSS"])
+    with pytest.raises(pex.PexError, match="has d = .* where the model reads"):
+        pex.spiral_model(text, "ind2", gds)
+
+
+def test_a_spiral_without_its_drawing_is_refused(tmp_path):
+    ly, top = new_layout(), None
+    top = ly.create_cell("ind2")
+    top.shapes(ly.layer(*tech.LAYERS["Metal1"])).insert(kdb.Box(0, 0, 1000, 1000))
+    write_gds(ly, top, tmp_path / "ind2.gds")
+    text, _ = pex.restrict_ports(SPIRAL_NETLIST.format(d=76.1), "ind2", ["A", "B", "VSS"])
+    with pytest.raises(pex.PexError, match="the drawn spiral gives no model"):
+        pex.spiral_model(text, "ind2", str(tmp_path / "ind2.gds"))
+
+
+def test_two_spirals_in_one_cell_are_refused():
+    two = SPIRAL_NETLIST.format(d=76.1).replace("Rext_1", "XL2 A B VSS inductor w=6e-06 s=2e-06 d=8e-05 nr_r=1\nRext_1")
+    with pytest.raises(pex.PexError, match="more than one spiral"):
+        pex.restrict_ports(two, "ind2", ["A", "B", "VSS"])

@@ -6,7 +6,8 @@ draw every shape. No kit PCell or kit cell is copied. What is not built yet stan
 
 ## 1 Cells
 
-The cells built so far are listed below. Their datasheets are doc/primitives.md, doc/swfet.md and doc/esd.md.
+The cells built so far are listed below. Their datasheets are doc/primitives.md, doc/swfet.md, doc/esd.md and
+doc/ind.md.
 
 | cell | what | device | ports |
 |---|---|---|---|
@@ -17,12 +18,14 @@ The cells built so far are listed below. Their datasheets are doc/primitives.md,
 | cmim_200f | 200 fF coupling capacitor | the kit's cap_cmim, 11.495 x 11.495 um of MIM, top plate on TopMetal1 | T B |
 | esd_ant | RF ESD string at ANT | two anti-parallel stacks of 4 n+/p-well diodes of 58.3 um perimeter, each in its own isolated p-well | ANT VSS VDD |
 | esd_test | ESD test structure | esd_ant's string and one 12 x 2 um series cell, pads on TopMetal2 | ANT RF2 G VSS VDD |
+| ind_0n8 | 0.8 nH spiral of the ANT pi-section | octagonal TopMetal2 spiral of 2.5 turns, 8 um wide and 2 um apart, TopMetal1 underpass, extracted as the kit deck's inductor device with the project's model | A B VSS |
+| ind_1n | 1 nH spiral of the feed-forward branch | the same of 3 turns, 6 um wide and 2 um apart | A B VSS |
 
 ## 2 Set-up and use
 
 Two commands build and check the project on a fresh machine.
 
-    make          # set-up, every view (GDS, schematic and kpex netlists), the own checks, then the sign-off
+    make          # set-up, every view (GDS, schematic and kpex netlists, models), the own checks, then the sign-off
     make test     # set-up, views, the sign-off, then the tests (pytest, make lvs-kpex and make check-rings)
 
 `make` makes a Python venv in build/venv and installs the package with its dependencies (klayout, numpy, scikit-rf,
@@ -30,19 +33,22 @@ pytest). It makes a second venv, build/venv312, with klayout-pex 0.11.1, which n
 newest 3.12 that pyenv holds). Everything built goes to build/, which is never committed. `make pictures` draws the
 layout pictures of the datasheets into doc/img.
 
-Three characterisations run apart from CI. `make data` runs the unit bench on switch FETs of every NF and WF that the
+Four characterisations run apart from CI. `make data` runs the unit bench on switch FETs of every NF and WF that the
 sizing chooses from, at every corner, into data/unit_cell.csv and its plot. `make crossings` runs the same bench on
 swfet_4 at the four corner crossings of studies/crossings/crossings.toml into data/crossings.csv. `make esd-data`
 draws and extracts ESD strings of K = 3 and 4 diodes of 58.3 to 200 um, runs the benches esd, esd_leak and esd_ac on
-each at every corner into data/esd.csv, and the HBM bench at tt into data/esd_hbm.csv.
+each at every corner into data/esd.csv, and the HBM bench at tt into data/esd_hbm.csv. `make ind-search` draws spirals
+over turns, w, s and d within 150 x 150 um, computes each one's model from its drawing, and writes those near the
+spirals' targets into data/ind_search.csv with the choice of ind_0n8 and ind_1n.
 
 `make check-rings` checks, in every built GDS, that each isolated well's p+ body ring and n+ NWell ring is one closed
 loop around the well's devices. A break prints `guard ring open: CELL RING at (x, y)` and fails.
 
-The xschem views of the switch FETs and the ESD cells are written by `python -m arnside.schematic CELL xschem`
-(`make schematics`) from the floor plan that draws their layout, and are committed. Their extraction is
-klayout-pex's (`make pex`), and `make lvs-kpex` compares kpex's LVS netlist with the schematic, since signoff's LVS
-refuses the isolation box (see signoff/pending).
+The xschem views of the switch FETs, the ESD cells and the spirals are written by `python -m arnside.schematic CELL
+xschem` (`make schematics`) from what draws their layout, and are committed. Their extraction is klayout-pex's
+(`make pex`), and `make lvs-kpex` compares kpex's LVS netlist with the schematic, since signoff's LVS refuses the
+isolation box (see signoff/pending). `make models` writes the spirals' model library build/ind/inductor.lib from their
+GDS files (section 5).
 
 The project needs xschem, ngspice, magic, netgen, klayout and **`signoff`**, the project's sign-off, on PATH. The
 machine image provides them. `PDK_ROOT` must hold ihp-sg13g2. Every `make` checks the tools and `PDK_ROOT`, not only
@@ -89,6 +95,7 @@ keys are listed below, with each default in brackets, and `--help` lists them to
 | rppd_string | r, w (0.5), nseg (2) | rppd_R, with _wW and _nsegNSEG where they differ from the default |
 | cmim | c, or w and l | cmim_Cf, or cmim_WxL |
 | esd | k, perimeter | esd_K_PERIMETER |
+| ind | turns, w, s, d | ind_TURNSt_Ww_Ss_Dd |
 
 A decimal point stands as p in a name, so wf = 0.45 gives 0p45. The key l of swfet and sw_unit is the gate length, on
 the 5 nm grid from the kit's minimum for sg13_lv_nmos, 0.13 um (rule Gat.a1), to the generator's 1 um. The layout,
@@ -105,10 +112,12 @@ It writes four files into build/size. The table gives them.
 | swfet_2_4x1.sym | the xschem symbol, with the named switch FETs' pins for swfet and the ports down its left side for the others |
 | swfet_2_4x1.sch | the xschem schematic, written from the floor plan that draws the layout |
 
-An esd size also writes the diode's symbol idiodevss_2kv.sym, which its schematic places. `--out FOLDER` writes into a
-folder that exists instead of build/size, and `name=NAME` names the cell. A name is refused where it is a device or
-symbol that the views place (sg13_lv_nmos, rppd, isolbox, cap_cmim, idiodevss_2kv, ipin, iopin, lab_pin), in any
-case, since SPICE reads names without case.
+An esd size also writes the diode's symbol idiodevss_2kv.sym, which its schematic places. An ind size also writes the
+symbol spiral_model.sym of the kit device's call, which its schematic places, and the model NAME.lib, read off the
+layout just written (doc/ind.md section 4). `--out FOLDER` writes into a folder that exists instead of build/size, and
+`name=NAME` names the cell. A name is refused where it is a device or symbol that the views place (sg13_lv_nmos,
+rppd, isolbox, cap_cmim, idiodevss_2kv, inductor, spiral_model, ipin, iopin, lab_pin), in any case, since SPICE reads
+names without case.
 
 The outputs of both routes follow the rules below, and every path is checked before any file is written.
 
@@ -157,6 +166,12 @@ models/esd.lib holds it, and idiodevss_4kv, on the kit's diodevss_mod. kpex's ne
 netlists of the ESD cells carry its block already, and signoff includes the file through primitives.toml. A deck
 that reads a netlist without the block includes models/esd.lib after cornerDIO.lib.
 
+The kit has no inductor model. kpex's netlist of a spiral in build/pex calls the kit deck's device inductor and holds
+the spiral's capacitances and substrate as its own elements. build/ind/inductor.lib, which `make views` writes, holds
+the subcircuit inductor with the series branch of each named spiral, chosen by the call's w, s and d, and a call of
+any other geometry stops ngspice. signoff includes it through primitives.toml, and a deck that places a spiral
+includes it too. A spiral of another size carries its own NAME.lib from the size route.
+
 ngspice needs the kit's .spiceinit, $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit, in the deck's working folder or
 in HOME. It puts the models folder on ngspice's source path, so that `.lib cornerMOSlv.lib mos_tt` finds its file, and
 loads the kit's OSDI models (psp103, psp103_nqs, r3_cmc and mosvar). It reads `PDK_ROOT` and `PDK` from the
@@ -189,7 +204,7 @@ doc/primitives.md. The table gives what each folder and module holds.
 | path | what it holds |
 |---|---|
 | arnside/tech.py | layers and rule values, each cited from the kit's layout rules by section |
-| arnside/draw/ | the generators, fet.py (sw_unit), swfet.py (the switch FET), rppd.py (rppd strings), cmim.py (the MIM capacitor) and esd.py (the ESD string and its test structure), with well.py (the isolated well's dimensions that swfet and esd share) and common.py (the drawing helpers and the GDS and text writers) |
+| arnside/draw/ | the generators, fet.py (sw_unit), swfet.py (the switch FET), rppd.py (rppd strings), cmim.py (the MIM capacitor), esd.py (the ESD string and its test structure) and ind.py (the spiral inductor), with well.py (the isolated well's dimensions that swfet and esd share) and common.py (the drawing helpers and the GDS and text writers) |
 | arnside/blocks/ | the blocks, the SPDT first, then the SP4T and the controller |
 | arnside/build.py | the command that builds named cells into GDS files, and sizes into GDS files, netlists and xschem views |
 | arnside/netlist.py | the generators' device lists, which the netlists and the generated xschem views read |
@@ -199,6 +214,8 @@ doc/primitives.md. The table gives what each folder and module holds.
 | arnside/handcheck.py | bench figures checked against a second calculation |
 | arnside/unitcell.py, plot.py | the characterisation over sizes and crossings, and its plot |
 | arnside/esdchar.py, esdmodel.py | the ESD string's characterisation over K and perimeter, and the checked ESD diode model and HBM source |
+| arnside/indmodel.py | the spiral's lumped model read off its drawn polygons, and the model library of the named spirals |
+| arnside/indsearch.py | the search over spiral geometries that chose ind_0n8 and ind_1n |
 | arnside/picture.py | the layout pictures of the datasheets |
 | data/ | characterisation tables, each naming its generator and run |
 | models/ | esd.lib, the project's subcircuits of the ESD diodes that the kit's LVS deck extracts |

@@ -6,9 +6,10 @@ layout. No release has been cut yet, and milestone 1 is open.
 ## 1 Cells
 
 The library holds three sizes of the switch unit cell, one rppd resistor string and one MIM capacitor. The switch
-FETs built from the unit cell, swfet_4, swfet_8, swfet_1 and swfet_2_3x2, have their own datasheet, doc/swfet.md, and
-the ESD string esd_ant and its test structure esd_test have theirs, doc/esd.md. The table below gives each cell of this
-sheet with its device, its ports in subcircuit order and its drawn size.
+FETs built from the unit cell, swfet_4, swfet_8, swfet_1 and swfet_2_3x2, have their own datasheet, doc/swfet.md, the
+ESD string esd_ant and its test structure esd_test have theirs, doc/esd.md, and the spirals ind_0n8 and ind_1n theirs,
+doc/ind.md. The table below gives each cell of this sheet with its device, its ports in subcircuit order and its
+drawn size.
 
 | cell | device | W, R or C | ports (subckt order) | drawn size |
 |---|---|---|---|---|
@@ -499,17 +500,13 @@ The checks of the switch FET are described in doc/swfet.md, in its section on ha
 
 ---
 
-## 7 Not built yet
+## 7 The other primitives
 
-The switch FETs and their isolated p-well, with gate, body and NWell resistors, are built and have their own
-datasheet, doc/swfet.md, which also gives the guard-ring check, the two layout faults and the characterisation over
-sizes and corner crossings. The MIM capacitor is built and has section 4 of this sheet. The ESD string esd_ant and its
-test structure esd_test are built, extracted with klayout-pex (kpex) and characterised over sizes, and doc/esd.md is
-their datasheet. The one primitive not built yet is listed below with the issue that builds it, and its items stand on
-signoff/pending.
-
-| part | what | issue | state |
-|---|---|---|---|
-| ind (ind_1n) | octagonal TopMetal2 spiral with a TopMetal1 underpass, lumped model computed in code | 18 | There is no generator, schematic, kpex extraction or model. |
-
-The inductor is to be extracted with kpex, as the switch FETs and the ESD string are.
+Every primitive of the architecture is built. The switch FETs and their isolated p-well, with gate, body and NWell
+resistors, have their own datasheet, doc/swfet.md, which also gives the guard-ring check, the two layout faults and
+the characterisation over sizes and corner crossings. The MIM capacitor has section 4 of this sheet. The ESD string
+esd_ant and its test structure esd_test are extracted with klayout-pex (kpex) and characterised over sizes, and
+doc/esd.md is their datasheet. The spiral inductors ind_0n8 and ind_1n, octagonal TopMetal2 spirals with a TopMetal1
+underpass, are extracted with kpex as the kit deck's inductor device, with a lumped model that the project computes
+from each drawn spiral, and doc/ind.md is their datasheet. The row ind_r_0n8, the series R of ind_0n8, is missed and
+stands on signoff/pending.

@@ -33,6 +33,16 @@ build/signoff/NAME/report.json. The table gives each stage in both runs.
 | LVS stand-in and ring check | `make lvs-kpex`, `make check-rings` | under 5 s | under 5 s | |
 | whole | `bash .ci/run` | 802 s | 1032 s | |
 
+Since issue 18 the stages hold the two spirals, ind_0n8 and ind_1n, which the runs above predate. The table gives
+what each stage gained. Their times are not measured yet, and the next CI run gives them.
+
+| stage | added by issue 18 | time |
+|---|---|---|
+| views | 2 GDS, 2 xschem netlists, 2 kpex extractions of the spirals, each with the model's shunt elements added by arnside.pex, and the model library build/ind/inductor.lib (`make models`) | not measured yet |
+| sign-off, drc, lvs and extraction | the two spirals, 13 cells in all | not measured yet |
+| sign-off, spec | bench ind at 4 corners | not measured yet |
+| tests | tests/test_ind.py, test_indmodel.py, test_indsearch.py and test_ind_views.py, with kpex, xschem and ngspice runs of their own | not measured yet |
+
 Since issue 17 each cell's layout follows only the generator modules that draw it (the Makefile's per-cell
 prerequisites, held by tests/test_makefile.py). A fault patch of arnside/draw/swfet.py therefore remakes and
 re-extracts the four switch FETs alone, where every view was remade before, and the faults of the primitives took
@@ -47,12 +57,14 @@ The table gives the stages that run apart from CI, from the runs named.
 | characterisation over sizes | `make data`, 12 sizes at 4 corners, 4 runs at once (run C2) | 18 min 23 s | |
 | crossings | `make crossings`, 4 crossings at once (run X2) | 60 s | |
 | ESD sizes | `make esd-data`, 8 strings, 3 benches at 4 corners and 2 HBM zaps at tt, 5 runs at once (run D1) | 101 min | each run at most 10 minutes, HBM 15 |
+| spiral search | `make ind-search`, every geometry of the grid drawn and modelled, 4 at once (doc/ind.md run G1) | not measured yet | |
 | hand checks | `python -m arnside.handcheck` (run H3) | 176 s | one core |
 | issue 7 study | `make -C studies/review2` | about 3 min | one core, from doc/study-review2.md |
 
 ## 3 Not measured yet
 
-The SPDT's benches have no measured time yet.
+The SPDT's benches have no measured time yet. The spirals' kpex extractions, their model library, bench ind, their
+tests and `make ind-search` have none either (section 2).
 
 ## 4 CI runs
 
