@@ -113,7 +113,7 @@ spiral is refused.
 
 `make models`, part of `make views`, writes the series branch (section 4.3) of both named spirals into
 build/ind/inductor.lib as one subcircuit, inductor (LA LB SUB). Each element's value is that of the spiral whose w, s
-and d the call carries, within 5 nm. A call of any other geometry stops ngspice with a division by zero, so that no
+and d the call carries, within 1 nm. A call of any other geometry stops ngspice with a division by zero, so that no
 spiral runs on another's branch. signoff/primitives.toml includes the library through spice.include and names
 build/pex/ind_0n8.spice and build/pex/ind_1n.spice as the cells' extracted netlists.
 
@@ -339,7 +339,7 @@ gives what else each test file holds (run T1).
 
 On drawn spirals of 2.5 and 4.5 turns the Neumann sum lies more than 5 % below the current sheet, -6.34 % and -5.77 %
 at w 6 um, s 2 um and d 60 um (run T2). Both stand as listed misses in tests/test_indsearch.py, whose reason gives
-5.3 to 6.3 %. The same test passes 1.5 turns (w 6, d 60 um, -1.62 %), 3 turns at ind_1n's geometry (-3.65 %) and
+5.3 to 6.3 %, and so does ind_0n8's own geometry. The same test passes 1.5 turns (w 6, d 60 um, -1.62 %), 3 turns at ind_1n's geometry (-3.65 %) and
 1.5 turns at w 10 um and d 80 um (+0.44 %). ind_0n8 itself, at 2.5 turns, lies 5.35 % below (section 4.6). The
 current-sheet expression takes an ideal winding of the swept turns and no underpass. At half turns the underpass
 crosses the opening up to the top flat, and the test gives the Neumann sum's count of its current against the
@@ -360,12 +360,10 @@ are read at 2.45 GHz. A figure read at another frequency carries this slope, as 
 
 ### 8.4 The library's match
 
-The library takes a call within 5 nm of a spiral's w, s or d as that spiral. Five listed misses in
-tests/test_indmodel.py (`test_a_call_off_the_spirals_grid_points_stops_ngspice`) show two faults. A call one 5 nm grid
-step below the spiral's w or d, or one step either way in s, runs the spiral's branch instead of stopping ngspice,
-since ngspice's compare of the limit is inexact. A call within 5 nm of two spirals runs the sum of both branches. Both
-named spirals lie far apart, so neither fault touches them. A second spiral within one grid step of another's w, s
-and d would.
+The library takes a call as a spiral's when its w, s and d each lie within 1 nm of the spiral's, a fifth of the 5 nm
+drawing grid, and runs a branch only when exactly one spiral matches. A call one grid step off any of the three, or
+halfway between two spirals one step apart, stops ngspice (tests/test_indmodel.py
+`test_a_call_off_the_spirals_grid_points_stops_ngspice`).
 
 ## 9 Runs
 
@@ -375,8 +373,8 @@ The figures come from the runs in the table.
 |---|---|
 | S4 | `signoff run signoff/primitives.toml` in the working tree after commit 0a33015 with issue 18's changes, not yet committed. It ended in `SIGNOFF OPEN primitives`, with drc 13 of 13 and pex 13 of 13 passed, lvs passed on ind_0n8 and ind_1n, and spec 9 of 11, where ind_r_0n8 and esd_onset fail, both on signoff/pending (build/signoff/primitives/report.json, spec/values.csv and spec/ind/CORNER/run.log) |
 | M1 | `python -m arnside.indmodel build/gds/CELL.gds CELL OUT --name inductor` for each cell, on the GDS that S4 read |
-| G1 | `make ind-search` (`python -m arnside.indsearch data/ind_search.csv --jobs 4`) in the same working tree, into data/ind_search.csv, whose header names no commit |
+| G1 | `python -m arnside.indsearch data/ind_search.csv --jobs 6`, the recipe of `make ind-search`, at commit b954ced, into data/ind_search.csv, whose header names the commit |
 | K1 | `make lvs-kpex` on S4's kpex netlists, both spirals matching with 1 device and 3 nets |
 | D1i | the kit's KLayout DRC deck (run_drc.py with --no_density, main and extra rule sets, recommended rules on) on 18 drawings of the generator, made by its author before the substrate tie was added, whose logs were kept outside the repository. They were 1, 1.5 and 2 turns at w 6, s 2.1 and d 60 um, then 1, 1.5, 2.5 and 4.5 turns at the kit's least d for their turn count at w 6, s 2.1 and at w 2, s 2, then the limits w 29.995 um, d 355.85 um and 10 turns, 3 turns at w 7.005, s 2.005 and d 120.01 um, 2.5 and 4.5 turns at d 60 um, and 2 turns at s 1.95 um. All passed with no violation but the last, which the deck flagged TM2.b. Their winding, underpass, vias and recognition layers equal the generator's present drawings of the same values, by an XOR of each layer |
-| T1 | `build/venv/bin/python -m pytest -q` in the same working tree on tests/test_ind.py (96 passed), tests/test_indmodel.py (99 passed, 5 listed misses), tests/test_indsearch.py with `-m "not slow"` (15 passed, 2 listed misses), tests/test_ind_views.py (54 passed), tests/test_lvs.py (93 passed) and tests/test_pex_mos.py (21 passed), with the printed figures of `-s` |
+| T1 | `build/venv/bin/python -m pytest -q` at commit b954ced's tree: the whole suite, 1463 passed and 3 listed misses, two of them the L misses of section 8.1 (the third is kpex's wiring against Magic's, doc/swfet.md); ind_0n8's own L miss was listed after that run |
 | T2 | `arnside.indmodel.model` on the drawn spirals of `test_l_two_ways_within_5_percent_on_drawn_spirals`, the reference of `test_bench_l_q_and_r_at_2g45_against_the_closed_form` computed as that test computes it against S4's run.log at tt, and the closed form of ind_0n8 with its two ends' Cox exchanged |
