@@ -33,15 +33,15 @@ build/signoff/NAME/report.json. The table gives each stage in both runs.
 | LVS stand-in and ring check | `make lvs-kpex`, `make check-rings` | under 5 s | under 5 s | |
 | whole | `bash .ci/run` | 802 s | 1032 s | |
 
-Since issue 18 the stages hold the two spirals, ind_0n8 and ind_1n, which the runs above predate. The table gives
-what each stage gained. Their times are not measured yet, and the next CI run gives them.
+Since issue 18 the stages hold the two spirals, ind_0n8 and ind_1n, which R11 and R12 predate. Run R13 (section 4,
+8 cores, commit 79f3ea4) timed them as above. The table gives what each stage gained and its time in R13.
 
-| stage | added by issue 18 | time |
+| stage | added by issue 18 | R13 |
 |---|---|---|
-| views | 2 GDS, 2 xschem netlists, 2 kpex extractions of the spirals, each with the model's shunt elements added by arnside.pex, and the model library build/ind/inductor.lib (`make models`) | not measured yet |
-| sign-off, drc, lvs and extraction | the two spirals, 13 cells in all | not measured yet |
-| sign-off, spec | bench ind at 4 corners | not measured yet |
-| tests | tests/test_ind.py, test_indmodel.py, test_indsearch.py and test_ind_views.py, with kpex, xschem and ngspice runs of their own | not measured yet |
+| views | 2 GDS, 2 xschem netlists, 2 kpex extractions of the spirals, each with the model's shunt elements added by arnside.pex, and the model library build/ind/inductor.lib (`make models`) | 220 s in all, of which ind_0n8 6 s, ind_1n 6 s and the library under 1 s |
+| sign-off of the primitives | the two spirals, 13 cells in all, and bench ind at 4 corners | 200 s in all: drc 15 s, lvs 8 s, extraction 9 s, spec 77 s, faults 122 s |
+| sign-off of the SPDT | nothing of the spirals | 100 s |
+| tests | tests/test_ind.py, test_indmodel.py, test_indsearch.py and test_ind_views.py, with kpex, xschem and ngspice runs of their own, and the search of tests/test_indsearch.py on 2 processes | pytest 481 s (1463 passed, 4 expected failures) |
 
 Since issue 17 each cell's layout follows only the generator modules that draw it (the Makefile's per-cell
 prerequisites, held by tests/test_makefile.py). A fault patch of arnside/draw/swfet.py therefore remakes and
@@ -57,14 +57,13 @@ The table gives the stages that run apart from CI, from the runs named.
 | characterisation over sizes | `make data`, 12 sizes at 4 corners, 4 runs at once (run C2) | 18 min 23 s | |
 | crossings | `make crossings`, 4 crossings at once (run X2) | 60 s | |
 | ESD sizes | `make esd-data`, 8 strings, 3 benches at 4 corners and 2 HBM zaps at tt, 5 runs at once (run D1) | 101 min | each run at most 10 minutes, HBM 15 |
-| spiral search | `make ind-search`, every geometry of the grid drawn and modelled, 4 at once (doc/ind.md run G1) | not measured yet | |
+| spiral search | `python -m arnside.indsearch data/ind_search.csv --jobs 6`, every geometry of the grid drawn and modelled (doc/ind.md run G1) | 12 s | a timed run of the same command and grid before G1; `make ind-search` runs 4 at once |
 | hand checks | `python -m arnside.handcheck` (run H3) | 176 s | one core |
 | issue 7 study | `make -C studies/review2` | about 3 min | one core, from doc/study-review2.md |
 
 ## 3 Not measured yet
 
-The SPDT's benches have no measured time yet. The spirals' kpex extractions, their model library, bench ind, their
-tests and `make ind-search` have none either (section 2).
+The SPDT's benches have no measured time yet.
 
 ## 4 CI runs
 
@@ -86,6 +85,7 @@ added as a row at the end of this table, under its own run name.
 | R10 | 2026-12-23, commit fdfdc2d (issue 12) | `bash .ci/run` alone on the machine, both configurations ending in `SIGNOFF OPEN` | 964 passed, 2 skipped, 1 expected failure | 1291 s |
 | R11 | 2026-12-23, commit e78fe8d (issue 17) | `bash .ci/run` alone on the machine, 8 cores, both configurations ending in `SIGNOFF OPEN` | 1173 passed, 1 expected failure | 802 s |
 | R12 | 2026-12-23, commit e78fe8d (issue 17) | `taskset -c 0,1 bash .ci/run`, 2 cores, both configurations ending in `SIGNOFF OPEN` | 1173 passed, 1 expected failure | 1032 s |
+| R13 | 2026-12-24, commit 79f3ea4 (issue 18) | `bash .ci/run` alone on the machine, 8 cores, with the two spirals, both configurations ending in `SIGNOFF OPEN` | 1463 passed, 4 expected failures | 1050 s |
 
 In R3 pytest took 16.4 s, in R5 205 s and in R6 243 s. In R6 the faults took 83 s in signoff/primitives.toml (three
 copies, each rebuilding the views with kpex) and 85 s in signoff/spdt.toml. In R7 the two ESD cells add about a minute
