@@ -86,6 +86,7 @@ added as a row at the end of this table, under its own run name.
 | R11 | 2026-12-23, commit e78fe8d (issue 17) | `bash .ci/run` alone on the machine, 8 cores, both configurations ending in `SIGNOFF OPEN` | 1173 passed, 1 expected failure | 802 s |
 | R12 | 2026-12-23, commit e78fe8d (issue 17) | `taskset -c 0,1 bash .ci/run`, 2 cores, both configurations ending in `SIGNOFF OPEN` | 1173 passed, 1 expected failure | 1032 s |
 | R13 | 2026-12-24, commit 79f3ea4 (issue 18) | `bash .ci/run` alone on the machine, 8 cores, with the two spirals, both configurations ending in `SIGNOFF OPEN` | 1463 passed, 4 expected failures | 1050 s |
+| R14 | 2026-12-24, commit 5b573c4 (issue 18) | `taskset -c 0,1 bash .ci/run`, 2 cores, alone on the machine, both configurations ending in `SIGNOFF OPEN` | 1463 passed, 4 expected failures | 1092 s |
 
 In R3 pytest took 16.4 s, in R5 205 s and in R6 243 s. In R6 the faults took 83 s in signoff/primitives.toml (three
 copies, each rebuilding the views with kpex) and 85 s in signoff/spdt.toml. In R7 the two ESD cells add about a minute
@@ -104,3 +105,6 @@ subcircuit. R9 is the run of the mended test.
 R11 ran alone on the machine. R12 ran on cores 0 and 1 while other work, held to cores 2 to 7, ran beside it. Both
 began with `env -i`, so that neither HOME nor PYENV_ROOT was set, and `make setup-kpex` found Python 3.12 through the
 pyenv command's own root. In R10 and before, PYENV_ROOT came from the calling shell.
+
+In R14 the spec group took 210 s and the faults 147 s and 79 s, and pytest 381 s against R13's 481 s on 8 cores. The
+two runs did not time pytest's tests one by one, so the cause of that difference is not known.
