@@ -317,7 +317,7 @@ def _ind_make(values: dict, name: str) -> tuple[kdb.Layout, kdb.Cell]:
 def _ind_netlist(values: dict, name: str) -> str:
     p = ind.check_params(*_ind_values(values))
     about = f"Spiral inductor, {p.turns:g} turns of {p.w:g} um at {p.s:g} um, drawn d = {p.d:g} um."
-    return netlist.subckt(name, about, netlist.IND_PORTS, netlist.ind_devices(p, name))
+    return netlist.subckt(name, about, netlist.IND_PORTS, netlist.ind_devices(p))
 
 
 def _ind_views(values: dict, name: str) -> dict[str, str]:
@@ -328,9 +328,9 @@ def _ind_model(gds: str, name: str) -> dict[str, str]:
     # The model is read off the polygons just written, not computed from the parameters.
     try:
         model = indmodel.model(indmodel.read_spiral(gds, name))
-        return {f"{name}.lib": indmodel.subckt(model, netlist.spiral_model(name))}
+        return {f"{name}.lib": indmodel.subckt(model, netlist.SPIRAL)}
     except (indmodel.SpiralError, indmodel.ModelError, tech.RuleError) as error:
-        raise WriteError(f"cannot make the model {netlist.spiral_model(name)} of the drawn spiral ({error})") from None
+        raise WriteError(f"cannot make the model {netlist.SPIRAL} of the drawn spiral ({error})") from None
 
 
 GENERATORS.update({

@@ -735,15 +735,6 @@ def _header(model: Model, name: str) -> str:
     return f".subckt {name} LA LB SUB w={lvs.w * 1e-6:.6g} s={lvs.s * 1e-6:.6g} d={lvs.d * 1e-6:.6g} nr_r={lvs.nr_r}"
 
 
-def series_subckt(model: Model, name: str = "inductor") -> str:
-    """The series branch alone as the subcircuit NAME (LA LB SUB, SUB unused), for an extracted netlist
-    that holds the pi's capacitances and substrate as its own elements."""
-    tech.require_name("subcircuit name", name)
-    lines = [f"* {name}: series branch of the spiral drawn in {model.spiral.source}, written by arnside.indmodel",
-             *LADDER_NOTE, _header(model, name), *series_lines(model), f".ends {name}"]
-    return "\n".join(lines) + "\n"
-
-
 def subckt(model: Model, name: str) -> str:
     """An ngspice library: the series branch NAME_series (LA LB) and the pi NAME (LA LB SUB)."""
     tech.require_name("subcircuit name", name)

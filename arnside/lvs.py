@@ -84,11 +84,6 @@ class SeriesRppd(kdb.GenericDeviceCombiner):
         return False
 
 
-def kind_of(model: str) -> str:
-    """The device kind of a model name, as SPICE reads names, without case."""
-    return model.lower()
-
-
 def device_class(netlist: kdb.Netlist, kind: str) -> kdb.DeviceClass:
     """The netlist's class for kind, made on first use."""
     # by_name misses a lower-case name in a netlist read as case-blind
@@ -148,7 +143,7 @@ class Reader(kdb.NetlistSpiceReaderDelegate):
     # KLayout's reader skips the body of a wanted subcircuit, so the ESD diode's .subckt that xschem
     # copies from models/esd.lib into the schematic is not read.
     def wants_subcircuit(self, name: str) -> bool:
-        return kind_of(name) in KINDS
+        return name.lower() in KINDS
 
     def control_statement(self, line: str) -> bool:
         self.error(f"cannot read the statement {line.strip()}")
@@ -162,7 +157,7 @@ class Reader(kdb.NetlistSpiceReaderDelegate):
         words = parts.strings
         if not words:
             self.error(f"{element} element without a model")
-        model = kind_of(words[-1])
+        model = words[-1].lower()
         if model not in KINDS and element == "C" and model[:1].isdigit():
             self.error(f"{element} element of {model}, which is none of {', '.join(KINDS)}, but a parasitic "
                        f"capacitor of a simulation netlist. {KIND_READ}")
@@ -175,7 +170,7 @@ class Reader(kdb.NetlistSpiceReaderDelegate):
         return data
 
     def element(self, circuit, element, name, model, value, nets, parameters) -> bool:
-        kind = kind_of(model)
+        kind = model.lower()
         label = f"{element}{name}"
         if len(nets) != TERMINALS[kind]:
             self.error(f"{label} ({kind}) has {len(nets)} nets, not {TERMINALS[kind]}")

@@ -154,22 +154,13 @@ SPIRAL    = "inductor"                               # the kit deck's spiral dev
 IND_PORTS = (("A", "B"), ("B", "B"), ("VSS", "B"))   # winding's outer lead, underpass's pad, substrate tie
 
 
-def spiral_model(cell: str) -> str:
-    """The subcircuit a cell's spiral calls: the kit's device name, whose model the cell's own files give."""
-    return SPIRAL
-
-
-def is_spiral_model(model: str) -> bool:
-    return model == SPIRAL
-
-
-def ind_devices(p: ind.Ind, cell: str) -> list[Device]:
+def ind_devices(p: ind.Ind) -> list[Device]:
     """The spiral as a call of the kit's device, with w, s, d and nr_r as the kit's LVS deck measures them."""
     p = ind.check_params(p.turns, p.w, p.s, p.d)
     deck = ind.deck_params(p)
     values = (("w", f"{_number(deck['w'])}u"), ("s", f"{_number(deck['s'])}u"), ("d", f"{_number(deck['d'])}u"),
               ("nr_r", str(deck["nr_r"])))
-    return [Device("L1", spiral_model(cell), ("A", "B", "VSS"), values)]
+    return [Device("L1", SPIRAL, ("A", "B", "VSS"), values)]
 
 
 # -- SPICE ---------------------------------------------------------------------

@@ -75,7 +75,6 @@ def labels(gds: str, cell: str) -> list[str]:
 def probe_schematic(netlist: str, cell: str, inner: list[str]) -> str:
     """The schematic with the inner labelled nets added to its .subckt line's ports."""
     lines = without_esd_blocks(re.sub(r"\n\+", " ", netlist).splitlines())
-
     for i, line in enumerate(lines):
         words = line.split()
         if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:

@@ -154,7 +154,7 @@ def _part(device: netlist.Device, x: int, y: int) -> tuple[str, list[tuple[int, 
         line = (f"C {{{ESD_SYMBOL}}} {x} {y} 0 0 {{name={device.name}\nmodel={device.model}\nspiceprefix=X\n"
                 f"area={value['area']}\nperimeter={value['perimeter']}\n}}\n")
         return line, [(x + dx, y + dy, dx < 0) for dx, dy in ESD_PINS]
-    if netlist.is_spiral_model(device.model):
+    if device.model == netlist.SPIRAL:
         line = (f"C {{{SPIRAL_SYMBOL}}} {x} {y} 0 0 {{name={device.name}\nmodel={device.model}\nspiceprefix=X\n"
                 f"w={value['w']}\ns={value['s']}\nd={value['d']}\nnr_r={value['nr_r']}\n}}\n")
         return line, [(x + dx, y + dy, dx < 0) for dx, dy in SPIRAL_PINS]
@@ -259,7 +259,7 @@ def spiral_symbol() -> str:
         "v {xschem version=3.4.6 file_version=1.2}\nG {}\n"
         "K {type=inductor\n"
         "format=\"@spiceprefix@name @pinlist @model w=@w s=@s d=@d nr_r=@nr_r\"\n"
-        f"template=\"name=L1\nmodel={netlist.spiral_model('CELL')}\nspiceprefix=X\nw=8u\ns=2u\nd=60u\nnr_r=1\n\"\n}}\n"
+        f"template=\"name=L1\nmodel={netlist.SPIRAL}\nspiceprefix=X\nw=8u\ns=2u\nd=60u\nnr_r=1\n\"\n}}\n"
         "V {}\nS {}\nE {}\n"
         "L 4 0 -30 0 -22.5 {}\nL 4 0 22.5 0 30 {}\nL 4 15 0 30 0 {}\nL 4 15 -22.5 15 22.5 {}\n"
         "A 4 0 15 7.5 90 180 {}\nA 4 0 0 7.5 90 180 {}\nA 4 0 -15 7.5 90 180 {}\n"
@@ -281,7 +281,7 @@ def ind_views(name: str, turns: float, w: float, s: float, d: float, by: str = C
     ports = netlist.IND_PORTS
     return {SPIRAL_SYMBOL:  spiral_symbol(),
             f"{name}.sym":  ports_symbol(name, "Spiral inductor symbol, generated.", ports),
-            f"{name}.sch":  devices_schematic(name, about, ports, netlist.ind_devices(p, name), by)}
+            f"{name}.sch":  devices_schematic(name, about, ports, netlist.ind_devices(p), by)}
 
 
 def ports_symbol(name: str, about: str, ports: tuple[tuple[str, str], ...]) -> str:

@@ -130,7 +130,7 @@ def test_named_cells_are_those_the_makefile_and_search_name():
 @pytest.mark.parametrize("cell", CELLS)
 def test_netlist_calls_the_kit_device_with_the_decks_values(cell):
     p = ind.check_params(*build.IND_CELLS[cell])
-    text = netlist.subckt(cell, "about", netlist.IND_PORTS, netlist.ind_devices(p, cell))
+    text = netlist.subckt(cell, "about", netlist.IND_PORTS, netlist.ind_devices(p))
     assert body(text) == [f".subckt {cell} A B VSS", expected_call(cell), ".ends"]
 
     # The deck's d is the core's width less 2 w, not the drawn inner diameter.
@@ -148,13 +148,10 @@ def test_the_calls_values_are_the_models_own_measure_of_the_drawing(tmp_path, ce
 
 
 def test_every_spiral_calls_the_kit_device():
-    for cell in [*CELLS, NAME, "inductor_x"]:
-        assert netlist.spiral_model(cell) == DEVICE, cell
-    assert netlist.is_spiral_model(DEVICE)
-
-    # a per-cell model name, or the cell's own, is no spiral call
-    for model in ("inductor_ind_1n", "ind_1n", "inductor2"):
-        assert not netlist.is_spiral_model(model), model
+    assert netlist.SPIRAL == DEVICE
+    for cell in CELLS:
+        devices = netlist.ind_devices(ind.check_params(*build.IND_CELLS[cell]))
+        assert [d.model for d in devices] == [DEVICE], cell
 
 
 # -- xschem --------------------------------------------------------------------
