@@ -15,8 +15,8 @@ import klayout.db as kdb
 
 from arnside import indmodel, netlist, pex, schematic, tech
 from arnside.draw import cmim, esd, fet, ind, rppd, swfet
-from arnside.draw.common import OutputPathError, WriteError, check_output, write_gds
-from arnside.schematic import L_NAMED, check_folder, write_views
+from arnside.draw.common import OutputPathError, WriteError, check_folder, check_output, write_gds, write_texts
+from arnside.schematic import L_NAMED
 
 
 # -- Cells ---------------------------------------------------------------------
@@ -457,7 +457,7 @@ def build_size(plan: Size) -> list[str]:
     try:
         if generator.model:
             texts.update(generator.model(gds, plan.name))
-        others = write_views(plan.folder, texts)
+        others = write_texts(plan.folder, texts)
     except OSError as error:
         try:
             os.unlink(gds)

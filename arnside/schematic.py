@@ -5,14 +5,12 @@
 from __future__ import annotations
 
 import argparse
-import errno
 import os
 import sys
-import tempfile
 
 from arnside import netlist, pex, tech
 from arnside.draw import cmim, esd, fet, ind, swfet
-from arnside.draw.common import OutputPathError, WriteError, check_output
+from arnside.draw.common import OutputPathError, WriteError, write_texts
 
 # Every device of the layout stands here with the layout's own values, from the device list that
 # arnside.netlist reads off the floor plan, so the netlist and the GDS come from one set of parameters.
@@ -359,74 +357,6 @@ def named_cells() -> list[str]:
     return [*CELLS, *ESD_CELLS, *ind_cells()]
 
 
-# -- Writer --------------------------------------------------------------------
-
-# A folder that exists can still refuse a new file: /proc answers ENOENT, a read-only mount EROFS. A probe
-# file finds out before anything is written, since root passes os.access everywhere.
-REFUSING = {errno.EACCES: "it is not writable", errno.EPERM: "it is not writable",
-            errno.EROFS:  "it is on a read-only file system"}
-FAILING  = {errno.ENOSPC, errno.EDQUOT, errno.EIO, errno.EFBIG}
-
-
-def check_folder(folder: str) -> str:
-    """The folder, if it exists, is a folder and takes a new file."""
-    if not folder:
-        raise OutputPathError("the folder is empty (. names the current folder)")
-    if not os.path.lexists(folder):
-        raise OutputPathError(f"cannot write into the folder {folder} because it does not exist")
-    if not os.path.isdir(folder):
-        raise OutputPathError(f"cannot write into {folder} because it is not a folder")
-
-    # probe
-    try:
-        descriptor, probe = tempfile.mkstemp(prefix=".arnside.", suffix=".probe", dir=folder)
-    except OSError as error:
-        reason = error.strerror or str(error)
-        if error.errno in FAILING:
-            raise WriteError(f"cannot write into the folder {folder} ({reason})") from None
-        why = REFUSING.get(error.errno, "it takes no new file")
-        raise OutputPathError(f"cannot write into the folder {folder} because {why} ({reason})") from None
-    os.close(descriptor)
-    os.unlink(probe)
-    return folder
-
-
-def write_views(folder: str, views: dict[str, str]) -> list[str]:
-    """Writes each text to FOLDER/FILE, all or none; returns the paths."""
-    check_folder(folder)
-    paths = {check_output(os.path.join(folder, file)): text for file, text in views.items()}
-
-    # every temporary first, then the renames, so a failed write leaves the old files
-    temporaries: dict[str, str] = {}
-    renamed: list[str] = []
-    try:
-        for path, text in paths.items():
-            temporary = os.path.join(folder, f".{os.path.basename(path)}.{os.getpid()}.tmp")
-            descriptor = os.open(temporary, os.O_WRONLY | os.O_CREAT | os.O_EXCL, 0o666)
-            temporaries[path] = temporary
-            with os.fdopen(descriptor, "w", encoding="ascii") as stream:
-                stream.write(text)
-        for path, temporary in temporaries.items():
-            os.replace(temporary, path)
-            renamed.append(path)
-    except BaseException as error:
-        for path, temporary in temporaries.items():
-            _remove(path if path in renamed else temporary)
-        if not isinstance(error, OSError):
-            raise
-        removed = f", and the new {', '.join(map(os.path.basename, renamed))} removed again" if renamed else ""
-        raise WriteError(f"could not write into {folder} ({error.strerror or error}), so no view was "
-                         f"written{removed}") from error
-    return list(paths)
-
-
-def _remove(path: str) -> None:
-    try:
-        os.unlink(path)
-    except FileNotFoundError:
-        pass
-
-
 # -- Command line --------------------------------------------------------------
 
 def main(argv: list[str] | None = None) -> int:
@@ -441,7 +371,7 @@ def main(argv: list[str] | None = None) -> int:
     command.add_argument("folder", metavar="FOLDER")
     args = command.parse_args(argv)
     try:
-        write_views(args.folder, named_views(args.cell))
+        write_texts(args.folder, named_views(args.cell))
     except (tech.RuleError, OutputPathError, pex.PexError) as error:
         print(f"arnside.schematic: {args.cell}: {error}", file=sys.stderr)
         return EXIT_REFUSED

@@ -204,7 +204,7 @@ def test_folder_that_takes_no_file_is_named(tmp_path, monkeypatch, capsys, code,
     def refuse(*args, **kwargs):
         raise OSError(code, reason)
 
-    monkeypatch.setattr(schematic.tempfile, "mkstemp", refuse)
+    monkeypatch.setattr(common.tempfile, "mkstemp", refuse)
     assert build.main(["sw_unit_1x2", str(tmp_path / "out.gds")]) == status
     line = one_line(capsys.readouterr().err)
     assert f"cannot write into the folder {tmp_path} " in line and words in line, line

@@ -15,7 +15,7 @@ import klayout.db as kdb
 import pytest
 
 from arnside import build, indmodel, netlist, ngspice, schematic, tech
-from arnside.draw import ind
+from arnside.draw import common, ind
 from arnside.draw.common import write_gds
 
 ROOT   = Path(__file__).resolve().parent.parent
@@ -396,7 +396,7 @@ def test_a_failed_write_of_the_texts_leaves_no_layout_and_no_model(monkeypatch, 
             raise OSError(errno.ENOSPC, "No space left on device")
         return stream
 
-    monkeypatch.setattr(schematic.os, "fdopen", fail)
+    monkeypatch.setattr(common.os, "fdopen", fail)
     code, out, err = run(monkeypatch, capsys, tmp_path, f"{SIZE} --out .")
     assert (code, out) == (1, "")
     assert "(No space left on device)" in err and f"{NAME}.gds was removed" in err, err

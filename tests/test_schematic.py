@@ -13,7 +13,7 @@ from pathlib import Path
 import pytest
 
 from arnside import netlist, schematic
-from arnside.draw import swfet
+from arnside.draw import common, swfet
 from arnside.draw.common import OutputPathError, WriteError
 
 ROOT   = Path(__file__).resolve().parent.parent
@@ -199,7 +199,7 @@ def test_folder_probe_names_the_reason(tmp_path, capsys, monkeypatch, code, reas
     def refuse(*args, **kwargs):
         raise OSError(code, reason)
 
-    monkeypatch.setattr(schematic.tempfile, "mkstemp", refuse)
+    monkeypatch.setattr(common.tempfile, "mkstemp", refuse)
     assert schematic.main(["esd_ant", str(tmp_path)]) == status
     err = capsys.readouterr().err
     assert f"cannot write into the folder {tmp_path} " in err and words in err, err
@@ -212,7 +212,7 @@ def test_failed_write_leaves_no_temporary_and_keeps_the_old_files(tmp_path):
     for name in ("a.sch", "b.sch"):
         (tmp_path / name).write_text("old\n")
     with pytest.raises(UnicodeEncodeError):
-        schematic.write_views(str(tmp_path), {"a.sch": "new\n", "b.sch": "T {\u00b5m} 0 0 0 0 0.2 0.2 {}\n"})
+        common.write_texts(str(tmp_path), {"a.sch": "new\n", "b.sch": "T {\u00b5m} 0 0 0 0 0.2 0.2 {}\n"})
     assert sorted(p.name for p in tmp_path.iterdir()) == ["a.sch", "b.sch"]
     assert [(tmp_path / n).read_text() for n in ("a.sch", "b.sch")] == ["old\n", "old\n"]
 
@@ -226,9 +226,9 @@ def test_failed_rename_removes_the_views_renamed_before(tmp_path, monkeypatch):
             raise OSError(errno.EIO, "Input/output error")
         real(source, target)
 
-    monkeypatch.setattr(schematic.os, "replace", fail_b)
+    monkeypatch.setattr(common.os, "replace", fail_b)
     with pytest.raises(WriteError) as error:
-        schematic.write_views(str(tmp_path), {"a.sch": "new\n", "b.sch": "new\n", "c.sch": "new\n"})
+        common.write_texts(str(tmp_path), {"a.sch": "new\n", "b.sch": "new\n", "c.sch": "new\n"})
     assert "Input/output error" in str(error.value) and "new a.sch removed again" in str(error.value)
     assert [p.name for p in tmp_path.iterdir()] == ["b.sch"]
     assert (tmp_path / "b.sch").read_text() == "old\n"
@@ -237,7 +237,7 @@ def test_failed_rename_removes_the_views_renamed_before(tmp_path, monkeypatch):
 def test_write_replaces_whole(tmp_path):
     target = tmp_path / "swfet_1.sch"
     target.write_text("old and longer\n")
-    assert schematic.write_views(str(tmp_path), {"swfet_1.sch": "new\n"}) == [str(target)]
+    assert common.write_texts(str(tmp_path), {"swfet_1.sch": "new\n"}) == [str(target)]
     assert [p.name for p in tmp_path.iterdir()] == ["swfet_1.sch"]
     assert target.read_text() == "new\n"
 
@@ -245,7 +245,7 @@ def test_write_replaces_whole(tmp_path):
 def test_a_view_that_is_a_folder_is_refused_before_any_write(tmp_path):
     (tmp_path / "b.sch").mkdir()
     with pytest.raises(OutputPathError) as error:
-        schematic.write_views(str(tmp_path), {"a.sch": "new\n", "b.sch": "new\n"})
+        common.write_texts(str(tmp_path), {"a.sch": "new\n", "b.sch": "new\n"})
     assert "b.sch because it is a folder" in str(error.value)
     assert [p.name for p in tmp_path.iterdir()] == ["b.sch"]
 

@@ -15,7 +15,7 @@ import klayout.db as kdb
 import pytest
 
 from arnside import build, lvs, pex, schematic
-from arnside.draw import cmim, rppd
+from arnside.draw import cmim, common, rppd
 from arnside.draw.common import write_gds
 
 ROOT     = Path(__file__).resolve().parent.parent
@@ -367,7 +367,7 @@ def test_failed_netlist_write_leaves_no_gds(monkeypatch, capsys, tmp_path):
             raise OSError(errno.ENOSPC, "No space left on device")
         return stream
 
-    monkeypatch.setattr(schematic.os, "fdopen", fail)
+    monkeypatch.setattr(common.os, "fdopen", fail)
     code, out, err = run(monkeypatch, capsys, tmp_path, "sw_unit nf=4 wf=1 --out .")
     assert (code, out) == (1, "")
     assert "(No space left on device)" in err and "sw_unit_4x1.gds was removed" in err, err
@@ -387,7 +387,7 @@ def test_failed_rename_of_a_view_leaves_no_half_set(monkeypatch, capsys, tmp_pat
             raise OSError(errno.EIO, "Input/output error")
         real(source, target)
 
-    monkeypatch.setattr(schematic.os, "replace", fail_symbol)
+    monkeypatch.setattr(common.os, "replace", fail_symbol)
     code, out, err = run(monkeypatch, capsys, tmp_path, "sw_unit nf=4 wf=1 --out .")
     assert (code, out) == (1, "")
     assert "Input/output error" in err and "sw_unit_4x1.spice removed again" in err, err
@@ -409,7 +409,7 @@ def test_folder_that_takes_no_file_writes_nothing(monkeypatch, capsys, tmp_path,
     def refuse(*args, **kwargs):
         raise OSError(code, reason)
 
-    monkeypatch.setattr(schematic.tempfile, "mkstemp", refuse)
+    monkeypatch.setattr(common.tempfile, "mkstemp", refuse)
     status_, out, err = run(monkeypatch, capsys, tmp_path, "sw_unit nf=4 wf=1 --out .")
     assert (status_, out) == (status, "")
     assert "cannot write into the folder ." in err and words in err, err

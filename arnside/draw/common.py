@@ -4,9 +4,11 @@
 # ==============================================================================
 from __future__ import annotations
 
+import errno
 import math
 import os
 import re
+import tempfile
 
 import klayout.db as kdb
 
@@ -215,3 +217,64 @@ def _remove(path: str) -> str:
     except OSError as error:
         return error.strerror or str(error)
     return ""
+
+
+# -- Folders and groups of texts -----------------------------------------------
+
+# A folder that exists can still refuse a new file: /proc answers ENOENT, a read-only mount EROFS. A probe
+# file finds out before anything is written, since root passes os.access everywhere.
+REFUSING = {errno.EACCES: "it is not writable", errno.EPERM: "it is not writable",
+            errno.EROFS:  "it is on a read-only file system"}
+FAILING  = {errno.ENOSPC, errno.EDQUOT, errno.EIO, errno.EFBIG}
+
+
+def check_folder(folder: str) -> str:
+    """The folder, if it exists, is a folder and takes a new file."""
+    if not folder:
+        raise OutputPathError("the folder is empty (. names the current folder)")
+    if not os.path.lexists(folder):
+        raise OutputPathError(f"cannot write into the folder {folder} because it does not exist")
+    if not os.path.isdir(folder):
+        raise OutputPathError(f"cannot write into {folder} because it is not a folder")
+
+    # probe
+    try:
+        descriptor, probe = tempfile.mkstemp(prefix=".arnside.", suffix=".probe", dir=folder)
+    except OSError as error:
+        reason = error.strerror or str(error)
+        if error.errno in FAILING:
+            raise WriteError(f"cannot write into the folder {folder} ({reason})") from None
+        why = REFUSING.get(error.errno, "it takes no new file")
+        raise OutputPathError(f"cannot write into the folder {folder} because {why} ({reason})") from None
+    os.close(descriptor)
+    os.unlink(probe)
+    return folder
+
+
+def write_texts(folder: str, views: dict[str, str]) -> list[str]:
+    """Writes each text to FOLDER/FILE, all or none; returns the paths."""
+    check_folder(folder)
+    paths = {check_output(os.path.join(folder, file)): text for file, text in views.items()}
+
+    # every temporary first, then the renames, so a failed write leaves the old files
+    temporaries: dict[str, str] = {}
+    renamed: list[str] = []
+    try:
+        for path, text in paths.items():
+            temporary = os.path.join(folder, f".{os.path.basename(path)}.{os.getpid()}.tmp")
+            descriptor = os.open(temporary, os.O_WRONLY | os.O_CREAT | os.O_EXCL, 0o666)
+            temporaries[path] = temporary
+            with os.fdopen(descriptor, "w", encoding="ascii") as stream:
+                stream.write(text)
+        for path, temporary in temporaries.items():
+            os.replace(temporary, path)
+            renamed.append(path)
+    except BaseException as error:
+        for path, temporary in temporaries.items():
+            _remove(path if path in renamed else temporary)
+        if not isinstance(error, OSError):
+            raise
+        removed = f", and the new {', '.join(map(os.path.basename, renamed))} removed again" if renamed else ""
+        raise WriteError(f"could not write into {folder} ({error.strerror or error}), so no view was "
+                         f"written{removed}") from error
+    return list(paths)
