@@ -53,7 +53,7 @@ CELLS.update({
                            lambda name: esd.esd_test(4, 58.3, name=name)),
 })
 
-# The spirals of issue 18, each the best Q at 5 GHz within 150 x 150 um for its L. The geometries are the
+# The spirals ind_0n8 and ind_1n, each the best Q at 5 GHz within 150 x 150 um for its L. The geometries are the
 # choice of python -m arnside.indsearch, recorded in data/ind_search.csv.
 IND_CELLS: dict[str, tuple[float, float, float, float]] = {
     #            turns  w (um)  s (um)  d (um)

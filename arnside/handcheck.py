@@ -177,12 +177,11 @@ def bench_figure(bench: str, figure: str, out: str | Path, root: Path = ROOT, co
 # signoff run leaves each bench's ngspice log at spec/BENCH/CORNER/run.log under its folder. A test reads the
 # figures there instead of simulating the bench again.
 SIGNOFF_RUNS = Path("build") / "signoff" / "primitives" / "spec"
-ECHOED       = re.compile(r"^(\w+) = (\S+)\s*$")
 
 
 def logged_figures(bench: str, figures: tuple[str, ...] | list[str], corner: str = CORNER, root: Path = ROOT,
                    newer_than: tuple[Path, ...] = ()) -> dict[str, float]:
-    """Figures that signoff run's bench printed at a corner, each once, from a log newer than every input."""
+    """Figures that signoff run's bench printed at a corner, from a log newer than every input."""
     log = root / SIGNOFF_RUNS / bench / corner / "run.log"
     if not log.is_file():
         raise HandCheckError(f"{log} is absent; make signoff writes it")
@@ -191,24 +190,11 @@ def logged_figures(bench: str, figures: tuple[str, ...] | list[str], corner: str
             raise HandCheckError(f"{source} is absent; make views writes it")
         if source.stat().st_mtime > log.stat().st_mtime:
             raise HandCheckError(f"{log} is older than {source}; make signoff runs the bench again")
-
-    found: dict[str, list[str]] = {}
-    for line in log.read_text(errors="replace").splitlines():
-        match = ECHOED.match(line.strip())
-        if match and match.group(1) in figures:
-            found.setdefault(match.group(1), []).append(match.group(2))
-    values = {}
-    for figure in figures:
-        given = found.get(figure, [])
-        if len(given) != 1:
-            raise HandCheckError(f"{log} prints {figure} {len(given)} times, not once")
-        try:
-            values[figure] = float(given[0])
-        except ValueError:
-            raise HandCheckError(f"{log} gives {figure} = {given[0]!r}, not a number") from None
-        if not math.isfinite(values[figure]):
-            raise HandCheckError(f"{log} gives {figure} = {given[0]}")
-    return values
+    try:
+        values = ngspice.parse_figures(log.read_text(errors="replace"), figures)
+    except ngspice.NgspiceError as error:
+        raise HandCheckError(f"{log}: {error}") from None
+    return {figure: values[figure] for figure in figures}
 
 
 def sim_figures(text: str, bench: str, corner: str) -> dict[str, float]:

@@ -324,7 +324,7 @@ def _swept_turns(segments: tuple[Segment, ...], centre: tuple[float, float]) -> 
 
 
 def read_spiral(gds: str | os.PathLike, cell: str) -> Spiral:
-    """The spiral of a cell, read from its GDS file by the drawing rules of issue 18."""
+    """The spiral of a cell, read from its GDS file by the drawing rules of arnside.draw.ind."""
     path = os.fspath(gds)
     if not os.path.isfile(path):
         raise SpiralError(f"{path}: no such file")

@@ -800,10 +800,10 @@ def test_logged_figures_read_the_echoed_lines(tmp_path):
 
 
 @pytest.mark.parametrize("text, says", [
-    ("rise_ps = 421\nrise_ps = 422\n", "prints rise_ps 2 times"),
-    ("cg_ff_per_um = 1.5\n", "prints rise_ps 0 times"),
+    ("rise_ps = 421\nrise_ps = 422\n", "figure rise_ps is printed twice"),
+    ("cg_ff_per_um = 1.5\n", "rise_ps missing"),
     ("rise_ps = 4x1\n", "not a number"),
-    ("rise_ps = nan\n", "rise_ps = nan"),
+    ("rise_ps = nan\n", "rise_ps is nan"),
 ])
 def test_logged_figures_refuse(tmp_path, text, says):
     signoff_log(tmp_path, "unit", "tt", text)
