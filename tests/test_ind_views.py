@@ -8,7 +8,6 @@ import errno
 import os
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
 import klayout.db as kdb
@@ -17,14 +16,10 @@ import pytest
 from arnside import build, indmodel, netlist, ngspice, schematic, tech
 from arnside.draw import common, ind
 from arnside.draw.common import write_gds
+from xschem_run import xschem_netlist
 
 ROOT   = Path(__file__).resolve().parent.parent
 VIEWS  = ROOT / "xschem"
-XHOME  = ROOT / "build" / "xhome"
-
-# the Makefile's XSCHEM, with PDK as the Makefile exports it
-XSCHEM = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", "xschem/xschemrc",
-          "--tcl", "set undo_type memory; set top_is_subckt 1"]
 
 CELLS  = sorted(build.IND_CELLS)
 SIZE   = "ind turns=2 w=8 s=2.1 d=80"                # the issue's example
@@ -74,22 +69,6 @@ def body(text: str) -> list[str]:
     """A netlist's lines without comments and blank lines."""
     return [line.strip() for line in re.sub(r"\n\+", " ", text).splitlines()
             if line.strip() and not line.strip().startswith("*")]
-
-
-def xschem_netlist(schematic_path: Path, out: Path) -> str:
-    """xschem's netlist of a schematic, as the Makefile writes one; a failed run fails the test."""
-    assert shutil.which("xschem"), "xschem is not on PATH; the machine image must provide it"
-    (XHOME / ".xschem").mkdir(parents=True, exist_ok=True)
-    out.mkdir(exist_ok=True)
-    env = dict(os.environ, HOME=str(XHOME), PDK="ihp-sg13g2")
-    log = out / f"{schematic_path.stem}.xschem.txt"
-    result = subprocess.run([*XSCHEM, "-l", str(log), "-o", str(out), "--netlist_filename",
-                             f"{schematic_path.stem}.spice", str(schematic_path)],
-                            cwd=ROOT, env=env, capture_output=True, text=True, timeout=120)
-    assert result.returncode == 0, log.read_text() if log.is_file() else result.stderr
-    text = (out / f"{schematic_path.stem}.spice").read_text()
-    assert "IS MISSING" not in text, log.read_text()
-    return text
 
 
 def labels(gds: Path, cell: str) -> dict[str, set[str]]:

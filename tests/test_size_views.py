@@ -4,24 +4,18 @@
 # ==============================================================================
 from __future__ import annotations
 
-import os
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
 import klayout.db as kdb
 import pytest
 
 from arnside import build, lvs, schematic, tech
+from xschem_run import xschem_netlist
 
 ROOT   = Path(__file__).resolve().parent.parent
-XHOME  = ROOT / "build" / "xhome"
 VIEWS  = ROOT / "xschem"
-
-# the Makefile's XSCHEM, with PDK as the Makefile exports it
-XSCHEM = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", "xschem/xschemrc",
-          "--tcl", "set undo_type memory; set top_is_subckt 1"]
 
 # one size of each generator, none of them a named cell
 SIZES = [
@@ -42,22 +36,6 @@ def make(tmp_path: Path, words: str, name: str) -> Path:
     assert build.main([*words.split(), "--out", str(folder)]) == 0
     assert (folder / f"{name}.sch").is_file() and (folder / f"{name}.sym").is_file()
     return folder
-
-
-def netlist(schematic_path: Path, out: Path) -> str:
-    """xschem's netlist of a schematic, as the Makefile writes one; a failed run fails the test."""
-    assert shutil.which("xschem"), "xschem is not on PATH; the machine image must provide it"
-    (XHOME / ".xschem").mkdir(parents=True, exist_ok=True)
-    out.mkdir(exist_ok=True)
-    env = dict(os.environ, HOME=str(XHOME), PDK="ihp-sg13g2")
-    log = out / f"{schematic_path.stem}.xschem.txt"
-    result = subprocess.run([*XSCHEM, "-l", str(log), "-o", str(out), "--netlist_filename",
-                             f"{schematic_path.stem}.spice", str(schematic_path)],
-                            cwd=ROOT, env=env, capture_output=True, text=True, timeout=120)
-    assert result.returncode == 0, log.read_text() if log.is_file() else result.stderr
-    text = (out / f"{schematic_path.stem}.spice").read_text()
-    assert "IS MISSING" not in text, log.read_text()
-    return text
 
 
 Device = tuple[str, str, tuple[str, ...], tuple[tuple[str, str], ...]]
@@ -104,7 +82,7 @@ def bench_of(symbol: Path, path: Path) -> None:
 @pytest.mark.parametrize("words, name", SIZES, ids=[s[1] for s in SIZES])
 def test_schematic_netlists_to_the_sizes_netlist(tmp_path, words, name):
     folder = make(tmp_path, words, name)
-    ports, devices = subckt(netlist(folder / f"{name}.sch", tmp_path / "xschem"), name)
+    ports, devices = subckt(xschem_netlist(folder / f"{name}.sch", tmp_path / "xschem"), name)
     assert (ports, devices) == subckt((folder / f"{name}.spice").read_text(), name)
     assert devices
 
@@ -114,7 +92,7 @@ def test_testbench_places_the_symbol_with_its_devices(tmp_path, words, name):
     folder = make(tmp_path, words, name)
     bench = tmp_path / "bench.sch"
     bench_of(folder / f"{name}.sym", bench)
-    text = netlist(bench, tmp_path / "xschem")
+    text = xschem_netlist(bench, tmp_path / "xschem")
 
     # the call, its pins in subckt order, and the cell's own devices beneath it
     ports, devices = subckt((folder / f"{name}.spice").read_text(), name)
@@ -130,7 +108,7 @@ def test_a_symbol_without_its_schematic_gives_an_empty_subckt_that_lvs_refuses(t
     shutil.copy(folder / "cmim_100f.sym", alone)
     bench = tmp_path / "bench.sch"
     bench_of(alone / "cmim_100f.sym", bench)
-    text = netlist(bench, tmp_path / "xschem")
+    text = xschem_netlist(bench, tmp_path / "xschem")
     assert subckt(text, "cmim_100f") == (["T", "B"], [])
 
     # lvs reads the cell's own subckt, which a cell's netlist holds alone
