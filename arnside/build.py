@@ -355,6 +355,7 @@ REAL        = re.compile(r"[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?")
 TAKEN       = (netlist.MOS, netlist.RPPD, netlist.ISOLBOX, netlist.CMIM, netlist.ESD, "ipin", "iopin", "lab_pin",
                netlist.SPIRAL, schematic.SPIRAL_SYMBOL.removesuffix(".sym"))
 
+
 class Size(NamedTuple):
     generator: str
     values: dict

@@ -16,7 +16,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from typing import NamedTuple
 
-from arnside import handcheck
+from arnside import handcheck, pex
 from arnside.draw.common import OutputPathError, check_output, write_text
 
 ROOT      = Path(__file__).resolve().parents[1]
@@ -294,12 +294,6 @@ def largest_width(rows: list[dict], limit_ps: float) -> tuple[float, dict] | Non
 
 # -- Command line --------------------------------------------------------------
 
-def shown(path: str) -> str:
-    """A path as the table's title gives it, from the project's root when it lies inside."""
-    relative = os.path.relpath(path, ROOT)
-    return path if relative.startswith("..") else relative
-
-
 def places(out: str, work: str | None) -> tuple[str, Path]:
     """The table's path and the run folder, checked before any run and independent of the current folder."""
 
@@ -332,7 +326,7 @@ def _sizes_table(out: str, work: Path, jobs: int) -> str:
             rows.append((size.name, CELLS, size.nf, size.wf, corner, values))
     text = table(rows, f"Unit bench on kpex-extracted swfets of {CELLS} cells per size and corner "
                        f"(NF {', '.join(map(str, NF_SET))}, WF {', '.join(f'{w:g}' for w in WF_SET)} um).",
-                 "make data", commit(), shown(out))
+                 "make data", commit(), pex.repository_path(out))
     write_text(out, text)
     found = largest_width(read(Path(out), [c["name"] for c in corner_list]), rise_limit(ROOT / CONFIG) * (1 - MARGIN))
     return (f"largest cell width within {rise_limit(ROOT / CONFIG) * (1 - MARGIN):g} ps: "
@@ -349,7 +343,7 @@ def _crossings_table(out: str, work: Path, jobs: int) -> str:
         found = list(pool.map(lambda c: run(c["name"], work / c["name"], ROOT, CROSSINGS), crossing))
     text = table([(CELL, CELLS, 12, 2.0, c, v) for c, v in zip(crossing, found)],
                  f"Unit bench on the kpex-extracted {CELL} at the corner crossings of {CROSSINGS}.",
-                 "make crossings", commit(), shown(out))
+                 "make crossings", commit(), pex.repository_path(out))
     write_text(out, text)
     return f"{len(crossing)} crossings"
 

@@ -259,5 +259,3 @@ def test_places_do_not_follow_the_current_folder(tmp_path, monkeypatch):
     out, work = unitcell.places("t.csv", None)
     assert out == str(tmp_path / "t.csv")
     assert work == ROOT / "build" / "unitcell"
-    assert unitcell.shown(str(ROOT / "data" / "unit_cell.csv")) == "data/unit_cell.csv"
-    assert unitcell.shown(out) == out
