@@ -54,7 +54,7 @@ SHEET_C1, SHEET_C2, SHEET_C3, SHEET_C4 = 1.07, 2.29, 0.0, 0.19
 # -- Layers and drawing rules --------------------------------------------------
 
 # GDS layer and datatype (layout rules section 2); IND marks the inductor (section 6.12)
-IND       = (27, 0)
+IND       = tech.LAYERS["IND"]
 TOPMETAL2 = tech.LAYERS["TopMetal2"]
 TOPMETAL1 = tech.LAYERS["TopMetal1"]
 TOPVIA2   = tech.LAYERS["TopVia2"]
