@@ -87,6 +87,7 @@ added as a row at the end of this table, under its own run name.
 | R12 | 2026-12-23, commit e78fe8d (issue 17) | `taskset -c 0,1 bash .ci/run`, 2 cores, both configurations ending in `SIGNOFF OPEN` | 1173 passed, 1 expected failure | 1032 s |
 | R13 | 2026-12-24, commit 79f3ea4 (issue 18) | `bash .ci/run` alone on the machine, 8 cores, with the two spirals, both configurations ending in `SIGNOFF OPEN` | 1463 passed, 4 expected failures | 1050 s |
 | R14 | 2026-12-24, commit 5b573c4 (issue 18) | `taskset -c 0,1 bash .ci/run`, 2 cores, alone on the machine, both configurations ending in `SIGNOFF OPEN` | 1463 passed, 4 expected failures | 1092 s |
+| R15 | 2026-12-24, commit fa8cc86 (issue 18, after a review of the change) | `bash .ci/run` alone on the machine, 8 cores, both configurations ending in `SIGNOFF OPEN` | 1463 passed, 4 expected failures | 900 s |
 
 In R3 pytest took 16.4 s, in R5 205 s and in R6 243 s. In R6 the faults took 83 s in signoff/primitives.toml (three
 copies, each rebuilding the views with kpex) and 85 s in signoff/spdt.toml. In R7 the two ESD cells add about a minute
