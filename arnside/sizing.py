@@ -112,6 +112,28 @@ def check_design(design: M.Design) -> None:
         check_fet(fet, what)
 
 
+def read(path: Path) -> M.Design:
+    """A sizing file's design, refused where the sizing would never have written it."""
+    try:
+        found = json.loads(Path(path).read_text())
+        pairs = {}
+        for pair, names in (("series", ["S_TX", "S_RX"]), ("shunt", ["H_TX", "H_RX"])):
+            entry = found[pair]
+            if entry["fets"] != names:
+                raise SizingError(f"{path}: the {pair} entry names {entry['fets']}, where it must name {names}")
+            pairs[pair] = M.Fet(int(entry["cells"]), int(entry["nf"]), float(entry["wf"]))
+        design = design_of(pairs["series"], pairs["shunt"], float(found["esd"]["perimeter"]),
+                           str(found["spiral"]["cell"]), int(found["esd"]["k"]), float(found["bleed"]["ohm"]))
+    except OSError as error:
+        raise SizingError(f"{path}: cannot read ({error.strerror or error})") from None
+    except json.JSONDecodeError as error:
+        raise SizingError(f"{path}: not JSON ({error})") from None
+    except (KeyError, TypeError, ValueError) as error:
+        raise SizingError(f"{path}: a key or value is missing or of the wrong kind ({error!r})") from None
+    check_design(design)
+    return design
+
+
 def design_of(series: M.Fet, shunt: M.Fet, perimeter: float, spiral: str, k: int | None = ESD_K,
               bleed: float = BLEED_OHM) -> M.Design:
     return M.Design(series, series, shunt, shunt, k, perimeter, spiral, bleed)
