@@ -25,6 +25,11 @@ CELLS    := $(UNITS) rppd_5k cmim_200f $(FETS) $(ESDS) $(INDS)
 GDS      := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
+# The SPDT's schematics follow its sizing file. It has no layout yet, so no
+# GDS or PEX list names it.
+BLOCKS   := spdt spdt_noesd
+SIZING   := design/spdt.sizing.json
+
 # what every layout follows: the rules, the command and the drawing helpers
 DRAW     := arnside/tech.py arnside/build.py arnside/draw/common.py arnside/draw/__init__.py
 
@@ -48,8 +53,8 @@ XHOME    := $(CURDIR)/build/xhome
 XSCHEM   := HOME=$(XHOME) xschem -n -s -q -x --rcfile xschem/xschemrc \
             --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all tools setup setup-kpex views gds netlists pex lvs-kpex schematics signoff test pytest check-rings \
-        pictures data crossings esd-data ind-search models clean
+.PHONY: all tools setup setup-kpex views gds netlists pex lvs-kpex schematics assembled signoff test pytest \
+        check-rings pictures data crossings esd-data ind-search models clean
 .DELETE_ON_ERROR:
 
 all: views lvs-kpex check-rings signoff
@@ -98,7 +103,7 @@ $(STAMP312): | tools
 
 views: gds netlists pex models
 gds: $(GDS)
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) $(BLOCKS:%=build/netlist/%.spice)
 pex: $(PEX)
 models: $(MODELS)
 
@@ -138,7 +143,22 @@ $(INDS:%=build/netlist/%.spice): xschem/spiral_model.sym
 # written by arnside.schematic from what draws their layout, and committed; a
 # test holds them equal.
 schematics: | $(STAMP)
-	for c in $(KPEXED); do $(PYTHON) -m arnside.schematic $$c xschem || exit 1; done
+	for c in $(KPEXED) $(BLOCKS); do $(PYTHON) -m arnside.schematic $$c xschem || exit 1; done
+
+# The SPDT's views, and in xschem/spdt those of the sizes it places, follow the
+# sizing file, so a patch of it remakes them and their netlists. They are
+# committed, and a test holds them equal to the writer's.
+BLOCK_WRITER := arnside/blocks/spdt.py arnside/schematic.py arnside/netlist.py arnside/build.py \
+                arnside/draw/swfet.py arnside/draw/esd.py arnside/draw/rppd.py arnside/draw/fet.py \
+                arnside/draw/well.py
+
+$(BLOCKS:%=xschem/%.sch): xschem/%.sch: $(SIZING) $(BLOCK_WRITER) | $(STAMP)
+	$(PYTHON) -m arnside.schematic $* xschem
+
+# Each block's netlist holds the subcircuits of the cells it places, among
+# them the spirals' and the ESD diode's symbols.
+$(BLOCKS:%=build/netlist/%.spice): $(INDS:%=xschem/%.sym) $(INDS:%=xschem/%.sch) xschem/spiral_model.sym \
+                                   xschem/idiodevss_2kv.sym
 
 build/pex/%.spice: build/gds/%.gds build/netlist/%.spice arnside/pex.py | $(STAMP) $(STAMP312)
 	@mkdir -p $(@D)
@@ -156,6 +176,20 @@ $(INDS:%=build/pex/%.spice): arnside/indmodel.py
 $(MODELS): $(INDS:%=build/gds/%.gds) arnside/indmodel.py | $(STAMP)
 	@mkdir -p $(@D)
 	$(PYTHON) -m arnside.indmodel --library $@ $(foreach c,$(INDS),build/gds/$(c).gds $(c))
+
+# -- Assembled SPDT ------------------------------------------------------------
+
+# The SPDT of the sized cells' kpex netlists, joined as its schematic joins them
+# with no wiring between them. studies/assembled/assembled.toml simulates it.
+ASSEMBLY := arnside/assemble.py arnside/pex.py arnside/blocks/spdt.py arnside/netlist.py arnside/draw/swfet.py \
+            arnside/draw/esd.py arnside/draw/rppd.py arnside/draw/fet.py arnside/draw/well.py
+
+assembled: build/assembled/spdt.spice build/assembled/spdt_noesd.spice
+
+build/assembled/spdt.spice build/assembled/spdt_noesd.spice &: $(SIZING) $(ASSEMBLY) $(DRAW) \
+        $(INDS:%=build/pex/%.spice) $(MODELS) models/esd.lib | $(STAMP) $(STAMP312)
+	@mkdir -p build/assembled
+	$(PYTHON) -m arnside.assemble --kpex $(KPEX) --sizing $(SIZING) build/assembled
 
 # signoff's LVS refuses the isolbox (signoff/pending, tool: row), so the netlist
 # of kpex's LVS stage is compared with the schematic here.
@@ -176,7 +210,7 @@ signoff: views | tools
 	signoff run signoff/spdt.toml || status=1; \
 	exit $$status
 
-pytest: views | tools
+pytest: views assembled | tools
 	$(PYTHON) -m pytest -q
 
 # signoff runs first, since a test compares kpex's netlist with the Magic

@@ -10,7 +10,7 @@ import sys
 
 from arnside import netlist, pex, tech
 from arnside.draw import cmim, esd, fet, ind, swfet
-from arnside.draw.common import OutputPathError, WriteError, write_texts
+from arnside.draw.common import OutputPathError, WriteError, check_folder, write_texts
 
 # Every device of the layout stands here with the layout's own values, from the device list that
 # arnside.netlist reads off the floor plan, so the netlist and the GDS come from one set of parameters.
@@ -333,9 +333,14 @@ def cmim_views(name: str, c: float | None, w: float | None, l: float | None,
             f"{name}.sch": devices_schematic(name, about, ports, devices, by)}
 
 
-def named_views(cell: str) -> dict[str, str]:
-    """The views of a named switch FET, ESD or spiral cell, by file name."""
+def named_views(cell: str, sizing: str | None = None) -> dict[str, str]:
+    """The views of a named switch FET, ESD or spiral cell or of a block, by file name."""
     tech.require_name("cell", cell)
+    if cell in block_cells():
+        from arnside.blocks import spdt
+        return spdt.views(cell, sizing or spdt.SIZING)
+    if sizing is not None:
+        raise tech.RuleError(f"--sizing is for the blocks ({', '.join(block_cells())}), not for {cell}")
     if cell in CELLS:
         return swfet_views(cell, *CELLS[cell])
     if cell in ESD_CELLS:
@@ -353,8 +358,15 @@ def ind_cells() -> dict[str, tuple[float, float, float, float]]:
     return build.IND_CELLS
 
 
+def block_cells() -> tuple[str, ...]:
+    """The blocks, whose views follow a sizing file (arnside.blocks)."""
+    # arnside.blocks.spdt imports arnside.build, which imports this module.
+    from arnside.blocks import spdt
+    return spdt.CELLS
+
+
 def named_cells() -> list[str]:
-    return [*CELLS, *ESD_CELLS, *ind_cells()]
+    return [*CELLS, *ESD_CELLS, *ind_cells(), *block_cells()]
 
 
 # -- Command line --------------------------------------------------------------
@@ -364,14 +376,29 @@ def main(argv: list[str] | None = None) -> int:
         prog="python -m arnside.schematic",
         description="Writes CELL.sch and CELL.sym of a named switch FET, ESD or spiral cell into a folder that "
                     f"exists, for an ESD cell its diode's symbol {ESD_SYMBOL} and for a spiral the model call's "
-                    f"symbol {SPIRAL_SYMBOL}.",
+                    f"symbol {SPIRAL_SYMBOL}. For a block, its views follow the sizing file, and the views of "
+                    f"the sizes it places go to FOLDER/spdt, made if missing.",
         epilog=f"Exit status is 0 when written, {EXIT_REFUSED} for a refused input (cell name or folder) and "
                f"{EXIT_FAILED} for a failed write.")
     command.add_argument("cell", metavar="CELL", help=", ".join(named_cells()))
     command.add_argument("folder", metavar="FOLDER")
+    command.add_argument("--sizing", metavar="FILE", default=None,
+                         help="a block's sizing file (default design/spdt.sizing.json)")
     args = command.parse_args(argv)
     try:
-        write_texts(args.folder, named_views(args.cell))
+        views = named_views(args.cell, args.sizing)
+
+        # A block's sizes go to a folder beside its views, made once the sizes are read. Views of sizes
+        # that it no longer places are removed once the new ones stand.
+        if args.cell in block_cells():
+            from arnside.blocks import spdt
+            check_folder(args.folder)
+            os.makedirs(os.path.join(args.folder, spdt.SUBDIR), exist_ok=True)
+            write_texts(args.folder, views)
+            for path in spdt.stale(args.folder, views):
+                os.unlink(path)
+        else:
+            write_texts(args.folder, views)
     except (tech.RuleError, OutputPathError, pex.PexError) as error:
         print(f"arnside.schematic: {args.cell}: {error}", file=sys.stderr)
         return EXIT_REFUSED
