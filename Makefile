@@ -54,7 +54,7 @@ XSCHEM   := HOME=$(XHOME) xschem -n -s -q -x --rcfile xschem/xschemrc \
             --tcl 'set undo_type memory; set top_is_subckt 1'
 
 .PHONY: all tools setup setup-kpex views gds netlists pex lvs-kpex schematics assembled signoff test pytest \
-        check-rings pictures data crossings esd-data ind-search models clean
+        check-rings pictures data unit-y crossings esd-data ind-search models clean
 .DELETE_ON_ERROR:
 
 all: views lvs-kpex check-rings signoff
@@ -236,6 +236,13 @@ data: views | $(STAMP312) tools
 	$(PYTHON) -m pip install --quiet -e '.[test,plots]'
 	$(PYTHON) -m arnside.unitcell data/unit_cell.csv
 	$(PYTHON) -m arnside.plot data/unit_cell.csv doc/img/unit_sizes.png
+
+# data/unit_y.csv: bench unit_y on the same sizes and corners, each FET's
+# admittance between D and S over frequency as a pi. The size route draws and
+# extracts its own views in build/unity.
+unit-y: | $(STAMP) $(STAMP312) tools
+	@mkdir -p data
+	$(PYTHON) -m arnside.unity data/unit_y.csv --work build/unity --jobs 4
 
 crossings: views | tools
 	@mkdir -p data

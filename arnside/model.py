@@ -17,6 +17,7 @@ from arnside import indmodel
 
 ROOT        = Path(__file__).resolve().parents[1]
 UNIT_CSV    = ROOT / "data" / "unit_cell.csv"
+UNIT_Y_CSV  = ROOT / "data" / "unit_y.csv"
 CROSS_CSV   = ROOT / "data" / "crossings.csv"
 ESD_CSV     = ROOT / "data" / "esd.csv"
 LIMITS      = ROOT / "signoff" / "spdt.limits.toml"
@@ -33,7 +34,8 @@ MODES       = ("tx", "rx")
 
 # 5 kOhm of rppd, as xschem/rppd_5k.sch draws it, read by bench res on the extracted rppd_5k (signoff run
 # R15, build/signoff/primitives/spec/res). Keyed by the corner's res and temperature, so a crossing
-# behind the same passives takes the same value.
+# behind the same passives takes the same value. It scales the bleeds; the gate strings are inside each
+# FET's characterised pi.
 GATE_OHM    = {("typ", 27.0):  4946.86,
                ("wcs", 85.0):  5455.65,
                ("bcs", -40.0): 4457.70,
@@ -81,7 +83,7 @@ def resistor_scale(corner: Corner) -> float:
 
 # -- Tables --------------------------------------------------------------------
 
-FET_FIGURES = ("ron_5g_ohm_um", "coff_ff_per_um", "cg_ff_per_um", "rise_ps", "cd_off_ff_per_um",
+FET_FIGURES = ("ron_ohm_um", "ron_5g_ohm_um", "coff_ff_per_um", "cg_ff_per_um", "rise_ps", "cd_off_ff_per_um",
                "cs_off_ff_per_um", "cd_on_ff_per_um", "cs_on_ff_per_um")
 ESD_FIGURES = ("c_ant_0v_ff", "il_2g45_db", "il_5g_db")
 
@@ -156,6 +158,75 @@ class UnitTable:
             v10, v11 = self.data[(n1, w0, corner)][key], self.data[(n1, w1, corner)][key]
             out[key] = (1 - a) * ((1 - b) * v00 + b * v01) + a * ((1 - b) * v10 + b * v11)
         return out
+
+
+Y_PARTS     = ("y_ds_re", "y_ds_im", "y_d_re", "y_d_im", "y_s_re", "y_s_im")
+STATES      = ("on", "off")
+MS_PER_UM   = 1e-3                                   # the table's unit, in S per um
+
+
+class YTable:
+    """data/unit_y.csv: each size's pi between D and S per state, corner and frequency, per um.
+
+    Bilinear between characterised sizes as UnitTable. Over frequency the real part and the imaginary part over
+    omega are each linear between the characterised points, and a frequency outside them is refused."""
+
+    def __init__(self, path: Path = UNIT_Y_CSV):
+        self.path = path
+        self.cache: dict = {}
+        points: dict[tuple[int, float, str, str], dict[float, np.ndarray]] = {}
+        for row in _rows(path):
+            if row.get("state") not in STATES:
+                raise ModelError(f"{path}: row {row.get('cell', '?')} {row.get('corner', '?')} has state "
+                                 f"{row.get('state')!r}, not on or off")
+            key = (int(_float(path, row, "nf")), _float(path, row, "wf_um"), row["corner"], row["state"])
+            f = _float(path, row, "f_ghz") * 1e9
+            points.setdefault(key, {})[f] = np.array([_float(path, row, k) for k in Y_PARTS])
+        self.nfs = sorted({k[0] for k in points})
+        self.wfs = sorted({k[1] for k in points})
+        self.corner_names = sorted({k[2] for k in points})
+        grids = {tuple(sorted(v)) for v in points.values()}
+        if len(grids) != 1:
+            raise ModelError(f"{path}: the sizes, corners and states are not all characterised at the same "
+                             f"frequencies")
+        self.f_hz = np.array(grids.pop())
+        self.data: dict[tuple[int, float, str, str], np.ndarray] = {}
+        for nf in self.nfs:
+            for wf in self.wfs:
+                for c in self.corner_names:
+                    for state in STATES:
+                        if (nf, wf, c, state) not in points:
+                            raise ModelError(f"{path} has no {state} rows for NF {nf}, WF {wf:g} um at {c}")
+                        found = points[(nf, wf, c, state)]
+                        self.data[(nf, wf, c, state)] = np.stack([found[f] for f in self.f_hz])
+
+    def pi(self, nf: int, wf: float, corner: str, state: str, f_hz: np.ndarray) -> tuple[np.ndarray, ...]:
+        """y_ds, y_d and y_s in S per um over f_hz."""
+        key = (nf, wf, corner, state, f_hz.tobytes())
+        if key not in self.cache:
+            self.cache[key] = self._pi(nf, wf, corner, state, f_hz)
+        return self.cache[key]
+
+    def _pi(self, nf: int, wf: float, corner: str, state: str, f_hz: np.ndarray) -> tuple[np.ndarray, ...]:
+        if corner not in self.corner_names:
+            raise ModelError(f"{self.path} has no corner {corner!r} (it has {', '.join(self.corner_names)})")
+        if state not in STATES:
+            raise ModelError(f"state {state!r} is not on or off")
+        lo, hi = self.f_hz[0], self.f_hz[-1]
+        if np.any(f_hz < lo * (1 - 1e-9)) or np.any(f_hz > hi * (1 + 1e-9)):
+            raise ModelError(f"{self.path} holds {lo / 1e9:g} to {hi / 1e9:g} GHz; the model interpolates and "
+                             f"never extrapolates")
+        n0, n1, a = _between(self.nfs, nf, "NF")
+        w0, w1, b = _between(self.wfs, wf, "WF (um)")
+        table = ((1 - a) * ((1 - b) * self.data[(n0, w0, corner, state)] + b * self.data[(n0, w1, corner, state)])
+                 + a * ((1 - b) * self.data[(n1, w0, corner, state)] + b * self.data[(n1, w1, corner, state)]))
+        omega_table, omega = 2 * math.pi * self.f_hz, 2 * math.pi * f_hz
+        out = []
+        for re, im in ((0, 1), (2, 3), (4, 5)):
+            real = np.interp(f_hz, self.f_hz, table[:, re])
+            cap = np.interp(f_hz, self.f_hz, table[:, im] / omega_table)
+            out.append((real + 1j * omega * cap) * MS_PER_UM)
+        return tuple(out)
 
 
 class CrossingTable:
@@ -311,46 +382,27 @@ class Nodal:
         return np.linalg.solve((unit + zy).transpose(0, 2, 1), (unit - zy).transpose(0, 2, 1)).transpose(0, 2, 1)
 
 
-def gate_string(fet: Fet, fig: dict[str, float], rg: float, w: np.ndarray) -> np.ndarray:
-    """Every cell's gate through its own resistor, seen from the channel: the lossy shunt."""
-    cg = fig["cg_ff_per_um"] * fet.cell_um * 1e-15
-    return fet.cells * 1j * w * cg / (1 + 1j * w * rg * cg)
-
-
-def stamp_fet(net: Nodal, fet: Fet, fig: dict[str, float], on: bool, d: int, s: int | None, rg: float) -> None:
-    """A switch FET between d and s (None: VSS), in its state, with each port's capacitance to VSS."""
-    w, width = net.w, fet.width_um
-    if on:
-        # bench unit's port capacitances hold the gate path's reactance at 5 GHz; that part is
-        # taken out and the gate string added whole, loss and frequency dependence with it
-        omega = 2 * math.pi * UNIT_HZ
-        half = np.imag(gate_string(fet, fig, rg, np.array([omega])))[0] / omega / 2
-        cd = fig["cd_on_ff_per_um"] * width * 1e-15 - half
-        cs = fig["cs_on_ff_per_um"] * width * 1e-15 - half
-        yg = gate_string(fet, fig, rg, w) / 2
-        through = np.full(len(w), width / fig["ron_5g_ohm_um"], dtype=complex)
-    else:
-        cd = fig["cd_off_ff_per_um"] * width * 1e-15
-        cs = fig["cs_off_ff_per_um"] * width * 1e-15
-        yg = 0
-        through = 1j * w * fig["coff_ff_per_um"] * width * 1e-15
-    net.shunt(d, 1j * w * cd + yg)
+def stamp_pi(net: Nodal, fet: Fet, pi: tuple[np.ndarray, ...], d: int, s: int | None) -> None:
+    """A switch FET as its characterised pi between d and s (None: VSS), scaled to its width."""
+    y_ds, y_d, y_s = (y * fet.width_um for y in pi)
+    net.shunt(d, y_d)
     if s is None:
-        net.shunt(d, through)
+        net.shunt(d, y_ds)
         return
-    net.series(d, s, through)
-    net.shunt(s, 1j * w * cs + yg)
+    net.series(d, s, y_ds)
+    net.shunt(s, y_s)
 
 
 @dataclass
 class Model:
     unit:  UnitTable
     esd:   EsdTable
+    y:     YTable
     cache: dict = field(default_factory=dict)
 
     @classmethod
     def load(cls) -> "Model":
-        return cls(UnitTable(), EsdTable())
+        return cls(UnitTable(), EsdTable(), YTable())
 
     def network(self, design: Design, corner: Corner, mode: str, f_hz: np.ndarray = BAND_HZ) -> skrf.Network:
         """The SPDT's three ports TX, ANT, RX in a mode at a corner."""
@@ -365,14 +417,12 @@ class Model:
         f_hz = np.asarray(f_hz, dtype=float)
         net = Nodal(f_hz)
         scale = resistor_scale(corner)
-        rg = GATE_DRAWN * scale
         tx_on = mode == "tx"
 
         # switches
         for fet, on, d, s in ((design.s_tx, tx_on, COM, TX), (design.s_rx, not tx_on, COM, RX),
                               (design.h_tx, not tx_on, TX, None), (design.h_rx, tx_on, RX, None)):
-            fig = self.unit.figures(fet.nf, fet.wf, corner.name)
-            stamp_fet(net, fet, fig, on, d, s, rg)
+            stamp_pi(net, fet, self.y.pi(fet.nf, fet.wf, corner.name, "on" if on else "off", f_hz), d, s)
 
         # spiral, LA at ANT and LB at COM
         m = spiral(design.spiral).model

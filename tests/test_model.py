@@ -135,13 +135,15 @@ def test_the_string_costs_loss_at_5_ghz(mdl, corners):
 def hand_loss_0g1(mdl, corner) -> float:
     """The on arm at 0.1 GHz as a bleed, Ron and the spiral's metal in series, a bleed: ABCD on 50 Ohm."""
     fig = mdl.unit.figures(SERIES.nf, SERIES.wf, corner.name)
-    ron = fig["ron_5g_ohm_um"] / SERIES.width_um
+    ron = fig["ron_ohm_um"] / SERIES.width_um
 
-    # the spiral's DC resistance, each metal with its own TC1; the skin effect is a few percent at 0.1 GHz
+    # the spiral's metals at 0.1 GHz, each with its skin factor and its own TC1, and the vias
     m = M.spiral("ind_0n8").model
     hot = corner.temp - indmodel.T_NOMINAL_C
-    spiral = (m.r_tm2_ohm * (1 + indmodel.TC1_TM2 * hot) + m.r_tm1_ohm * (1 + indmodel.TC1_TM1 * hot)
-              + m.r_via_ohm)
+    skin = {t: float(indmodel.skin_factor(0.1e9, t, rs)) for t, rs in ((indmodel.T_TM2_UM, indmodel.RS_TM2),
+                                                                        (indmodel.T_TM1_UM, indmodel.RS_TM1))}
+    spiral = (m.r_tm2_ohm * (1 + indmodel.TC1_TM2 * hot) * skin[indmodel.T_TM2_UM]
+              + m.r_tm1_ohm * (1 + indmodel.TC1_TM1 * hot) * skin[indmodel.T_TM1_UM] + m.r_via_ohm)
     g = 1 / (30000.0 * M.resistor_scale(corner))
     r = ron + spiral
     a = d = 1 + r * g
@@ -151,12 +153,12 @@ def hand_loss_0g1(mdl, corner) -> float:
 
 @pytest.mark.parametrize("name", ["tt", "ss_hot"])
 def test_the_on_arm_at_0g1_agrees_with_the_hand_calculation(mdl, corners, name):
-    # At 0.1 GHz the off arm, the string and the skin effect add some hundredths of a dB; a factor of 2 in
+    # At 0.1 GHz the off arm, the string and the gate strings add about 0.01 dB; a factor of 2 in
     # Ron moves the loss by about 0.35 dB, and TX and RX swapped puts the off arm in the path.
     corner = corners[name]
     hand = hand_loss_0g1(mdl, corner)
     s = mdl.s(design(), corner, "tx", np.array([0.1e9]))
-    assert M.db(s[0, 1, 0]) == pytest.approx(hand, abs=0.03)
+    assert M.db(s[0, 1, 0]) == pytest.approx(hand, abs=0.02)
     assert M.db(s[0, 2, 1]) > 20                     # RX is off in TX mode
 
 
@@ -186,3 +188,42 @@ def test_rise_at_the_crossing_is_the_crossings_figure_for_its_own_size(mdl):
     crossings = M.CrossingTable()
     rise = M.rise_ps(mdl.unit, d, "ff_cold_wcs", 0.0, crossings, "ff_cold")
     assert rise == pytest.approx(crossings.figure("ff_cold_wcs", "rise_ps"), rel=1e-9)
+
+
+# -- Two-port table ------------------------------------------------------------
+
+def test_a_frequency_outside_the_two_port_table_is_refused(mdl):
+    with pytest.raises(M.ModelError, match="never extrapolates"):
+        mdl.y.pi(12, 2.0, "tt", "off", np.array([0.05e9, 1e9]))
+
+
+def test_the_two_port_table_between_its_frequencies_is_linear_in_c(mdl):
+    f = mdl.y.f_hz
+    mid = np.array([(f[3] + f[4]) / 2])
+    lo, hi, between = (mdl.y.pi(12, 2.0, "tt", "off", np.array([x]))[0][0] for x in (f[3], f[4], mid[0]))
+    cap = lambda y, x: y.imag / (2 * math.pi * x)
+    assert cap(between, mid[0]) == pytest.approx((cap(lo, f[3]) + cap(hi, f[4])) / 2, rel=1e-9)
+
+
+def test_the_two_port_table_agrees_with_bench_unit_at_5_ghz(mdl):
+    fig = mdl.unit.figures(12, 2.0, "tt")
+    y_ds, y_d, y_s = mdl.y.pi(12, 2.0, "tt", "off", np.array([5e9]))
+    omega = 2 * math.pi * 5e9
+    assert y_ds[0].imag / omega * 1e15 == pytest.approx(fig["coff_ff_per_um"], rel=1e-3)
+    assert y_d[0].imag / omega * 1e15 == pytest.approx(fig["cd_off_ff_per_um"], rel=1e-3)
+
+
+def test_a_two_port_table_missing_a_state_fails(tmp_path):
+    short = tmp_path / "unit_y.csv"
+    text = [line for line in M.UNIT_Y_CSV.read_text().splitlines()
+            if not (line.startswith("swfet_4_8x2,") and ",ss_cold,off," in line)]
+    short.write_text("\n".join(text) + "\n")
+    with pytest.raises(M.ModelError, match="no off rows for NF 8, WF 2 um at ss_cold"):
+        M.YTable(short)
+
+
+def test_a_two_port_table_with_an_unknown_state_fails(tmp_path):
+    odd = tmp_path / "unit_y.csv"
+    odd.write_text(M.UNIT_Y_CSV.read_text().replace(",tt,off,0.1,", ",tt,half,0.1,", 1))
+    with pytest.raises(M.ModelError, match="state 'half'"):
+        M.YTable(odd)
