@@ -366,15 +366,15 @@ def predicted(mdl: M.Model, design: M.Design, corner_list: list[M.Corner]) -> di
                      for mode in M.MODES} for c in corner_list}
 
 
-class StandIn(M.UnitTable):
-    """The unit table, where an NF below its least takes the per-um figures of its least NF."""
+class StandIn(M.YTable):
+    """The two-port table, where an NF below its least takes the per-um figures of its least NF."""
 
-    def __init__(self, table: M.UnitTable):
+    def __init__(self, table: M.YTable):
         self.__dict__.update(table.__dict__)
         self.cache = {}
 
-    def figures(self, nf: int, wf: float, corner: str) -> dict[str, float]:
-        return super().figures(max(nf, self.nfs[0]), wf, corner)
+    def pi(self, nf: int, wf: float, corner: str, state: str, f_hz: np.ndarray) -> tuple[np.ndarray, ...]:
+        return super().pi(max(nf, self.nfs[0]), wf, corner, state, f_hz)
 
 
 def quarter_rows(mdl: M.Model, design: M.Design, which: str, corner_list: list[M.Corner]) -> dict:
@@ -384,9 +384,9 @@ def quarter_rows(mdl: M.Model, design: M.Design, which: str, corner_list: list[M
     small = replace(fet, nf=fet.nf // 4)
     changed = (replace(design, s_tx=small, s_rx=small) if which == "series"
                else replace(design, h_tx=small, h_rx=small))
-    stand_in = M.Model(StandIn(mdl.unit), mdl.esd)
-    note = ("" if small.nf >= mdl.unit.nfs[0] else
-            f"NF {small.nf} lies below the table, so NF {mdl.unit.nfs[0]}'s figures per um stand in")
+    stand_in = M.Model(mdl.unit, mdl.esd, StandIn(mdl.y))
+    note = ("" if small.nf >= mdl.y.nfs[0] else
+            f"NF {small.nf} lies below the table, so NF {mdl.y.nfs[0]}'s figures per um stand in")
     return {"fet": asdict(small), "note": note, "rows": predicted(stand_in, changed, corner_list)}
 
 

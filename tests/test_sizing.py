@@ -250,3 +250,15 @@ def test_a_sizing_file_with_the_pair_misnamed_is_refused(tmp_path):
     path.write_text(json.dumps(found))
     with pytest.raises(S.SizingError, match="must name"):
         S.read(path)
+
+
+def test_the_quarter_rows_stand_in_below_the_table_and_say_so(setting):
+    mdl, corner_list, _, _ = setting
+    d = S.design_of(M.Fet(8, 12, 2.0), M.Fet(2, 12, 2.0), 125.0, "ind_0n8")
+    quarter = S.quarter_rows(mdl, d, "series", corner_list)
+    assert quarter["fet"]["nf"] == 3 and "stand in" in quarter["note"]
+    full = S.predicted(mdl, d, corner_list)
+    for corner in full:
+        assert quarter["rows"][corner]["tx"]["il_max_db"] > full[corner]["tx"]["il_max_db"] + 0.3
+    with pytest.raises(M.ModelError, match="outside the characterised"):
+        mdl.y.pi(3, 2.0, "tt", "on", M.BAND_HZ)
