@@ -53,7 +53,8 @@ XHOME    := $(CURDIR)/build/xhome
 XSCHEM   := HOME=$(XHOME) xschem -n -s -q -x --rcfile xschem/xschemrc \
             --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all tools setup setup-kpex views gds netlists pex lvs-kpex schematics assembled signoff test pytest \
+.PHONY: all tools setup setup-kpex views gds netlists pex lvs-kpex schematics assembled assembled-sim \
+        assembled-rows signoff test pytest \
         check-rings pictures data unit-y crossings esd-data ind-search models clean
 .DELETE_ON_ERROR:
 
@@ -191,6 +192,22 @@ build/assembled/spdt.spice build/assembled/spdt_noesd.spice &: $(SIZING) $(ASSEM
 	@mkdir -p build/assembled
 	$(PYTHON) -m arnside.assemble --kpex $(KPEX) --sizing $(SIZING) build/assembled
 
+# The model's second simulation: sp_tx and sp_rx on the assembled SPDT at tt and
+# ss_hot, whose Touchstone files tests/test_model_assembled.py reads.
+# assembled-rows runs every bench at the four corners and the slowest crossing,
+# for the datasheet, and is not in CI.
+ASM_CONFIG := studies/assembled/assembled.toml
+
+assembled-sim: assembled | tools
+	rm -rf build/touchstone/assembled/sim
+	signoff sim $(ASM_CONFIG) sp_tx sp_rx --schematic --corner tt,ss_hot --samples 0 -j 4 \
+	  --out build/assembled/sim
+
+assembled-rows: assembled | tools
+	rm -rf build/touchstone/assembled/rows
+	signoff sim $(ASM_CONFIG) sp_tx sp_rx rise dcfloat --schematic \
+	  --corner tt,ss_hot,ff_cold,ss_cold,ff_cold_wcs --samples 0 -j 6 --out build/assembled/rows
+
 # signoff's LVS refuses the isolbox (signoff/pending, tool: row), so the netlist
 # of kpex's LVS stage is compared with the schematic here.
 lvs-kpex: $(PEX) | $(STAMP)
@@ -210,7 +227,7 @@ signoff: views | tools
 	signoff run signoff/spdt.toml || status=1; \
 	exit $$status
 
-pytest: views assembled | tools
+pytest: views assembled-sim | tools
 	$(PYTHON) -m pytest -q
 
 # signoff runs first, since a test compares kpex's netlist with the Magic
