@@ -219,10 +219,12 @@ The table gives each case, what the study showed with the rule that follows from
      - Shrinking S_RX from 8 cells to 1 lowers the TX loss from 0.86 to 0.73 dB, raises the isolation from 30.4
        to 48.5 dB and the return loss by 3 dB, and raises the RX loss from 0.86 to 2.44 dB. The rule is that
        sizing.py sizes the series pair and the shunt pair (and their branches) as pairs and evaluates both modes,
-       and that an RX-mode S-parameter bench runs in the first release. The rows il_rx, iso_rx_tx, rl_rx and
-       rl_ant_rx, with the limits of TX mode, stand in signoff/spdt.toml and on signoff/pending until the sizing and
-       the sp_rx bench of issue 19 are built.
-     - not built yet
+       and that an RX-mode S-parameter bench runs in the first release. arnside/sizing.py sizes each pair from one
+       entry and refuses a design whose pairs differ (tests/test_sizing.py::test_a_series_pair_that_differs_is_refused
+       and ``..._shunt_pair_...``), and it evaluates the chosen design in both modes. The bench sp_rx runs on the
+       schematic and the assembled SPDT (doc/spdt.md section 5). The rows il_rx, iso_rx_tx, rl_rx and rl_ant_rx
+       stand on signoff/pending until the layout of issue 20 is extracted.
+     - fixed
    * - R2-2
      - The block does not hold "RF ports at 0 V DC". With blocking capacitors at the ports the TX-ANT line has no
        DC path. The FETs rectify the signal and push the line positive, and S_TX loses drive. The 50 Ohm benches
@@ -299,9 +301,11 @@ The table gives each of the reviewer's findings and the measurement M1, what gua
      - The sizing model gives ANT a capacitance budget of string, off series pair, pad and branch, and the series
        spiral ind_0n8 joins the string to the switches. ind_0n8 is built, but its series R at 5 GHz is 2.78 to 3.66
        Ohm over the corners against the row's 1.2 Ohm (row ind_r_0n8 on signoff/pending, doc/ind.md section 5.2), so
-       the sizing must take the spiral's R from its model. The sizing output per corner and the rows rl_ant and
-       il_tx of the sp_tx bench guard it. arnside/sizing.py and sp_tx (issue 19) are not built yet.
-     - not built yet
+       the sizing must take the spiral's R from its model. arnside/model.py takes the string, the off pair's
+       two-port and the spiral's model at ANT, and the sizing chose a 125 um string with ind_0n8 (doc/spdt.md
+       section 3). On the assembled SPDT, rl_ant is 17.98 dB and il_tx 1.336 dB at ss_hot (make assembled-sim,
+       tests/test_model_assembled.py). The pad and the layout's wiring enter with issue 20.
+     - fixed
    * - R3-3
      - A diode string drawn with the kit's ESD recognition extracts as idiodevss_2kv or idiodevss_4kv, which the
        kit's ngspice library lacks. With the plain diode recognition it extracts as dantenna, whose series
@@ -331,13 +335,19 @@ The table gives each of the reviewer's findings and the measurement M1, what gua
      - vdc_line is a lone max of a signed level. With the bleeds the level reads -0.000 V, and signoff fails a lone
        max that only a negative value meets.
      - The dcfloat bench prints vdc_max_mv as the largest magnitude of the DC level of TX, ANT or RX, against the
-       row vdc_line of signoff/spdt.toml. benches/dcfloat.sp, of issue 19, is not built yet.
-     - not built yet
+       row vdc_line of signoff/spdt.toml. benches/dcfloat.sp prints it, and on the schematic at tt it reads
+       0.232 mV (doc/spdt.md section 7). The bench lists vdc_max_mv in as_printed, since signoff takes a level this
+       far below 1 mV for a unit slip.
+     - fixed
    * - R3-6
      - A width fault patches NF in the sizing file. NF = 10 has no quarter, and a patch goes stale when the sizing
        runs again.
-     - arnside/sizing.py keeps NF a multiple of 4, and a stale patch fails to apply and so fails CI. The sizing
-       (issue 19) and the faults series_quarter_width and shunt_quarter_width are not built yet. The characterisation of
+     - arnside/sizing.py keeps NF a multiple of 4 and refuses a sizing file that breaks it
+       (tests/test_sizing.py::test_nf_not_a_multiple_of_4_is_refused). The patches
+       tests/cases/faults/series_quarter_width.patch and shunt_quarter_width.patch quarter NF of one pair's entry,
+       12 to 3, and a stale patch fails to apply (tests/test_sizing.py::test_a_width_fault_quarters_nf_of_its_pair_alone).
+       The views of a fault copy still build with NF 3 (tests/test_spdt_views.py). The faults catch nothing until
+       the layout exists, and stand on signoff/pending. The characterisation of
        data/unit_cell.csv holds only NF of 4, 8, 12 and 16 (``test_sizes_keep_nf_a_multiple_of_four`` in
        tests/test_unitcell.py), and the generators draw every NF from 1, as D1 gives.
      - not built yet
@@ -396,19 +406,22 @@ The table gives each finding, what guards it and its state.
    * - T3-4
      - The unit rise bench steps the gate from an ideal source, while the arm's gate load of about 450 fF at
        ff_cold leaves a 170 Ohm driver no margin at ff_cold_wcs.
-     - The rise bench of issue 19, which drives VCTX and VCRX through 100 Ohm against the row gate_rise, is not
-       built yet, nor is the datasheet's largest driver resistance for which the row holds at the slowest crossing.
-     - not built yet
+     - The rise bench drives VCTX and VCRX through 100 Ohm, probes every gate that turns on, and prints the
+       largest driver resistance for which the row holds, rdrv_max_ohm. doc/spdt.md section 6 gives it at the four
+       corners and at ff_cold_wcs on the assembled SPDT.
+     - fixed
    * - T3-5
      - Bench unit printed only the D-S capacitance, while the off swfet_4 also holds 18.3 fF from D and 22.7 fF
        from S to VSS, and a model from D-S alone is 0.08 dB optimistic at 5 GHz.
      - Bench unit prints each port's capacitance to VSS in both states (cd_off_ff_per_um, cs_off_ff_per_um,
        cd_on_ff_per_um and cs_on_ff_per_um) and Ron at 5 GHz, and data/unit_cell.csv carries them for every size
        and corner (doc/swfet.md section 6). The hand check port_c_vs_sp holds cd_off and cs_off to the Y matrix of
-       an sp run on the same netlist (tests/test_handcheck.py::test_port_c_vs_sp). The sizing model
-       arnside/model.py, which is to read them and be checked against an SPDT assembled from extracted parts, is
-       issue 19's and not built yet.
-     - not built yet
+       an sp run on the same netlist (tests/test_handcheck.py::test_port_c_vs_sp). arnside/model.py takes each FET
+       as its pi between D and S over frequency from bench unit_y (data/unit_y.csv), which agrees with these
+       figures at 5 GHz within 0.01 %. Against the assembled SPDT at tt and ss_hot in both modes it holds loss within
+       0.1 dB, isolation within 1 dB and return loss within 1.5 dB at 0.1, 2.45 and 5 GHz, except isolation at
+       0.1 GHz, 1.1 to 1.2 dB off, a listed miss (tests/test_model_assembled.py, doc/spdt.md section 4.2).
+     - fixed
    * - T3-6
      - kpex's netlists carried no pre_layout flag, so the kit's model added its own overlap and fringe estimate on
        top of the extracted wiring.
@@ -431,9 +444,11 @@ The table gives each finding, what guards it and its state.
      - The string's perimeter is a variable of the sizing, bounded below by a +2 kV share of 0.92, and its drawn
        capacitance from data/esd.csv enters the RF model with the spiral. The spiral ind_0n8 is built with 0.737 nH
        and 3.66 Ohm at 5 GHz and ss_hot, where the case took 0.7 nH and 1 Ohm (doc/ind.md section 6). The sizing
-       output and the rows il_tx and rl_ant of the sp_tx bench are to guard it. arnside/sizing.py, arnside/model.py
-       and sp_tx (issue 19) are not built yet.
-     - not built yet
+       output and the rows il_tx and rl_ant of the sp_tx bench guard it. The sizing takes K = 3 and the perimeter
+       from 58.3 to 200 um with the spiral in one search, and chose 125 um, whose share is 0.931 and whose
+       capacitance at ANT is 233 to 251 fF over the corners, interpolated in data/esd.csv. The share binds, at a
+       cost of 0.073 dB of loss (doc/spdt.md section 3.3).
+     - fixed
    * - R4-2
      - hbm_share, the smaller polarity, cannot reach 0.9 on the negative zap at any string size, so SIGNOFF PASS is
        out of reach as the milestone reads.
@@ -444,7 +459,8 @@ The table gives each finding, what guards it and its state.
    * - R4-3
      - With 11 cells switching on through 100 Ohm, a 32 um cell rises in about 681 ps at tt and 770 ps at the
        slowest crossing, and a 24 um cell in 511 and 575 ps.
-     - data/unit_cell.csv and data/crossings.csv give the rise per size and at the crossings. The rise bench at
-       ff_cold_wcs and the sizing's rise constraint with the driver and the slowest crossing, both of issue 19, are
-       not built yet.
-     - not built yet
+     - data/unit_cell.csv and data/crossings.csv give the rise per size and at the crossings. The sizing's rise
+       constraint takes the 100 Ohm driver at ff_cold_wcs and caps the cell at NF 12 x WF 2 um
+       (tests/test_sizing.py::test_a_cell_past_nf_12_by_wf_2_is_refused). The rise bench runs on the assembled SPDT
+       at ff_cold_wcs (doc/spdt.md section 6).
+     - fixed
