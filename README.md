@@ -7,7 +7,7 @@ draw every shape. No kit PCell or kit cell is copied. What is not built yet stan
 ## 1 Cells
 
 The cells built so far are listed below. Their datasheets are doc/primitives.md, doc/swfet.md, doc/esd.md and
-doc/ind.md.
+doc/ind.md. The SPDT of doc/spdt.md is sized and has its schematic and benches, and its layout is not built yet.
 
 | cell | what | device | ports |
 |---|---|---|---|
@@ -20,6 +20,7 @@ doc/ind.md.
 | esd_test | ESD test structure | esd_ant's string and one 12 x 2 um series cell, pads on TopMetal2 | ANT RF2 G VSS VDD |
 | ind_0n8 | 0.8 nH spiral of the ANT pi-section | octagonal TopMetal2 spiral of 2.5 turns, 8 um wide and 2 um apart, TopMetal1 underpass, extracted as the kit deck's inductor device with the project's model | A B VSS |
 | ind_1n | 1 nH spiral of the feed-forward branch | the same of 3 turns, 6 um wide and 2 um apart | A B VSS |
+| spdt, spdt_noesd | TX/RX SPDT, schematic only | series pair of 8 cells of 12 x 2 um, shunt pair of 2, the ESD string of K = 3 at 125 um (not in spdt_noesd), ind_0n8 to ANT, 30 kOhm bleeds | TX RX ANT VCTX VCRX VDD VSS |
 
 ## 2 Set-up and use
 
@@ -39,7 +40,14 @@ swfet_4 at the four corner crossings of studies/crossings/crossings.toml into da
 draws and extracts ESD strings of K = 3 and 4 diodes of 58.3 to 200 um, runs the benches esd, esd_leak and esd_ac on
 each at every corner into data/esd.csv, and the HBM bench at tt into data/esd_hbm.csv. `make ind-search` draws spirals
 over turns, w, s and d within 150 x 150 um, computes each one's model from its drawing, and writes those near the
-spirals' targets into data/ind_search.csv with the choice of ind_0n8 and ind_1n.
+spirals' targets into data/ind_search.csv with the choice of ind_0n8 and ind_1n. `make unit-y` runs bench unit_y on
+the same switch FET sizes into data/unit_y.csv, each size's two-port between D and S over 0.1 to 5 GHz.
+
+The SPDT's sizes come from `python -m arnside.sizing`, which writes design/spdt.sizing.json from the characterised
+figures (doc/spdt.md section 3). Its xschem views follow that file. `make assembled` joins the sized cells' kpex
+netlists into build/assembled/spdt.spice, and `make assembled-sim`, which `make test` runs, simulates sp_tx and sp_rx
+on it at tt and ss_hot for the tests. `make assembled-rows` runs every SPDT bench on it at the four corners and the
+slowest crossing.
 
 `make check-rings` checks, in every built GDS, that each isolated well's p+ body ring and n+ NWell ring is one closed
 loop around the well's devices. A break prints `guard ring open: CELL RING at (x, y)` and fails.
@@ -205,7 +213,11 @@ doc/primitives.md. The table gives what each folder and module holds.
 |---|---|
 | arnside/tech.py | layers and rule values, each cited from the kit's layout rules by section |
 | arnside/draw/ | the generators, fet.py (sw_unit), swfet.py (the switch FET), rppd.py (rppd strings), cmim.py (the MIM capacitor), esd.py (the ESD string and its test structure) and ind.py (the spiral inductor), with well.py (the isolated well's dimensions that swfet and esd share) and common.py (the drawing helpers and the GDS and text writers) |
-| arnside/blocks/ | the blocks, the SPDT first, then the SP4T and the controller |
+| arnside/blocks/ | the blocks, the SPDT first, then the SP4T and the controller; spdt.py reads the sizing file and holds the SPDT's device list |
+| arnside/model.py, sizing.py | the SPDT's scikit-rf model from the characterised figures, and the search that sizes it |
+| arnside/assemble.py | the SPDT assembled from the sized cells' kpex netlists |
+| arnside/benches.py, touchstone.py | the rise bench written from the sizing file, and the sp benches' post script that writes and reads Touchstone |
+| arnside/unity.py | the two-port characterisation over sizes (`make unit-y`) |
 | arnside/build.py | the command that builds named cells into GDS files, and sizes into GDS files, netlists and xschem views |
 | arnside/netlist.py | the generators' device lists, which the netlists and the generated xschem views read |
 | arnside/schematic.py, pex.py, lvs.py | the generated xschem views, the kpex extraction, and the LVS stand-in |
@@ -218,14 +230,16 @@ doc/primitives.md. The table gives what each folder and module holds.
 | arnside/indsearch.py | the search over spiral geometries that chose ind_0n8 and ind_1n |
 | arnside/picture.py | the layout pictures of the datasheets |
 | data/ | characterisation tables, each naming its generator and run |
+| design/ | spdt.sizing.json, the SPDT's sizes, written by `python -m arnside.sizing` |
 | models/ | esd.lib, the project's subcircuits of the ESD diodes that the kit's LVS deck extracts |
-| xschem/ | schematics and symbols of each cell, and the xschemrc that reads the kit's and then this folder |
+| xschem/ | schematics and symbols of each cell, and the xschemrc that reads the kit's and then this folder; xschem/spdt/ holds the views of the cells that the SPDT's schematic places |
 | benches/ | the ngspice decks, each printing `name = value`, those that signoff runs and those of the characterisations |
 | signoff/ | primitives.toml, spdt.toml, spdt.limits.toml (equal to the locked one) and pending |
 | tests/ | the pytest tests |
 | tests/cases/ | the test inputs the project writes, with the fault patches in tests/cases/faults/ |
 | studies/review2/ | the decks of the issue 7 study, run by `make -C studies/review2` |
 | studies/crossings/ | the four corner crossings that `make crossings` adds to primitives.toml's corners |
+| studies/assembled/ | the configuration that runs the SPDT's benches on the assembled netlist with `signoff sim` |
 | doc/ | the datasheets, the studies, the pictures in doc/img and the review table doc/design_review.rst |
 
 Each figure in doc/ names the run or deck that made it. The run times are in doc/runtime.md.
