@@ -262,3 +262,17 @@ def test_the_quarter_rows_stand_in_below_the_table_and_say_so(setting):
         assert quarter["rows"][corner]["tx"]["il_max_db"] > full[corner]["tx"]["il_max_db"] + 0.3
     with pytest.raises(M.ModelError, match="outside the characterised"):
         mdl.y.pi(3, 2.0, "tt", "on", M.BAND_HZ)
+
+
+def test_the_choice_is_the_same_with_the_tables_rows_reversed(tmp_path, setting):
+    _, corner_list, crossings, records = setting
+    limits = S.locked_limits()
+    for source in (M.UNIT_CSV, M.UNIT_Y_CSV, M.ESD_CSV):
+        lines = source.read_text().splitlines()
+        head = [line for line in lines if line.startswith("#")] + [next(l for l in lines if not l.startswith("#"))]
+        body = [line for line in lines if not line.startswith("#")][1:]
+        (tmp_path / source.name).write_text("\n".join(head + body[::-1]) + "\n")
+    reversed_model = M.Model(M.UnitTable(tmp_path / M.UNIT_CSV.name), M.EsdTable(tmp_path / M.ESD_CSV.name),
+                             M.YTable(tmp_path / M.UNIT_Y_CSV.name))
+    again = S.search(reversed_model, SMALL, corner_list, crossings, fake_shares(SMALL))
+    assert S.choose(again, limits)[0].design == S.choose(records, limits)[0].design
