@@ -61,9 +61,23 @@ The table gives the stages that run apart from CI, from the runs named.
 | hand checks | `python -m arnside.handcheck` (run H3) | 176 s | one core |
 | issue 7 study | `make -C studies/review2` | about 3 min | one core, from doc/study-review2.md |
 
+The table gives the SPDT's stages of issue 19. Each bench time is one run's, from its run folder, while the other
+runs of the same command shared the cores.
+
+| stage | command | time | notes |
+|---|---|---|---|
+| sizing | `python -m arnside.sizing`, 74,844 designs at 4 corners and 588 HBM runs on 2 processes (doc/spdt.md run Z2) | 3 min 6 s | not in CI |
+| two-port characterisation | `make unit-y`, 12 sizes at 4 corners, 4 runs at once (doc/spdt.md run Y1) | 4 min 57 s | not in CI |
+| assembled SPDT | `make assembled`, 3 size-route builds and kpex runs at once | 104 s | kpex: swfet_8_12x2 30 to 46 s, swfet_2_12x2 8 to 13 s, esd_3_125 88 to 103 s; in CI |
+| model's second simulation | `make assembled-sim`, sp_tx and sp_rx at tt and ss_hot, 4 runs on 2 cores | 2 min 34 s | in CI, before pytest |
+| benches on the assembled SPDT | `make assembled-rows` without dcfloat, 15 runs on 5 cores (run A1) | 4 min 44 s | sp_tx or sp_rx 12 to 16 s a run, rise 245 to 249 s a run (its driver search is 4 transients) |
+| benches on the schematic | sp_tx, sp_rx, rise and dcfloat at tt on 2 cores (run S1) | 55 s | dcfloat 52 s, rise 3 s, sp under 1 s |
+| sign-off of the SPDT | `signoff run signoff/spdt.toml` on 5 cores | 4 min 52 s | every spec item fails at once without the extracted SPDT; the faults take 292 s |
+
 ## 3 Not measured yet
 
-The SPDT's benches have no measured time yet.
+dcfloat on the assembled SPDT has no measured time: its transient, 5 time constants of the 30 kOhm bleeds behind
+10 pF, on the extracted ESD string and FETs, had not ended at any corner when this table was written (section 2).
 
 ## 4 CI runs
 
