@@ -234,7 +234,10 @@ The table gives each case, what the study showed with the rule that follows from
        at power the block rectifies 1-5 mA. The rule is that the RF ports get bleed resistors, that the
        datasheet requires an external DC return at each port, and that p1db also runs at 0.1 GHz and once with
        blocking caps. The architecture document holds no fix for the compression at 0.1 GHz. The rows in
-       signoff/spdt.toml are vdc_line (<= 10 mV, blocking caps, -7 dBm) and the stretch row ip1db_0g1.
+       signoff/spdt.toml are vdc_line (<= 10 mV, blocking caps, -7 dBm) and the stretch row ip1db_0g1. The SPDT
+       now has 30 kOhm bleeds at TX, RX and ANT, its datasheet asks for an external DC return at each RF port
+       (doc/spdt.md section 1), and bench dcfloat reads 0.232 mV on the schematic at tt. The p1db bench, at
+       2.45 and 0.1 GHz, is not built yet.
      - still open
    * - R2-3
      - No ESD level, diode current or clamp voltage is specified. Every RF row rewards a smaller string, so a
