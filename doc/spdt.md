@@ -78,10 +78,11 @@ three ports, COM and the spiral's two substrate nodes) reduced to the three port
   the corner's temperature with their TC1.
 - **Bleeds.** 30 kOhm scaled by the rppd string's resistance at the corner, from bench res on rppd_5k.
 
-The 5 GHz figures of data/unit_cell.csv alone gave a model whose isolation at 0.1 GHz lay 8 dB below the assembled
-SPDT's, since a part of the off FET's D-S coupling runs through the gate and the body and falls with frequency. The
-two-port table of section 3.1 replaced them, and data/unit_y.csv agrees with data/unit_cell.csv at 5 GHz within
-0.01 % (tests/test_unity.py).
+A first model took each FET from the 5 GHz figures of data/unit_cell.csv, Ron or Coff with each port's capacitance
+and the gate strings added as lossy shunts. Its isolation at 0.1 GHz lay 8 dB below the assembled SPDT's, since a
+part of the off FET's D-S coupling runs through the gate and the body and falls with frequency, and its loss lay
+0.07 dB below at 2.45 GHz (run M0). The two-port table replaced those figures in the model, and it agrees with
+data/unit_cell.csv at 5 GHz within 0.01 % (tests/test_unity.py).
 
 ### 3.2 The search
 
@@ -244,6 +245,7 @@ The table lists the runs whose figures this datasheet gives.
 
 | run | what | command |
 |---|---|---|
+| M0 | the model of 9bce874 against an sp sweep of the assembled SPDT of 2ad537c at tt and ss_hot, TX mode | a throw-away deck through `arnside.ngspice.run_deck` |
 | Y1 | data/unit_y.csv, in a clean worktree at 315095a, 4 min 57 s | `make unit-y`'s recipe |
 | Y2 | bench unit_y on the named swfet_4 and swfet_8 at tt | a throw-away deck of benches/unit_y.sp on build/pex |
 | Z2 | design/spdt.sizing.json, in a clean worktree at 1546846, 3 min 6 s | `python -m arnside.sizing` |
