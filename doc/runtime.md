@@ -76,8 +76,10 @@ runs of the same command shared the cores.
 
 ## 3 Not measured yet
 
-dcfloat on the assembled SPDT has no measured time: its transient, 5 time constants of the 30 kOhm bleeds behind
-10 pF, on the extracted ESD string and FETs, had not ended at any corner when this table was written (section 2).
+dcfloat on the assembled SPDT has no measured time. Its transient is 5 time constants of the bleeds behind 10 pF,
+3,675 cycles at 12 steps a cycle, and on the extracted ESD string and FETs runs at tt and ss_hot (run D2 of
+doc/spdt.md) had taken over 56 minutes of one core each without ending. signoff's limit for a run is 30 minutes
+unless the bench sets `minutes`, so on the extracted SPDT the bench needs a shorter transient or a stated limit.
 
 ## 4 CI runs
 

@@ -227,6 +227,11 @@ the schematic at tt the level is 0.232 mV at TX and 0.132 mV at ANT (run S1), ag
 signoff would take a level this far below 1 mV for a figure without its unit's prefix, so the bench lists
 vdc_max_mv in as_printed.
 
+On the assembled SPDT the bench has no figure yet. Its 1.5 us transient at 12 steps a cycle took over 56 minutes of
+one core at tt and at ss_hot without ending (run D2), where signoff allows a run 30 minutes unless the bench says
+otherwise. The extracted SPDT of the next issue needs the transient shortened, for example by starting the blocking
+capacitors at their settled charge, or a stated `minutes`.
+
 ## 8 Special cases
 
 - **Width faults.** tests/cases/faults/series_quarter_width.patch and shunt_quarter_width.patch quarter NF of one
@@ -237,7 +242,7 @@ vdc_max_mv in as_printed.
 - **Operating point.** The extracted ESD string has pivots that direct Newton cannot take, so every bench sets
   `noopiter` and uses KLU, and each isolated well has its nodeset hints, as in bench unit.
 - **Slow benches.** dcfloat runs the block for 5 time constants of its bleeds, which on the assembled SPDT takes
-  many minutes a corner (section 9).
+  longer than signoff's 30-minute limit of a run (section 7).
 
 ## 9 Runs
 
@@ -251,3 +256,4 @@ The table lists the runs whose figures this datasheet gives.
 | Z2 | design/spdt.sizing.json, in a clean worktree at 1546846, 3 min 6 s | `python -m arnside.sizing` |
 | A1 | sp_tx, sp_rx and rise on the assembled SPDT at four corners and ff_cold_wcs, decks of 45d9d1b, 4 min 44 s on 5 cores | `make assembled-rows` without dcfloat |
 | S1 | sp_tx, sp_rx, rise and dcfloat on the schematic at tt, decks of 45d9d1b, 55 s on 2 cores | `signoff sim signoff/spdt.toml ... --schematic --corner tt` |
+| D2 | dcfloat on the assembled SPDT at tt and ss_hot, the deck of 45d9d1b with `minutes = 600`, not ended after 56 minutes of one core each | `signoff sim` on a copy of studies/assembled/assembled.toml |
