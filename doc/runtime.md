@@ -105,6 +105,7 @@ added as a row at the end of this table, under its own run name.
 | R14 | 2026-12-24, commit 5b573c4 (issue 18) | `taskset -c 0,1 bash .ci/run`, 2 cores, alone on the machine, both configurations ending in `SIGNOFF OPEN` | 1463 passed, 4 expected failures | 1092 s |
 | R15 | 2026-12-24, commit fa8cc86 (issue 18, after a review of the change) | `bash .ci/run` alone on the machine, 8 cores, both configurations ending in `SIGNOFF OPEN` | 1463 passed, 4 expected failures | 900 s |
 | R16 | 2026-12-24, commit 72d1676 (issue 19) | `bash .ci/run` on 8 cores, which three dcfloat runs outside CI shared, with the SPDT's views, `make assembled` and `make assembled-sim`, both configurations ending in `SIGNOFF OPEN` | 1748 passed, 8 expected failures | 1467 s |
+| R17 | 2026-12-24, commit 3e6e8ef (issue 19) | `bash .ci/run` on 8 cores, which the same three dcfloat runs shared, both configurations ending in `SIGNOFF OPEN`, exit 0 | 1749 passed, 8 expected failures | 1337 s |
 
 In R3 pytest took 16.4 s, in R5 205 s and in R6 243 s. In R6 the faults took 83 s in signoff/primitives.toml (three
 copies, each rebuilding the views with kpex) and 85 s in signoff/spdt.toml. In R7 the two ESD cells add about a minute
@@ -129,5 +130,5 @@ two runs did not time pytest's tests one by one, so the cause of that difference
 
 In R16 pytest took 565 s, with 1748 tests, and the SPDT's sign-off ran its faults in 110 s. Three ngspice runs of
 dcfloat on the assembled SPDT and a stand-in, each on one core, ran beside it for the whole run, so its 1467 s is
-longer than the machine alone would give. It is within the 60 minutes and over the 30 minutes that the architecture
-aims at on 8 cores.
+longer than the machine alone would give. R17, of the final commit of issue 19, ran beside the same three runs, and
+pytest took 578 s. Both are within the 60 minutes and the 30 minutes that the architecture aims at on 8 cores.
