@@ -72,14 +72,16 @@ runs of the same command shared the cores.
 | model's second simulation | `make assembled-sim`, sp_tx and sp_rx at tt and ss_hot, 4 runs on 2 cores | 2 min 34 s | in CI, before pytest |
 | benches on the assembled SPDT | `make assembled-rows` without dcfloat, 15 runs on 5 cores (run A1) | 4 min 44 s | sp_tx or sp_rx 12 to 16 s a run, rise 245 to 249 s a run (its driver search is 4 transients) |
 | benches on the schematic | sp_tx, sp_rx, rise and dcfloat at tt on 2 cores (run S1) | 55 s | dcfloat 52 s, rise 3 s, sp under 1 s |
+| dcfloat on the assembled SPDT | one run a corner, one core each (run D2) | 5082 to 5991 s a corner | not in CI |
 | sign-off of the SPDT | `signoff run signoff/spdt.toml` on 5 cores | 4 min 52 s | every spec item fails at once without the extracted SPDT; the faults take 292 s |
 
 ## 3 Not measured yet
 
-dcfloat on the assembled SPDT has no measured time. Its transient is 5 time constants of the bleeds behind 10 pF,
-3,675 cycles at 12 steps a cycle, and on the extracted ESD string and FETs runs at tt and ss_hot (run D2 of
-doc/spdt.md) had taken over 56 minutes of one core each without ending. signoff's limit for a run is 30 minutes
-unless the bench sets `minutes`, so on the extracted SPDT the bench needs a shorter transient or a stated limit.
+Nothing of issue 19's stages is left unmeasured. dcfloat on the assembled SPDT took 5082 to 5991 s of one core a
+corner (doc/spdt.md run D2), 5 time constants of the bleeds behind 10 pF, 3,675 cycles at 12 steps a cycle. That is
+past signoff's 30 minutes a run, so its bench sets `minutes = 150`. It does not run in CI until the extracted SPDT
+exists, and then at four corners it would take about 100 minutes on one core each, which the CI budget cannot hold
+unless the transient is shortened.
 
 ## 4 CI runs
 

@@ -227,10 +227,20 @@ the schematic at tt the level is 0.232 mV at TX and 0.132 mV at ANT (run S1), ag
 signoff would take a level this far below 1 mV for a figure without its unit's prefix, so the bench lists
 vdc_max_mv in as_printed.
 
-On the assembled SPDT the bench has no figure yet. Its 1.5 us transient at 12 steps a cycle took over 56 minutes of
-one core at tt and at ss_hot without ending (run D2), where signoff allows a run 30 minutes unless the bench says
-otherwise. The extracted SPDT of the next issue needs the transient shortened, for example by starting the blocking
-capacitors at their settled charge, or a stated `minutes`.
+The table gives the levels on the assembled SPDT (run D2). Over the last time constant each level moved by at most
+1.2 % of itself.
+
+| corner | TX (mV) | ANT (mV) | RX (mV) | vdc_max_mv | time, one core |
+|---|---|---|---|---|---|
+| tt | 0.216 | 0.124 | -0.001 | 0.216 | 5989 s |
+| ss_hot | 0.194 | 0.016 | -0.001 | 0.194 | 5991 s |
+| ff_cold | 0.440 | 0.392 | -0.001 | 0.440 | 5082 s |
+| ss_cold | 0.124 | -0.074 | -0.001 | 0.124 | 5120 s |
+
+The worst level, 0.440 mV at ff_cold, leaves 9.56 mV of margin. TX and ANT are joined at DC through S_TX, yet differ
+by up to 0.2 mV, which bounds the method's accuracy, small against 10 mV. A corner takes 85 to 100 minutes of one
+core, past signoff's 30 minutes a run, so the bench's entries in signoff/spdt.toml and
+studies/assembled/assembled.toml set `minutes = 150`.
 
 ## 8 Special cases
 
@@ -243,6 +253,10 @@ capacitors at their settled charge, or a stated `minutes`.
   `noopiter` and uses KLU, and each isolated well has its nodeset hints, as in bench unit.
 - **Slow benches.** dcfloat runs the block for 5 time constants of its bleeds, which on the assembled SPDT takes
   longer than signoff's 30-minute limit of a run (section 7).
+- **Rows with samples.** signoff runs a row with `samples = 30` at the tt samples only, so the locked il_tx and
+  iso_tx_rx, and the own il_rx and iso_rx_tx, never see ss_hot, where the loss is worst. signoff/spdt.toml adds the
+  own rows il_tx_corners, iso_tx_rx_corners, il_rx_corners and iso_rx_tx_corners with the same limits at each
+  corner, and the scikit-rf agreement has a row over the samples and one over the corners.
 
 ## 9 Runs
 
@@ -256,4 +270,4 @@ The table lists the runs whose figures this datasheet gives.
 | Z2 | design/spdt.sizing.json, in a clean worktree at 1546846, 3 min 6 s | `python -m arnside.sizing` |
 | A1 | sp_tx, sp_rx and rise on the assembled SPDT at four corners and ff_cold_wcs, decks of 45d9d1b, 4 min 44 s on 5 cores | `make assembled-rows` without dcfloat |
 | S1 | sp_tx, sp_rx, rise and dcfloat on the schematic at tt, decks of 45d9d1b, 55 s on 2 cores | `signoff sim signoff/spdt.toml ... --schematic --corner tt` |
-| D2 | dcfloat on the assembled SPDT at tt and ss_hot, the deck of 45d9d1b with `minutes = 600`, not ended after 56 minutes of one core each | `signoff sim` on a copy of studies/assembled/assembled.toml |
+| D2 | dcfloat on the assembled SPDT at the four corners, the deck of 45d9d1b with `minutes = 600`, one corner a run | `signoff sim` on a copy of studies/assembled/assembled.toml |
