@@ -154,7 +154,8 @@ The table gives each finding of the first review, the test, run or part that gua
      - Off FETs with their gates at 0 V conduct near 2 Vth of swing, and a body held at RF ground by its well
        forward-biases near 0.6 V. On paper the input P1dB is then 6-11 dBm against the 13 dBm row.
      - The p1db bench on the extracted SPDT and the P1dB study doc/study-p1db.md, which tries an RF-floating NWell,
-       the body resistor's value and stacked off devices in that order, are not built yet. The row stands on
+       the body resistor's value and stacked off devices in that order, are not built yet. The assembled SPDT fails
+       the stretch row, compressing by more than 1 dB at 13 dBm at 2.45 GHz in TX mode. The row stands on
        signoff/pending as ``stretch:ip1db``.
      - not built yet
    * - D12

@@ -109,7 +109,9 @@ current in a +2 kV zap through 1.5 kOhm from 100 pF, on the study's lumped SPDT 
 
 ### 3.3 The choice
 
-The chosen design meets every constraint. The table gives its margins, in the model, at the worst corner.
+The chosen design meets every constraint. The table gives its margins, in the model, at the worst corner. The search
+and these margins cover the four corners only, with ff_cold_wcs added for the rise, and the chosen design fails the
+loss row at the crossing ss_hot_bcs (section 5).
 
 | constraint | figure | margin | binds |
 |---|---|---|---|
@@ -191,9 +193,13 @@ the assembled SPDT at each corner and at the crossing (run A1), with the limits 
 | ss_cold | 1.178 | 30.37 | 20.37 | 19.33 | 0.796 / 1.024 / 1.178 |
 | ff_cold_wcs | 1.048 | 32.58 | 20.47 | 20.45 | 0.691 / 0.908 / 1.048 |
 
-RX mode gives the same figures, loss from ANT to RX and return loss at RX in place of TX. The worst corner is ss_hot
-for every row, with margins of 0.064 dB of loss, 4.47 dB of isolation and 7.98 dB of return loss at ANT. The loss
-margin is small, and the layout's wiring and the mismatch samples of the next issue come out of it.
+RX mode gives the same figures, loss from ANT to RX and return loss at RX in place of TX. Of the four corners, ss_hot
+is the worst for every row, with margins of 0.064 dB of loss, 4.47 dB of isolation and 7.98 dB of return loss at ANT.
+
+The loss row fails on the assembled SPDT, in both modes, at the crossing ss_hot_bcs (ss MOS, 1.08 V, 85 C, rppd and
+MIM at bcs). At 5 GHz each cell's gate and body capacitances have reactances well below their rppd strings, so the
+strings load the channel roughly as 1/R, and rppd at its low corner adds the loss that ss_hot does not show. The
+layout's wiring and the mismatch samples of the next issue add to it.
 
 On the schematic at tt (run S1), without the cells' extraction, the loss is 1.067 dB, the isolation 36.19 dB and the
 return loss 27.0 dB at TX and at ANT. The extraction of the cells costs 0.13 dB of loss and 4.8 dB of isolation.
@@ -254,9 +260,9 @@ studies/assembled/assembled.toml set `minutes = 150`.
 - **Slow benches.** dcfloat runs the block for 5 time constants of its bleeds, which on the assembled SPDT takes
   longer than signoff's 30-minute limit of a run (section 7).
 - **Rows with samples.** signoff runs a row with `samples = 30` at the tt samples only, so the locked il_tx and
-  iso_tx_rx, and the own il_rx and iso_rx_tx, never see ss_hot, where the loss is worst. signoff/spdt.toml adds the
-  own rows il_tx_corners, iso_tx_rx_corners, il_rx_corners and iso_rx_tx_corners with the same limits at each
-  corner, and the scikit-rf agreement has a row over the samples and one over the corners.
+  iso_tx_rx, and the own il_rx and iso_rx_tx, never see ss_hot, the worst of the four corners for the loss.
+  signoff/spdt.toml adds the own rows il_tx_corners, iso_tx_rx_corners, il_rx_corners and iso_rx_tx_corners with
+  the same limits at each corner, and the scikit-rf agreement has a row over the samples and one over the corners.
 
 ## 9 Runs
 
