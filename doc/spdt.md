@@ -196,10 +196,11 @@ the assembled SPDT at each corner and at the crossing (run A1), with the limits 
 RX mode gives the same figures, loss from ANT to RX and return loss at RX in place of TX. Of the four corners, ss_hot
 is the worst for every row, with margins of 0.064 dB of loss, 4.47 dB of isolation and 7.98 dB of return loss at ANT.
 
-The loss row fails on the assembled SPDT, in both modes, at the crossing ss_hot_bcs (ss MOS, 1.08 V, 85 C, rppd and
-MIM at bcs). At 5 GHz each cell's gate and body capacitances have reactances well below their rppd strings, so the
-strings load the channel roughly as 1/R, and rppd at its low corner adds the loss that ss_hot does not show. The
-layout's wiring and the mismatch samples of the next issue add to it.
+The loss row fails on the assembled SPDT at the crossing ss_hot_bcs (ss MOS, 1.08 V, 85 C, rppd and MIM at bcs),
+1.408 dB at 5 GHz in both modes (run A2). With rppd at bcs and MIM at wcs the loss is the same 1.408 dB, and with MIM
+at bcs and rppd at wcs it is ss_hot's 1.336 dB, so the resistor corner alone causes it. At 5 GHz each cell's gate and
+body capacitances have reactances well below their rppd strings, so the strings load the channel roughly as 1/R, and
+rppd at its low corner adds the loss. The layout's wiring and the mismatch samples of the next issue add to it.
 
 On the schematic at tt (run S1), without the cells' extraction, the loss is 1.067 dB, the isolation 36.19 dB and the
 return loss 27.0 dB at TX and at ANT. The extraction of the cells costs 0.13 dB of loss and 4.8 dB of isolation.
@@ -276,4 +277,5 @@ The table lists the runs whose figures this datasheet gives.
 | Z2 | design/spdt.sizing.json, in a clean worktree at 1546846, 3 min 6 s | `python -m arnside.sizing` |
 | A1 | sp_tx, sp_rx and rise on the assembled SPDT at four corners and ff_cold_wcs, decks of 45d9d1b, 4 min 44 s on 5 cores | `make assembled-rows` without dcfloat |
 | S1 | sp_tx, sp_rx, rise and dcfloat on the schematic at tt, decks of 45d9d1b, 55 s on 2 cores | `signoff sim signoff/spdt.toml ... --schematic --corner tt` |
+| A2 | sp_tx and sp_rx on the assembled SPDT at ss_hot, ss_hot_bcs and its two splits of the passive corners, decks of 0e71b5e, 3 min 25 s on 2 cores | `signoff sim` on a copy of studies/assembled/assembled.toml with the three crossings added |
 | D2 | dcfloat on the assembled SPDT at the four corners, the deck of 45d9d1b with `minutes = 600`, one corner a run | `signoff sim` on a copy of studies/assembled/assembled.toml |
