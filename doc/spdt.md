@@ -109,9 +109,9 @@ current in a +2 kV zap through 1.5 kOhm from 100 pF, on the study's lumped SPDT 
 
 ### 3.3 The choice
 
-The chosen design meets every constraint. The table gives its margins, in the model, at the worst corner. The search
-and these margins cover the four corners only, with ff_cold_wcs added for the rise, and the chosen design fails the
-loss row at the crossing ss_hot_bcs (section 5).
+The chosen design meets every constraint at the corners searched, the four corners and, for the rise, ff_cold_wcs.
+It fails the loss row at the crossing ss_hot_bcs, which the search does not cover (section 5). The table gives its
+margins, in the model, at the worst corner.
 
 | constraint | figure | margin | binds |
 |---|---|---|---|
@@ -197,10 +197,10 @@ RX mode gives the same figures, loss from ANT to RX and return loss at RX in pla
 is the worst for every row, with margins of 0.064 dB of loss, 4.47 dB of isolation and 7.98 dB of return loss at ANT.
 
 The loss row fails on the assembled SPDT at the crossing ss_hot_bcs (ss MOS, 1.08 V, 85 C, rppd and MIM at bcs),
-1.408 dB at 5 GHz in both modes (run A2). With rppd at bcs and MIM at wcs the loss is the same 1.408 dB, and with MIM
-at bcs and rppd at wcs it is ss_hot's 1.336 dB, so the resistor corner alone causes it. At 5 GHz each cell's gate and
-body capacitances have reactances well below their rppd strings, so the strings load the channel roughly as 1/R, and
-rppd at its low corner adds the loss. The layout's wiring and the mismatch samples of the next issue add to it.
+1.408 dB at 5 GHz in both modes (run A2). The resistor corner alone causes it. With rppd alone at bcs the loss is the
+same, and with MIM alone at bcs it is ss_hot's. At 5 GHz each cell's gate and body capacitances have reactances well
+below their rppd strings, so the strings load the channel roughly as 1/R. The layout's wiring and the mismatch
+samples of the next issue add to the loss.
 
 On the schematic at tt (run S1), without the cells' extraction, the loss is 1.067 dB, the isolation 36.19 dB and the
 return loss 27.0 dB at TX and at ANT. The extraction of the cells costs 0.13 dB of loss and 4.8 dB of isolation.
